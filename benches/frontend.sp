@@ -1,0 +1,43 @@
+pemrx frontend transient, supply ramp, transmit slot, txen edge, receive slot
+.include ../cells/pemrx.spice
+.include ../cells/pemrx_core.spice
+
+xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx
+vvss vss 0 0
+
+* supply ramp from 0 V
+vvdd vdd 0 pwl(0 0 1u {vdd})
+
+* txen high from the ramp, falling edge at 7 us
+vtxen txen_drive 0 pwl(0 0 1u {vdd} 7u {vdd} 7.0001u 0)
+rtxen txen_drive txen 1k
+
+* mid code 01111 through 1 kohm
+vhigh high 0 pwl(0 0 1u {vdd})
+rtrim4 vss trim4 1k
+rtrim3 high trim3 1k
+rtrim2 high trim2 1k
+rtrim1 high trim1 1k
+rtrim0 high trim0 1k
+
+* transmit slot, 0 dBm at tx, 6.0 to 6.03 us
+* emf 0.632456 V peak is rf::emf_peak 0 into 50 ohm; the post checks it
+vtxenv txenv 0 pwl(0 0 6u 0 6.001u 1 6.03u 1 6.031u 0)
+btx txemf 0 v = 0.632456 * v(txenv) * sin(15.3372553e9 * time)
+rtx txemf tx 50
+
+* receive slot, -40 dBm at ant from 20 us
+* emf 6.32456 mV peak is rf::emf_peak -40 into 50 ohm
+vrxenv rxenv 0 pwl(0 0 20u 0 20.001u 1)
+brx antemf 0 v = 6.32456e-3 * v(rxenv) * sin(15.3372553e9 * time)
+rant antemf ant 50
+
+rout out vss 50
+
+.control
+set wr_singlescale
+save v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
+tran 2n 20.03u
+wrdata frontend.txt v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
+.endc
+.end

@@ -1,0 +1,33 @@
+pemrx two-tone IIP3 in receive at mid code
+.include ../cells/pemrx.spice
+.include ../cells/pemrx_core.spice
+
+xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+rtxen vss txen 1k
+
+* mid code 01111
+vhigh high 0 {vdd}
+rtrim4 vss trim4 1k
+rtrim3 high trim3 1k
+rtrim2 high trim2 1k
+rtrim1 high trim1 1k
+rtrim0 high trim0 1k
+
+* -30 dBm each at 2.440 and 2.450 GHz, emf 20 mV peak each (rf::emf_peak -30)
+* the 10 MHz spacing makes the common period 100 ns
+vtone1 antemf mid sin(0 20m 2.44g)
+vtone2 mid 0 sin(0 20m 2.45g)
+rant antemf ant 50
+
+rtx tx vss 50
+rout out vss 50
+
+.control
+set wr_singlescale
+save v(out) v(antemf)
+tran 5p 120n 0 5p
+wrdata iip3.txt v(out) v(antemf)
+.endc
+.end

@@ -1,0 +1,32 @@
+pemrx supply power in receive at all 32 codes
+.include ../cells/pemrx.spice
+.include ../cells/pemrx_core.spice
+
+xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx
+vvss vss 0 0
+vvdd vdd 0 pwl(0 0 1u {vdd})
+rtxen vss txen 1k
+
+* code n held 0.5 us from 2 us + n 0.5 us, binary count on the pins
+vtrim0 drive0 0 pulse(0 {vdd} 2.5u 100p 100p 499.9n 1u)
+rtrim0 drive0 trim0 1k
+vtrim1 drive1 0 pulse(0 {vdd} 3u 100p 100p 999.9n 2u)
+rtrim1 drive1 trim1 1k
+vtrim2 drive2 0 pulse(0 {vdd} 4u 100p 100p 1999.9n 4u)
+rtrim2 drive2 trim2 1k
+vtrim3 drive3 0 pulse(0 {vdd} 6u 100p 100p 3999.9n 8u)
+rtrim3 drive3 trim3 1k
+vtrim4 drive4 0 pulse(0 {vdd} 10u 100p 100p 7999.9n 16u)
+rtrim4 drive4 trim4 1k
+
+rant ant vss 50
+rtx tx vss 50
+rout out vss 50
+
+.control
+set wr_singlescale
+save v(vdd) i(vvdd)
+tran 10n 18u
+wrdata power.txt v(vdd) i(vvdd)
+.endc
+.end

@@ -1,0 +1,39 @@
+pemrx switch in transmit, insertion loss and isolation
+.include ../cells/pemrx.spice
+.include ../cells/pemrx_core.spice
+
+xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+
+* transmit, mid code
+vtxen drive 0 dc {vdd} pulse(0 {vdd} 0 100p 100p 1 2)
+rtxen drive txen 1k
+rtrim4 vss trim4 1k
+rtrim3 vdd trim3 1k
+rtrim2 vdd trim2 1k
+rtrim1 vdd trim1 1k
+rtrim0 vdd trim0 1k
+
+* tx source emf 1 V, ant and out loaded
+vtx source 0 dc 0 ac 1
+rtx source tx 50
+rant ant vss 50
+rout out vss 50
+
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+op
+print v(txen) v(xdut.xcore.tx_on) v(xdut.xcore.rx_on) > bias.txt
+ac lin 3 2.402e9 2.480e9
+let fr = real(frequency)
+let are = real(v(ant))
+let aim = imag(v(ant))
+let rre = real(v(xdut.rxsw))
+let rim = imag(v(xdut.rxsw))
+let ire = real(i(l.xdut.xlg.l1))
+let iim = imag(i(l.xdut.xlg.l1))
+wrdata switch.txt fr are aim rre rim ire iim
+.endc
+.end

@@ -1,0 +1,19 @@
+.subckt bias vg vdd vss
+* pmos mirror
+xp1 ngate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xp2 pgate pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xp3 vmir pgate vdd vdd sg13_lv_pmos w=24u l=1u ng=6
+* beta multiplier, k = 4
+xn1 ngate ngate vss vss sg13_lv_nmos w=4u l=1u
+xn2 pgate ngate nres vss sg13_lv_nmos w=16u l=1u ng=4
+xr1 nres vss vss rppd w=2u l=8u b=0
+* start-up, off once ngate rises
+xps kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
+xns kick ngate vss vss sg13_lv_nmos w=2u l=0.13u
+xst pgate kick vss vss sg13_lv_nmos w=1u l=0.13u
+* replica of input device, 1/16
+xmr vmir vmir vss vss sg13_lv_nmos w=25u l=0.13u ng=5
+xcd vmir vss cap_cmim w=30u l=30u
+* gate feed, 8 kohm against 90 ohm of cgs
+xrg vmir vg vss rppd w=1u l=30u b=0
+.ends bias

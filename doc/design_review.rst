@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. Each finding below is fixed in the
+plan and in the circuit, and is covered by the test or run named. The runs are ``signoff run
+signoff/pemrx.toml`` in CI and ``make unit``; a finding whose run does not pass yet is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - The off series switch with A at vdd and P at 0 V sees the antenna swing on top of vdd, 1.79 V drain to
+       source at ff_cold and 5 dBm, past the kit's 1.5 V.
+     - A MIM between P and the shunt drain D in every arm, so each transistor swaps gate and channel bias and the
+       off series channel sits at vdd on both sides.
+     - p1db bench at every corner, printing peak drain-source, gate-drain and drain-body voltage of all four
+       switch transistors
+   * - R2
+     - high
+     - A base cascode of 18.7 units with mid code 16 gives a code-0 step of 0.452 dB, which unit mismatch
+       pushes over 0.5 dB in most 20-sample runs.
+     - B of 22 whole units, mid code 15, units of L 0.3 um for 4% current spread or less.
+     - trim_step_mismatch (20 samples at tt); dac bench prints the step at every code
+   * - R3
+     - high
+     - The steered-off cascodes load the output, so the plain fraction (B + c)/(B + 31) is 1.0 dB off.
+     - The model uses the loaded fraction with k fitted at each corner.
+     - dac bench prints k (tested in ``lib/dac.tcl``); model_gain row once the model exists
+   * - R4
+     - medium
+     - Losses counted as noise at 290 K understate the noise figure at ss_hot by 0.65 dB.
+     - Noise budget at the corner temperature.
+     - noise_figure row at ss_hot (trim bench, .noise at the corner temperature)
+   * - R5
+     - medium
+     - Steering partition noise makes the noise figure about 0.5 dB worse at code 5 than at mid code.
+     - Noise figure judged at the picked code.
+     - noise_figure row at the picked code at every corner
+   * - R6
+     - medium
+     - At the txen falling edge the RX series gate turns on while A holds vdd, and the rxsw MIM kicks the LNA
+       gate by 0.85 V for about 300 ns.
+     - Channel bias time constant of 1 us or more against the LNA gate's 50 ns.
+     - frontend bench at every corner opens the receive window only after the LNA gate is within 5 mV of
+       settled, and prints settle_us
+   * - R7
+     - medium
+     - A loss printed as negative dB, or a negative supply current, passes a max limit at any value.
+     - Losses printed as positive dB and power as positive mW, from Tcl procedures.
+     - ``tests/unit/rf.test``: 3 dB pad reads +3 dB, 1.2 V at 5 mA reads 6 mW, negative or missing values fail
+   * - R8
+     - medium
+     - A fast supply ramp and the operating point start the beta multiplier without help, so a missing
+       start-up device passes.
+     - 100 us ramp and an operating point held at zero reference current; locked startup row.
+     - startup row at every corner; planted fault ``tests/faults/no_startup.patch`` must fail it
+   * - R9
+     - medium
+     - LNA bodies on sub couple the output into the input device's body through R_body.
+     - LNA, DAC, bias and driver bodies on vss, switch bodies alone on sub.
+     - stability row; the schematic keeps the two apart, and the drawn separation is open with the layout
+   * - R10
+     - low
+     - The width test expected 188 um, which is the approximation (9), not the minimum of equation (1).
+     - Test equation (1) at 169 um and 1.246 dB and (9) at 191 um with the square restored.
+     - ``tests/unit/width.test``
+   * - R11
+     - low
+     - A chosen width off the sweep grid gives a negative gap.
+     - The chosen width is one of the swept widths and the gap is taken against the set's minimum.
+     - ``tests/unit/width.test`` (off-grid width, both orders)
+   * - R12
+     - medium
+     - Compression is worst at low threshold, hot and low supply, a pairing no corner runs.
+     - A project row on p1db.ip1db_dbm at 85 C and 1.08 V at every corner's process.
+     - row compression_hot_low in ``signoff/pemrx.toml``

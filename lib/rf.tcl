@@ -1,0 +1,92 @@
+namespace eval rf {}
+
+proc rf::number {x {what value}} {
+    if {![string is double -strict $x]} {
+        error "$what is not a number: '$x'"
+    }
+    return $x
+}
+
+proc rf::db20 {x} {
+    rf::number $x
+    if {$x <= 0} { error "db20 of a non-positive value $x" }
+    return [expr {20.0 * log10($x)}]
+}
+
+proc rf::db10 {x} {
+    rf::number $x
+    if {$x <= 0} { error "db10 of a non-positive value $x" }
+    return [expr {10.0 * log10($x)}]
+}
+
+# loss of a voltage transmission, as a positive dB figure
+proc rf::loss_db {mag} {
+    return [expr {-[rf::db20 $mag]}]
+}
+
+proc rf::power_mw {volts amps} {
+    rf::number $volts supply
+    rf::number $amps current
+    if {$volts <= 0 || $amps < 0} {
+        error "supply $volts V and current $amps A give no positive power"
+    }
+    return [expr {$volts * $amps * 1e3}]
+}
+
+# emf amplitude whose available power into r is dbm
+proc rf::emf_peak {dbm {r 50.0}} {
+    rf::number $dbm power
+    return [expr {sqrt(8.0 * $r * 1e-3 * pow(10.0, $dbm / 10.0))}]
+}
+
+proc rf::read_columns {file {ncols 0}} {
+    if {![file readable $file]} { error "no file $file" }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        set row {}
+        foreach field $line {
+            lappend row [rf::number $field "field in $file"]
+        }
+        if {$ncols > 0 && [llength $row] != $ncols} {
+            error "$file: expected $ncols columns, got [llength $row] in '$line'"
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} { error "$file holds no data" }
+    return $rows
+}
+
+proc rf::figure {file name} {
+    if {![file readable $file]} { error "no file $file" }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> key value] && $key eq $name} {
+            return [rf::number $value $name]
+        }
+    }
+    error "$file has no line '$name = number'"
+}
+
+proc rf::worst_max {values} {
+    if {![llength $values]} { error "no values" }
+    set worst [rf::number [lindex $values 0]]
+    foreach x $values {
+        if {[rf::number $x] > $worst} { set worst $x }
+    }
+    return $worst
+}
+
+proc rf::worst_min {values} {
+    if {![llength $values]} { error "no values" }
+    set worst [rf::number [lindex $values 0]]
+    foreach x $values {
+        if {[rf::number $x] < $worst} { set worst $x }
+    }
+    return $worst
+}

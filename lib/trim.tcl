@@ -1,0 +1,97 @@
+namespace eval trim {
+    variable codes 32
+    variable mid 15
+    variable target 12.0
+}
+
+# gain-versus-code curve as a dict code -> gain_db
+proc trim::read_curve {path} {
+    variable codes
+    if {![file exists $path]} {
+        error "gain curve $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set first [lindex $lines 0]
+    if {![string match "#*make trim-curve*" $first]} {
+        error "gain curve $path does not say that make trim-curve generated it"
+    }
+    if {[string trim [lindex $lines 1]] ne "code,gain_db"} {
+        error "gain curve $path has no code,gain_db header"
+    }
+
+    set curve [dict create]
+    foreach line [lrange $lines 2 end] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [split $line ,]
+        if {[llength $fields] != 2} {
+            error "gain curve $path has a garbled row: $line"
+        }
+        lassign $fields code gain
+        set code [string trim $code]
+        set gain [string trim $gain]
+        if {![string is integer -strict $code] || ![string is double -strict $gain]} {
+            error "gain curve $path has a garbled row: $line"
+        }
+        set code [scan $code %d]
+        if {$code < 0 || $code >= $codes} {
+            error "gain curve $path has code $code outside 0 to [expr {$codes - 1}]"
+        }
+        if {[dict exists $curve $code]} {
+            error "gain curve $path repeats code $code"
+        }
+        dict set curve $code [expr {double($gain)}]
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $curve $code]} {
+            error "gain curve $path has no row for code $code"
+        }
+    }
+    return $curve
+}
+
+# code whose predicted gain is nearest the target, from one gain at mid code;
+# returns {code predicted_db clamp}, clamp is none, low or high
+proc trim::pick {curve gain_mid {target ""}} {
+    variable codes
+    variable mid
+    if {$target eq ""} {
+        set target $trim::target
+    }
+    if {![string is double -strict $gain_mid]} {
+        error "gain at mid code is not a number: '$gain_mid'"
+    }
+    if {[dict size $curve] != $codes} {
+        error "gain curve has [dict size $curve] codes, not $codes"
+    }
+    set offset [expr {$gain_mid - [dict get $curve $mid]}]
+
+    set lowest Inf
+    set highest -Inf
+    set best -1
+    set best_error Inf
+    for {set code 0} {$code < $codes} {incr code} {
+        set predicted [expr {[dict get $curve $code] + $offset}]
+        set lowest [expr {min($lowest, $predicted)}]
+        set highest [expr {max($highest, $predicted)}]
+        set distance [expr {abs($predicted - $target)}]
+        if {$distance < $best_error} {
+            set best $code
+            set best_error $distance
+        }
+    }
+
+    set clamp none
+    if {$target > $highest} {
+        set best [expr {$codes - 1}]
+        set clamp high
+    } elseif {$target < $lowest} {
+        set best 0
+        set clamp low
+    }
+    set predicted [expr {[dict get $curve $best] + $offset}]
+    return [list $best $predicted $clamp]
+}

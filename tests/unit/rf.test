@@ -1,0 +1,50 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib rf.tcl]
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+test loss-pad-3db {a 3 dB pad reads +3 dB} -body {
+    near [rf::loss_db [expr {pow(10, -3.0 / 20)}]] 3.0 1e-9
+} -result 1
+test loss-sign {gain reads as negative loss} -body {
+    near [rf::loss_db 2.0] -6.0206 1e-4
+} -result 1
+test loss-zero {no transmission fails} -body { rf::loss_db 0 } -returnCodes error -match glob -result *non-positive*
+test loss-garbled {garbled value fails} -body { rf::loss_db abc } -returnCodes error -match glob -result *not\ a\ number*
+test db10-known {10 log of 100} -body { near [rf::db10 100] 20.0 1e-12 } -result 1
+
+test power-known {1.2 V at 5 mA is 6 mW} -body { near [rf::power_mw 1.2 5e-3] 6.0 1e-12 } -result 1
+test power-negative {negative current fails} -body { rf::power_mw 1.2 -5e-3 } -returnCodes error -match glob -result *no\ positive*
+test power-missing {missing current fails} -body { rf::power_mw 1.2 "" } -returnCodes error -match glob -result *not\ a\ number*
+
+test emf-0dbm {0 dBm into 50 ohm needs 0.6325 V of emf} -body { near [rf::emf_peak 0] 0.632456 1e-6 } -result 1
+test emf-minus40 {-40 dBm needs 6.325 mV} -body { near [rf::emf_peak -40] 6.32456e-3 1e-8 } -result 1
+
+test worst-orders {worst picks in both orders} -body {
+    list [rf::worst_max {1.5 2.5}] [rf::worst_max {2.5 1.5}] [rf::worst_min {1.5 2.5}] [rf::worst_min {2.5 1.5}]
+} -result {2.5 2.5 1.5 1.5}
+test worst-empty {no values fails} -body { rf::worst_max {} } -returnCodes error -result {no values}
+
+test columns-known {a table reads back} -setup {
+    set file [makeFile "1 2\n3 4\n" columns.txt]
+} -body { rf::read_columns $file 2 } -result {{1 2} {3 4}} -cleanup { removeFile columns.txt }
+test columns-garbled {a garbled field fails} -setup {
+    set file [makeFile "1 2\n3 x\n" garbled.txt]
+} -body { rf::read_columns $file 2 } -returnCodes error -match glob -result *not\ a\ number* -cleanup { removeFile garbled.txt }
+test columns-short {a short row fails} -setup {
+    set file [makeFile "1 2\n3\n" short.txt]
+} -body { rf::read_columns $file 2 } -returnCodes error -match glob -result *columns* -cleanup { removeFile short.txt }
+test columns-missing {a missing file fails} -body { rf::read_columns /nonexistent/table.txt } -returnCodes error -match glob -result {no file*}
+test columns-empty {an empty file fails} -setup {
+    set file [makeFile "" empty.txt]
+} -body { rf::read_columns $file } -returnCodes error -match glob -result *no\ data* -cleanup { removeFile empty.txt }
+
+test figure-known {a figure reads back} -setup {
+    set file [makeFile "note\nil_db = 1.25\n" figures.txt]
+} -body { rf::figure $file il_db } -result 1.25 -cleanup { removeFile figures.txt }
+test figure-absent {an absent figure fails} -setup {
+    set file [makeFile "il_db = 1.25\n" figures.txt]
+} -body { rf::figure $file iso_db } -returnCodes error -match glob -result *no\ line* -cleanup { removeFile figures.txt }
+
+cleanupTests
