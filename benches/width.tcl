@@ -20,9 +20,11 @@ proc simulate {run name deck} {
     set fd [open $file w]
     puts $fd $deck
     close $fd
-    if {[catch {exec ngspice -b $file >& [file join $run $name.log]}]} {
-        error "ngspice failed on $name, see [file join $run $name.log]"
-    }
+    set here [pwd]
+    cd $run
+    set failed [catch {exec ngspice -b $file >& [file join $run $name.log]}]
+    cd $here
+    if {$failed} { error "ngspice failed on $name, see [file join $run $name.log]" }
     set log [slurp [file join $run $name.log]]
     if {[regexp -nocase {\merror\M} $log]} { error "ngspice reported an error in $name.log" }
 }

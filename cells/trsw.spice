@@ -1,4 +1,4 @@
-.subckt trsw ant tx rxsw tx_on rx_on vss sub wser=200u wsh=60u
+.subckt trsw ant tx rxsw tx_on rx_on vss sub wser=240u wsh=60u
 
 * tx arm
 * series width from the width study, the loss minimum with isolation above 20 dB

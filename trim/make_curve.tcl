@@ -2,23 +2,25 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set output [file join $root trim gain_curve_tt.csv]
 
-if {[catch {exec signoff sim signoff/pemrx.toml dac --corner tt 2>@1} log]} {
-    puts stderr $log
-    puts stderr "make_curve: dac bench at tt failed"
+# signoff sim exits 1 when a row is missed, so only the printed gains decide
+catch {exec signoff sim signoff/pemrx.toml dac --corner tt --samples 0 2>@1}
+set postLog [file join $root build signoff pemrx.sim.dac spec dac tt post.log]
+if {![file readable $postLog]} {
+    puts stderr "make_curve: the dac bench left no $postLog"
     exit 1
 }
+set fd [open $postLog]
+set log [read $fd]
+close $fd
 
-# dac bench prints gain_code_NN = x, one line a code
 set curve [dict create]
-foreach line [split $log "\n"] {
-    if {[regexp {gain_code_(\d+)\s*=\s*(\S+)} $line -> code gain]} {
-        set code [scan $code %d]
-        if {![string is double -strict $gain]} {
-            puts stderr "make_curve: garbled gain for code $code: $gain"
-            exit 1
-        }
-        dict set curve $code $gain
+foreach {- code gain} [regexp -all -inline {gain_code_(\d+)\s*=\s*([^,\s]+)} $log] {
+    set code [scan $code %d]
+    if {![string is double -strict $gain]} {
+        puts stderr "make_curve: garbled gain for code $code: $gain"
+        exit 1
     }
+    dict set curve $code $gain
 }
 for {set code 0} {$code < 32} {incr code} {
     if {![dict exists $curve $code]} {

@@ -1,0 +1,58 @@
+namespace eval dac {}
+
+# gains in dB, index = code; steps between adjacent codes
+proc dac::steps {gains} {
+    if {[llength $gains] != 32} { error "expected 32 gains, got [llength $gains]" }
+    set steps {}
+    foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
+        foreach x [list $low $high] {
+            if {![string is double -strict $x]} { error "gain is not a number: '$x'" }
+        }
+        lappend steps [expr {$high - $low}]
+    }
+    return $steps
+}
+
+proc dac::step_max {gains} {
+    set worst 0.0
+    foreach step [dac::steps $gains] {
+        if {abs($step) > $worst} { set worst [expr {abs($step)}] }
+    }
+    return $worst
+}
+
+proc dac::span_up {gains} {
+    dac::steps $gains
+    return [expr {[lindex $gains 31] - [lindex $gains 15]}]
+}
+
+proc dac::span_down {gains} {
+    dac::steps $gains
+    return [expr {[lindex $gains 15] - [lindex $gains 0]}]
+}
+
+# loaded steering fraction (B + c)/((B + c) + (31 - c)(1 + k (B + c)))
+proc dac::fraction {c k {base 22}} {
+    set on [expr {$base + $c}]
+    return [expr {$on / ($on + (31 - $c) * (1.0 + $k * $on))}]
+}
+
+# k from the gain drops of codes 0 and 15 below code 31, by bisection on the sum of squared errors' slope
+proc dac::fit_k {g0 g15 g31 {base 22}} {
+    foreach x [list $g0 $g15 $g31] {
+        if {![string is double -strict $x]} { error "gain is not a number: '$x'" }
+    }
+    set target0 [expr {$g0 - $g31}]
+    set target15 [expr {$g15 - $g31}]
+    set best 0.0
+    set bestError Inf
+    for {set i 0} {$i <= 4000} {incr i} {
+        set k [expr {-0.02 + $i * 0.0005}]
+        set e0 [expr {20 * log10([dac::fraction 0 $k $base] / [dac::fraction 31 $k $base]) - $target0}]
+        set e15 [expr {20 * log10([dac::fraction 15 $k $base] / [dac::fraction 31 $k $base]) - $target15}]
+        set error [expr {$e0 * $e0 + $e15 * $e15}]
+        if {$error < $bestError} { set bestError $error; set best $k }
+    }
+    if {$best <= -0.02 || $best >= 1.98} { error "k lies outside the fitted range: $best" }
+    return $best
+}
