@@ -2,6 +2,10 @@ set root [pwd]
 source [file join $root lib rf.tcl]
 source [file join $root lib dac.tcl]
 
+set fd [open [file join $env(SIGNOFF_DIR) run.sp]]
+set base [dac::base_units [read $fd]]
+close $fd
+
 set gains {}
 foreach row [rf::read_columns [file join $env(SIGNOFF_DIR) dac.txt] 1] {
     lappend gains [rf::db20 [lindex $row 0]]
@@ -18,4 +22,5 @@ puts [format "gain_mid_db = %.4f" [lindex $gains 15]]
 puts [format "span_up_db = %.4f" [dac::span_up $gains]]
 puts [format "span_down_db = %.4f" [dac::span_down $gains]]
 puts [format "step_max_db = %.4f" [dac::step_max $gains]]
-puts [format "k = %.4f" [dac::fit_k [lindex $gains 0] [lindex $gains 15] [lindex $gains 31]]]
+puts "base units: $base"
+puts [format "k = %.4f" [dac::fit_k [lindex $gains 0] [lindex $gains 15] [lindex $gains 31] $base]]

@@ -139,3 +139,4 @@ foreach w $sweep {
 puts [format "il_gap_db = %.4f" [width::gap_db $chosen $sweep $losses]]
 puts [format "w_opt_um = %.1f" $w_opt]
 puts [format "w_swept_min_um = %.1f" [width::swept_min $sweep $losses]]
+puts [format "edge_margin = %d" [width::edge_margin $sweep $losses]]

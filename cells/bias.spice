@@ -11,8 +11,8 @@ xr1 nres vss vss rppd w=2u l=8u b=0
 xps kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
 xns kick ngate vss vss sg13_lv_nmos w=2u l=0.13u
 xst pgate kick vss vss sg13_lv_nmos w=1u l=0.13u
-* replica of input device, 1/16
-xmr vmir vmir vss vss sg13_lv_nmos w=25u l=0.13u ng=5
+* replica of input device, 1/22, 7.2 mA in the lna
+xmr vmir vmir vss vss sg13_lv_nmos w=18.2u l=0.13u ng=4
 xcd vmir vss cap_cmim w=30u l=30u
 * gate feed, 8 kohm against 90 ohm of cgs
 xrg vmir vg vss rppd w=1u l=30u b=0

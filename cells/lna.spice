@@ -1,5 +1,5 @@
 .subckt lna lna_g lna_s lna_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
-* input device, 5.2 mA
+* input device, 7.2 mA from the 1/22 replica
 xm1 casc lna_g lna_s vss sg13_lv_nmos w=400u l=0.13u ng=80
 * base cascode, 22 units
 xb1 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1

@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. Each finding below is fixed in the
-plan and in the circuit, and is covered by the test or run named. The runs are ``signoff run
-signoff/pemrx.toml`` in CI and ``make unit``; a finding whose run does not pass yet is listed in
-``signoff/pending``.
+The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
+R14. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
+covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``. A
+finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ signoff/pemrx.toml`` in CI and ``make unit``; a finding whose run does not pass 
        source at ff_cold and 5 dBm, past the kit's 1.5 V.
      - A MIM between P and the shunt drain D in every arm, so each transistor swaps gate and channel bias and the
        off series channel sits at vdd on both sides.
-     - p1db bench at every corner, printing peak drain-source, gate-drain and drain-body voltage of all four
+     - p1db bench at every corner, printing peak drain-source, gate-drain and drain-body voltage at 5 dBm of all four
        switch transistors
    * - R2
      - high
@@ -82,3 +82,20 @@ signoff/pemrx.toml`` in CI and ``make unit``; a finding whose run does not pass 
      - Compression is worst at low threshold, hot and low supply, a pairing no corner runs.
      - A project row on p1db.ip1db_dbm at 85 C and 1.08 V at every corner's process.
      - row compression_hot_low in ``signoff/pemrx.toml``
+   * - R13
+     - high
+     - Only one row is held on the extracted core, so a noise figure of 5.8 dB on the schematic and 6.3 dB after
+       extraction passes the models configuration while the main figure is missed.
+     - The configuration of kind analog, which comes with the drawn core, holds the gain, noise figure, return
+       loss, insertion loss, isolation, compression and power rows on the extracted core with the same limits
+       and corners.
+     - not built yet: the core is not drawn, and the rule stands under core_layout in ``signoff/pending``
+   * - R14
+     - medium
+     - The width bench could judge a newly computed optimum instead of the width in the switch that ships, and a
+       sweep whose minimum lies at one end says nothing about the gap.
+     - The bench reads the series width from the trsw netlist that signoff simulates (the extracted one once
+       drawn), sweeps around it and takes the gap at that width. It prints edge_margin, the swept widths between
+       the least loss and the nearer end.
+     - switch_width row on the drawn width; project row switch_width_bracket (edge_margin at least 1);
+       ``tests/unit/width.test`` (edge cases at both ends and in both orders)

@@ -56,3 +56,19 @@ proc dac::fit_k {g0 g15 g31 {base 22}} {
     if {$best <= -0.02 || $best >= 1.98} { error "k lies outside the fitted range: $best" }
     return $best
 }
+
+# base cascode units, the xb lines of the lna subcircuit in a netlist
+proc dac::base_units {netlist} {
+    set inside 0
+    set count 0
+    set seen 0
+    foreach line [split $netlist \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+lna\s} $line]} { set inside 1; set seen 1; continue }
+        if {$inside && [regexp -nocase {^\.ends} $line]} { set inside 0; continue }
+        if {$inside && [regexp -nocase {^xb\d+\s} $line]} { incr count }
+    }
+    if {!$seen} { error "no lna subcircuit in the netlist" }
+    if {$count == 0} { error "the lna subcircuit has no base units" }
+    return $count
+}

@@ -251,3 +251,20 @@ proc width::swept_min {widths losses} {
     }
     return [lindex $best 0]
 }
+
+# swept widths between the least loss and the nearer end of the sweep, 0 when the least loss lies at an end
+proc width::edge_margin {widths losses} {
+    if {[llength $widths] != [llength $losses] || [llength $widths] < 3} {
+        error "need matching lists of three or more widths and losses"
+    }
+    set points {}
+    foreach w $widths loss $losses {
+        lappend points [list [width::positive $w width] [width::number $loss loss]]
+    }
+    set points [lsort -real -index 0 $points]
+    set least 0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 1] < [lindex $points $least 1]} { set least $i }
+    }
+    return [expr {min($least, [llength $points] - 1 - $least)}]
+}

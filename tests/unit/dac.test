@@ -43,4 +43,15 @@ test fit-k-known {gains made with k = 0.05 fit 0.05} -body {
 } -result 1
 test fit-k-garbled {a missing gain fails} -body { dac::fit_k "" 11 14 } -returnCodes error -match glob -result *not\ a\ number*
 
+
+test base-units-known {three xb lines inside lna, one outside} -body {
+    dac::base_units ".subckt lna a b\nxb1 d g s b n\nxb2 d g s b n\nxs0_1 d g s b n\nXB3 d g s b n\n.ends lna\nxb4 d g s b n\n"
+} -result 3
+test base-units-missing {a netlist without lna fails} -body {
+    dac::base_units ".subckt bias a b\nxb1 d g s b n\n.ends bias\n"
+} -returnCodes error -match glob -result *no\ lna*
+test base-units-empty {an lna without base units fails} -body {
+    dac::base_units ".subckt lna a b\nxs0_1 d g s b n\n.ends\n"
+} -returnCodes error -match glob -result *no\ base*
+
 cleanupTests

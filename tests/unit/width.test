@@ -85,4 +85,23 @@ test optimum-constrained {isolation limit moves the optimum to a narrower width}
     list [expr {$w1 < $w0}] [expr {$iso1 >= 30 - 1e-6}]
 } -result {1 1}
 
+test edge-margin-known {least loss in the middle of five widths} -body {
+    width::edge_margin {50 100 150 200 300} {1.6 1.4 1.3 1.35 1.5}
+} -result 2
+test edge-margin-unsorted {widths in any order give the same margin} -body {
+    width::edge_margin {300 150 50 200 100} {1.5 1.3 1.6 1.35 1.4}
+} -result 2
+test edge-margin-low-end {least loss at the narrowest width is at an end} -body {
+    width::edge_margin {50 100 150 200 300} {1.2 1.4 1.5 1.6 1.7}
+} -result 0
+test edge-margin-high-end {least loss at the widest width is at an end} -body {
+    width::edge_margin {50 100 150 200 300} {1.7 1.6 1.5 1.4 1.2}
+} -result 0
+test edge-margin-garbled {a garbled loss fails} -body {
+    width::edge_margin {50 100 150} {1.2 x 1.3}
+} -returnCodes error -match glob -result *not\ a\ number*
+test edge-margin-short {two widths fail} -body {
+    width::edge_margin {50 100} {1.2 1.3}
+} -returnCodes error -match glob -result *three\ or\ more*
+
 cleanupTests
