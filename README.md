@@ -32,7 +32,7 @@ The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transis
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/pemrx.toml` (signoff 1.6c, 2026-12-22) on the schematic netlists, with estimated wire loads and no extracted layout. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 15 at tt, 20 at ss_hot, 27 at ss_cold and 8 at ff_cold.
+The figures below come from `signoff run signoff/pemrx.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone) on the schematic netlists, with estimated wire loads and no extracted layout. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 15 at tt, 20 at ss_hot, 27 at ss_cold and 8 at ff_cold.
 
 | Row | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
@@ -56,9 +56,10 @@ The figures below come from one run of `signoff run signoff/pemrx.toml` (signoff
 | whole front end, receive gain at mid code | 9 to 15 | 12.01 | 9.35 (ss_hot) | dB |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | 1.0003 | 1.0003 | |
 | reference current after start-up, ratio | 0.95 to 1.05 | 1.00 | 1.00 | |
+| rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | tt only | |
 | model gain error | at most 0.5 | not built | not built | dB |
 
-The chosen series width is 240 um, against 242.8 um from the equivalent circuit, and the transmit loss in the whole-front-end transient is 0.78 dB at tt. At 5 dBm the peak drain-source voltage of the switch transistors is at most 0.56 V at every corner, while the gate-drain and drain-body peaks reach 1.63 V at ff_cold, where vdd is 1.32 V. After a txen edge the LNA gate settles within 5 mV in 4.3 us at tt. The output-conductance term k of the trim curve fits to 0.002 at tt. The mu figure is least at 0.1 GHz, where the output MIM makes the output port nearly lossless and mu tends to 1 from above. The rppd noise check (`make noise-check`) is a row of its own, added after this run.
+The chosen series width is 240 um, against 242.8 um from the equivalent circuit, and the transmit loss in the whole-front-end transient is 0.78 dB at tt. At 5 dBm the peak drain-source voltage of the switch transistors is at most 0.56 V at every corner, while the gate-drain and drain-body peaks reach 1.63 V at ff_cold, where vdd is 1.32 V. After a txen edge the LNA gate settles within 5 mV in 4.3 us at tt. The output-conductance term k of the trim curve fits to 0.002 at tt. The mu figure is least at 0.1 GHz, where the output MIM makes the output port nearly lossless and mu tends to 1 from above. One rppd resistor alone in .noise gives 1.00 times 4kTR at tt (row rppd_noise, also `make noise-check`), so the poly resistors make thermal noise in the noise figure.
 
 ## Use
 
