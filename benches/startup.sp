@@ -31,7 +31,6 @@ let ramp_ratio = ramp / normal
 let zero_ratio = zero / normal
 let zero_start_ratio = zero_start / normal
 echo "held start at $&zero_start_ratio of the normal reference current"
-print ramp_ratio zero_ratio
 echo "current_ratio = $&ramp_ratio"
 echo "current_ratio = $&zero_ratio"
 .endc

@@ -1,7 +1,8 @@
 .subckt lna lna_g lna_s lna_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
-* input device, 7.2 mA from the 1/22 replica
+* input device, 7.2 mA from the 1/22 replica; its cgs tunes with lg and ls in the band
 xm1 casc lna_g lna_s vss sg13_lv_nmos w=400u l=0.13u ng=80
-* base cascode, 22 units
+* base cascode, 22 units for a code-0 step near 0.39 dB
+* every cascode is one unit of l 0.3 um, for 4% current spread or less
 xb1 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xb2 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xb3 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
@@ -91,4 +92,6 @@ xs4_15 lna_d sel4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xd4_15 vdd selb4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xs4_16 lna_d sel4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xd4_16 vdd selb4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+* wire load, source bus across 53 cascode units as the drain bus
+xw1 casc vss cparasitic c=30f
 .ends lna

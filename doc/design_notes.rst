@@ -1,23 +1,24 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is from the schematic,
+and the run that made it is named.
 
 Total width of a fingered device
-   The first input device drew 1.7 mA instead of 5.2 mA. The kit's ``w`` on sg13_lv_nmos is the total width,
+   The first input device drew far less than its planned current. The kit's ``w`` on sg13_lv_nmos is the total width,
    not the width of one finger, so ``w=5u ng=80`` was a 5 um device. The widths are now totals (input device
    ``w=400u ng=80``, bias replica ``w=18.2u ng=4``).
 
 Wire load on a child's inner net
    A cparasitic on ``x3.casc`` written in pemrx_core is no legal netlist line. The cascode node's wire load
-   belongs inside ``cells/lna.spice`` and is not placed yet.
+   (30 fF, like the drain bus) now sits inside ``cells/lna.spice``.
 
 Command bench output in the project root
    The trim bench's ngspice wrote its ``wrdata`` files into the project root, and the bench then found no
    ``mid.txt``. ngspice is now started inside the run folder.
 
 Tone amplitude on a coarse grid
-   The single-bin DFT read 0.299 for a 0.300 tone sampled at 30 ps per point at 1 GHz, because the straight-line
+   In a unit test of ``tone::amplitude``, the single-bin DFT read 0.299 for a 0.300 tone sampled at 30 ps per point at 1 GHz, because the straight-line
    interpolation between samples loses about 0.3% at that spacing. The test signal is sampled at 3 to 9 ps,
    and the benches step finer than that during tone windows.
 
@@ -27,9 +28,10 @@ Curve extraction from signoff sim
    the run folder, and still fails when any of the 32 codes is missing.
 
 Trim steps shrinking with the bit weight
-   With the same 0.6 pF gate bypass MIM on every bit, the gain fell 0.24 dB from code 15 to code 16, the step
-   from code 7 to 8 was 0.14 dB, and the gain rose only 2.95 dB from code 15 to 31 at tt, short of the 3 dB of
-   trim_range_up. The gate of each steering group carries the cascode node's swing through its own Cgs, and
+   With the same 0.6 pF gate bypass MIM on every bit, the gain rose only 2.95 dB from code 15 to 31 at tt,
+   short of the 3 dB of trim_range_up. A trial with 20 base units showed the cause plainly: the gain fell
+   0.24 dB from code 15 to code 16, and the step from code 7 to 8 was 0.14 dB. Both came from ``signoff sim
+   signoff/pemrx.toml dac --corner tt``. The gate of each steering group carries the cascode node's swing through its own Cgs, and
    against a fixed bypass the 16-unit group's gate swings far more than the one-unit group's, so a large group
    steers less current per unit. The bypass MIMs now scale with the bit weight, about 0.45 pF a unit. The curve
    is monotonic, with 3.34 dB from code 15 to 31, 4.48 dB from code 0 to 15 and a largest step of 0.375 dB
@@ -37,7 +39,7 @@ Trim steps shrinking with the bit weight
 
 Receive gain at ss_hot
    With 5.2 mA in the LNA the whole front end gained 8.09 dB at ss_hot, under the 9 dB of the function row, and
-   11.1 dB at tt. The bias replica is now 1/22 of the input device, for 7.2 mA. The frontend bench gives 9.35 dB
+   11.1 dB at tt (``signoff run signoff/pemrx.toml`` by ``.ci/run``, before this change). The bias replica is now 1/22 of the input device, for 7.2 mA. The frontend bench gives 9.35 dB
    at ss_hot and 13.66 dB at ff_cold, and the supply power at tt is 9.66 mW against 10 mW (schematic,
    ``signoff sim signoff/pemrx.toml frontend --corner ss_hot``, ``--corner ff_cold`` and ``power --corner
    tt``). The power margin is small, and the next change to the bias must keep it.
@@ -45,23 +47,26 @@ Receive gain at ss_hot
 Compression bench started in receive
    The first p1db deck drove txen from a pulse that starts at 0 V, so each transient began with the switch
    biased for receive and the channel bias network (over 1 us) still moving at the 60 ns measurement. Every
-   point read about -18 dB. txen is now a DC level, so each transient starts from the transmit operating point
+   point read about -18 dB (``signoff sim signoff/pemrx.toml p1db --corner tt``). txen is now a DC level, so each transient starts from the transmit operating point
    with the bias network settled. The drift of that bias under a large tone over the 1 us time constant is not
    simulated.
 
 No compression up to 20 dBm
-   The switch lost 0.15 dB from 0 to 20 dBm at tt, so the five points up to 20 dBm gave no 1 dB point. The
+   The switch lost 0.15 dB from 0 to 20 dBm at tt (``signoff sim signoff/pemrx.toml p1db --corner tt``), so the five points up to 20 dBm gave no 1 dB point. The
    points are now 0, 5, 15, 20 and 25 dBm, and the device voltages are taken at 5 dBm, the least compression
    point the specification allows.
 
 Transient stall at ss_cold
-   At ss_cold the p1db transient stopped at its first step (timestep too small at 0.2 ps on the 5 dBm switch).
+   At ss_cold the p1db transient stopped at its first step (timestep too small at 0.2 ps on the 5 dBm switch,
+   in ``signoff run signoff/pemrx.toml``).
    The tones now start 0.2 ns into the run.
 
 Reference start without the start-up device
    With the start-up device removed, the beta multiplier still started within 130 us from a supply ramp and from
    an operating point held at zero current, because subthreshold leakage with a loop gain of 4 starts it 5 to
-   8 us after release at tt. With the start-up device it is up within 100 ns of release. The held start is
+   8 us after release at tt. With the start-up device it is up within 100 ns of release. These times come from
+   the deck of ``signoff sim signoff/pemrx.toml startup --corner tt``, on a copy with and without the start-up
+   device, rerun in ngspice with extra measures at 1.2 to 20 us. The held start is
    therefore judged 2 us after release, and the planted fault ``tests/faults/no_startup.patch`` fails the
    startup row there.
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
 R14. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``. A
-finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``.
+finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
+failing cases are the reviewers' hand calculations on the plan, not simulations.
 
 .. list-table::
    :header-rows: 1

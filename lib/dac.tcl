@@ -37,7 +37,7 @@ proc dac::fraction {c k {base 22}} {
     return [expr {$on / ($on + (31 - $c) * (1.0 + $k * $on))}]
 }
 
-# k from the gain drops of codes 0 and 15 below code 31, by bisection on the sum of squared errors' slope
+# k from the gain drops of codes 0 and 15 below code 31, least squares over a grid of k
 proc dac::fit_k {g0 g15 g31 {base 22}} {
     foreach x [list $g0 $g15 $g31] {
         if {![string is double -strict $x]} { error "gain is not a number: '$x'" }

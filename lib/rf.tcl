@@ -1,7 +1,8 @@
 namespace eval rf {}
 
+# string is double takes NaN, which compares false with everything
 proc rf::number {x {what value}} {
-    if {![string is double -strict $x]} {
+    if {![string is double -strict $x] || $x != $x} {
         error "$what is not a number: '$x'"
     }
     return $x

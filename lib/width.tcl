@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] complex.tcl]
+
 namespace eval width {}
 
 proc width::number {x what} {
@@ -68,29 +70,6 @@ proc width::minimise {command low high {steps 400}} {
     return [list $w [{*}$command $w]]
 }
 
-# complex arithmetic on {re im} pairs
-proc width::cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
-proc width::cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} { error "singular circuit matrix" }
-    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
-}
-
-proc width::cabs {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc width::csub {a b} {
-    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
-}
-
 # solve y v = i for complex y (list of rows) and i
 proc width::solve {y i} {
     set n [llength $i]
@@ -98,7 +77,7 @@ proc width::solve {y i} {
         set pivot $k
         set size -1.0
         for {set r $k} {$r < $n} {incr r} {
-            set m [width::cabs [lindex $y $r $k]]
+            set m [complex::abs [lindex $y $r $k]]
             if {$m > $size} { set size $m; set pivot $r }
         }
         if {$size <= 0} { error "singular circuit matrix" }
@@ -107,20 +86,20 @@ proc width::solve {y i} {
             set b [lindex $i $k]; lset i $k [lindex $i $pivot]; lset i $pivot $b
         }
         for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            set f [width::cdiv [lindex $y $r $k] [lindex $y $k $k]]
+            set f [complex::div [lindex $y $r $k] [lindex $y $k $k]]
             for {set c $k} {$c < $n} {incr c} {
-                lset y $r $c [width::csub [lindex $y $r $c] [width::cmul $f [lindex $y $k $c]]]
+                lset y $r $c [complex::sub [lindex $y $r $c] [complex::mul $f [lindex $y $k $c]]]
             }
-            lset i $r [width::csub [lindex $i $r] [width::cmul $f [lindex $i $k]]]
+            lset i $r [complex::sub [lindex $i $r] [complex::mul $f [lindex $i $k]]]
         }
     }
     set v [lrepeat $n {0.0 0.0}]
     for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
         set sum [lindex $i $k]
         for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
-            set sum [width::csub $sum [width::cmul [lindex $y $k $c] [lindex $v $c]]]
+            set sum [complex::sub $sum [complex::mul [lindex $y $k $c] [lindex $v $c]]]
         }
-        lset v $k [width::cdiv $sum [lindex $y $k $k]]
+        lset v $k [complex::div $sum [lindex $y $k $k]]
     }
     return $v
 }
@@ -182,8 +161,8 @@ proc width::switch_db {w params} {
     set i [lrepeat $n {0.0 0.0}]
     lset i 0 [list [expr {1.0 / $z0}] 0.0]
     set v [width::solve $y $i]
-    set ant [width::cabs [lindex $v 3]]
-    set rx [width::cabs [lindex $v 6]]
+    set ant [complex::abs [lindex $v 3]]
+    set rx [complex::abs [lindex $v 6]]
     return [list [expr {-20.0 * log10(2.0 * $ant)}] [expr {-20.0 * log10(2.0 * $rx)}]]
 }
 

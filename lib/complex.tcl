@@ -1,0 +1,36 @@
+namespace eval complex {}
+
+# complex numbers are {re im} pairs; string is double takes NaN, which compares false with everything
+proc complex::pair {z {what value}} {
+    if {[llength $z] != 2} { error "$what is not a {re im} pair: '$z'" }
+    foreach part $z {
+        if {![string is double -strict $part] || $part != $part} { error "$what is not a number: '$part'" }
+    }
+    return $z
+}
+
+proc complex::mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc complex::div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "division by a complex zero" }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc complex::sub {a b} {
+    return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
+}
+
+proc complex::conj {a} {
+    return [list [lindex $a 0] [expr {-[lindex $a 1]}]]
+}
+
+proc complex::abs {a} {
+    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
+}
