@@ -34,15 +34,15 @@ Trim steps shrinking with the bit weight
    signoff/pemrx.toml dac --corner tt``. The gate of each steering group carries the cascode node's swing through its own Cgs, and
    against a fixed bypass the 16-unit group's gate swings far more than the one-unit group's, so a large group
    steers less current per unit. The bypass MIMs now scale with the bit weight, about 0.45 pF a unit. The curve
-   is monotonic, with 3.34 dB from code 15 to 31, 4.48 dB from code 0 to 15 and a largest step of 0.375 dB
-   (schematic, ``signoff sim signoff/pemrx.toml dac --corner tt``).
+   is monotonic at tt, with 3.34 dB from code 15 to 31, 4.47 dB from code 0 to 15 and a largest step of
+   0.375 dB (``signoff run signoff/pemrx.toml`` by ``.ci/run`` on commit 7e3af71).
 
 Receive gain at ss_hot
    With 5.2 mA in the LNA the whole front end gained 8.09 dB at ss_hot, under the 9 dB of the function row, and
-   11.1 dB at tt (``signoff run signoff/pemrx.toml`` by ``.ci/run``, before this change). The bias replica is now 1/22 of the input device, for 7.2 mA. The frontend bench gives 9.35 dB
-   at ss_hot and 13.66 dB at ff_cold, and the supply power at tt is 9.66 mW against 10 mW (schematic,
-   ``signoff sim signoff/pemrx.toml frontend --corner ss_hot``, ``--corner ff_cold`` and ``power --corner
-   tt``). The power margin is small, and the next change to the bias must keep it.
+   11.1 dB at tt (``signoff run signoff/pemrx.toml`` by ``.ci/run`` on commit 797ddfc). The bias replica is
+   now 1/22 of the input device, for 7.2 mA. The frontend bench gives 9.30 dB at ss_hot and 13.65 dB at
+   ff_cold, and the supply power at tt is 9.66 mW against 10 mW (``signoff run signoff/pemrx.toml`` by
+   ``.ci/run`` on commit 7e3af71). Both margins are small, and the next change to the bias must keep them.
 
 Compression bench started in receive
    The first p1db deck drove txen from a pulse that starts at 0 V, so each transient began with the switch

@@ -32,34 +32,34 @@ The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transis
 
 ## Results
 
-The figures below come from `signoff run signoff/pemrx.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone) on the schematic netlists, with estimated wire loads and no extracted layout. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 15 at tt, 20 at ss_hot, 27 at ss_cold and 8 at ff_cold.
+The figures below come from `signoff run signoff/pemrx.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit 7e3af71) on the schematic netlists, with estimated wire loads and no extracted layout. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 15 at tt, 27 at ss_hot, 20 at ss_cold and 8 at ff_cold.
 
 | Row | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| gain after trim | 11 to 13 | 12.18 | 11.79 (ff_cold) | dB |
-| noise figure after trim | at most 6 | 2.19 | 2.60 (ss_hot) | dB |
-| return loss after trim | at most -7 | -10.56 | -10.18 (ss_hot) | dB |
+| gain after trim | 11 to 13 | 12.15 | 11.78 (ff_cold) | dB |
+| noise figure after trim | at most 6 | 2.20 | 2.61 (ss_hot) | dB |
+| return loss after trim | at most -7 | -10.57 | -10.19 (ss_hot) | dB |
 | insertion loss, transmit | at most 1.8 | 0.75 | 0.80 (ss_hot) | dB |
 | isolation, transmit | at least 20 | 32.2 | 31.7 (ss_hot) | dB |
 | input 1 dB compression, transmit | at least 5 | 21.4 | 21.2 (ss_hot) | dBm |
 | compression at 85 C and 1.08 V | at least 5 | 21.2 | 21.1 (ff process) | dBm |
 | supply power, largest over codes | at most 10 | 9.66 | tt only | mW |
-| receive IIP3 (stretch) | at least -10 | 3.4 | tt only | dBm |
+| receive IIP3 (stretch) | at least -10 | 3.3 | tt only | dBm |
 | gain from code 15 to 31 | at least 3 | 3.34 | 3.24 (ss_hot) | dB |
-| gain from code 0 to 15 | at least 3 | 4.48 | 4.47 (ss_hot) | dB |
+| gain from code 0 to 15 | at least 3 | 4.47 | 4.47 (ss_hot) | dB |
 | largest step between codes | at most 0.5 | 0.375 | 0.377 (ss_hot) | dB |
-| largest step, 20 mismatch samples | at most 0.5 | 0.382 | tt only | dB |
-| gain at mid code before trim | reported | 12.12 | 9.51 to 13.73 | dB |
+| largest step, 20 mismatch samples | at most 0.5 | 0.381 | tt only | dB |
+| gain at mid code before trim | reported | 12.09 | 9.46 to 13.72 | dB |
 | gain at mid code, mismatch sigma | reported | 0.13 | tt only | dB |
 | width gap of the chosen series width | at most 0.1 | 0.00 | tt only | dB |
 | swept widths beyond the least loss | at least 1 | 2 | tt only | |
-| whole front end, receive gain at mid code | 9 to 15 | 12.01 | 9.35 (ss_hot) | dB |
+| whole front end, receive gain at mid code | 9 to 15 | 11.98 | 9.30 (ss_hot) | dB |
 | stability factor mu, 0.1 to 10 GHz | at least 1 | 1.0003 | 1.0003 | |
 | reference current after start-up, ratio | 0.95 to 1.05 | 1.00 | 1.00 | |
 | rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | tt only | |
 | model gain error | at most 0.5 | not built | not built | dB |
 
-The chosen series width is 240 um, against 242.8 um from the equivalent circuit, and the transmit loss in the whole-front-end transient is 0.78 dB at tt. At 5 dBm the peak drain-source voltage of the switch transistors is at most 0.56 V at every corner, while the gate-drain and drain-body peaks reach 1.63 V at ff_cold, where vdd is 1.32 V. After a txen edge the LNA gate settles within 5 mV in 4.3 us at tt. The output-conductance term k of the trim curve fits to 0.002 at tt. The mu figure is least at 0.1 GHz, where the output MIM makes the output port nearly lossless and mu tends to 1 from above. One rppd resistor alone in .noise gives 1.00 times 4kTR at tt (row rppd_noise, also `make noise-check`), so the poly resistors make thermal noise in the noise figure.
+From the same run: the chosen series width is 240 um, against 242.8 um from the equivalent circuit, and the transmit loss in the whole-front-end transient is 0.78 dB at tt. At 5 dBm the peak drain-source voltage of the switch transistors is at most 0.56 V at every corner, while the gate-drain and drain-body peaks reach 1.63 V at ff_cold, where vdd is 1.32 V. After a txen edge the LNA gate settles within 5 mV in 4.3 us at tt. The output-conductance term k of the trim curve fits to 0.002 at tt. The mu figure is least at 0.1 GHz, where the output MIM makes the output port nearly lossless and mu tends to 1 from above. One rppd resistor alone in .noise gives 1.00 times 4kTR at tt (row rppd_noise, also `make noise-check`), so the poly resistors make thermal noise in the noise figure.
 
 ## Use
 
