@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: sim unit check trim-curve iip3 noise-check clean
+.PHONY: sim unit check trim-curve iip3 noise-check rfmode clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -27,3 +27,6 @@ noise-check:
 
 clean:
 	rm -rf build spec
+
+rfmode:
+	$(SIGNOFF) sim studies/pemrx_studies.toml rfmode --corner tt
