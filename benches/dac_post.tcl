@@ -2,7 +2,8 @@ set root [pwd]
 source [file join $root lib rf.tcl]
 source [file join $root lib dac.tcl]
 
-set fd [open [file join $env(SIGNOFF_DIR) run.sp]]
+# the drawn ratio, which lvs holds the layout to
+set fd [open [file join $root cells lna.spice]]
 set base [dac::base_units [read $fd]]
 close $fd
 

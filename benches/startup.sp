@@ -3,34 +3,37 @@ pemrx reference start-up, slow supply ramp and zero-current start
 
 vvss vss 0 0
 
-* normal operating point
-vnormal vnormal 0 dc {vdd}
-xnormal gnormal vnormal vss bias
+* normal operating point from op with ramped = 0, then a 100 us ramp from 0 V
+.param ramped=0
+bsupply vcore 0 v = ramped > 0.5 ? {vdd} * min(1, time / 100u) : {vdd}
 
-* supply from 0 V over 100 us
-vramp vramp 0 pwl(0 0 100u {vdd})
-xramp gramp vramp vss bias
+xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vcore vss sub pemrx_core
+rant ant vss 50
+rtx tx vss 50
+rrxsw rxsw vss 50
+rsub sub vss 830
 
-* operating point held at zero current, released after 1 us
-* leakage alone starts the loop 5 to 8 us later at tt, so the start is judged 2 us after release
-vzero vzero 0 dc {vdd}
-xzero gzero vzero vss bias
-xholdn xzero.ngate holdn vss vss sg13_lv_nmos w=2u l=0.13u
-xholdp xzero.pgate holdp vzero vzero sg13_lv_pmos w=4u l=0.13u
-vholdn holdn 0 pwl(0 {vdd} 1u {vdd} 1.1u 0)
-vholdp holdp 0 pwl(0 0 1u 0 1.1u {vdd})
+* zero-current start: the loop held off from 130 us at full supply, released at 135.1 us
+* leakage alone starts the loop 5 to 8 us after release at tt, so the start is judged 2 us after it
+xholdn xdut.x5.ngate holdn vss vss sg13_lv_nmos w=2u l=0.13u
+xholdp xdut.x5.pgate holdp vcore vcore sg13_lv_pmos w=4u l=0.13u
+vholdn holdn 0 pwl(0 0 130u 0 130.1u {vdd} 135u {vdd} 135.1u 0)
+vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 130.1u 0 135u 0 135.1u {vdd})
 
 .options method=gear reltol=1e-4
 .control
-tran 200n 130u
-meas tran normal find v(xnormal.nres) at=130u
-meas tran ramp find v(xramp.nres) at=130u
-meas tran zero find v(xzero.nres) at=3.1u
-meas tran zero_start find v(xzero.nres) at=0
-let ramp_ratio = ramp / normal
-let zero_ratio = zero / normal
-let zero_start_ratio = zero_start / normal
-echo "held start at $&zero_start_ratio of the normal reference current"
+op
+let normal = v(xdut.x5.nres)
+alterparam ramped = 1
+reset
+tran 200n 137.1u
+meas tran ramp find v(xdut.x5.nres) at=130u
+meas tran held find v(xdut.x5.nres) at=135u
+meas tran zero find v(xdut.x5.nres) at=137.1u
+let ramp_ratio = ramp / op1.normal
+let held_ratio = held / op1.normal
+let zero_ratio = zero / op1.normal
+echo "held at $&held_ratio of the normal reference current"
 echo "current_ratio = $&ramp_ratio"
 echo "current_ratio = $&zero_ratio"
 .endc

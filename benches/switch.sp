@@ -32,8 +32,8 @@ let are = real(v(ant))
 let aim = imag(v(ant))
 let rre = real(v(xdut.rxsw))
 let rim = imag(v(xdut.rxsw))
-let ire = real(i(l.xdut.xlg.l1))
-let iim = imag(i(l.xdut.xlg.l1))
+let ire = real(i(l.xdut.xboard.xlg.l1))
+let iim = imag(i(l.xdut.xboard.xlg.l1))
 wrdata switch.txt fr are aim rre rim ire iim
 .endc
 .end
