@@ -92,6 +92,4 @@ xs4_15 lna_d sel4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xd4_15 vdd selb4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xs4_16 lna_d sel4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xd4_16 vdd selb4 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-* wire load, source bus across 53 cascode units as the drain bus
-xw1 casc vss cparasitic c=30f
 .ends lna

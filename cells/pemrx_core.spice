@@ -10,13 +10,4 @@ x2 txen tx_on rx_on vdd vss trsw_drive
 x3 lna_g lna_s lna_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss lna
 x4 trim4 trim3 trim2 trim1 trim0 sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss trim_dac
 x5 lna_g vdd vss bias
-
-* wire loads
-xw1 ant vss cparasitic c=20f
-* pad to switch route
-xw2 rxsw vss cparasitic c=10f
-xw3 lna_g vss cparasitic c=10f
-xw4 lna_s vss cparasitic c=5f
-* drain bus across 53 cascode units
-xw5 lna_d vss cparasitic c=30f
 .ends pemrx_core

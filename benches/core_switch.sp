@@ -1,0 +1,35 @@
+pemrx_core switch in transmit, insertion loss at 2.441 GHz
+.include ../cells/coil.spice
+.include ../cells/pemrx_core.spice
+
+xdut ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub pemrx_core
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+
+* transmit, mid code
+vtxen drive 0 dc {vdd}
+rtxen drive txen 1k
+rtrim4 vss trim4 1k
+rtrim3 vdd trim3 1k
+rtrim2 vdd trim2 1k
+rtrim1 vdd trim1 1k
+rtrim0 vdd trim0 1k
+
+* lna coils and body network as in pemrx
+xlg rxsw lna_g coil l=6n
+xls lna_s vss coil l=0.4n
+xld vdd lna_d coil l=3n
+rbody sub vss 830
+
+* tx source emf 1 V, ant loaded by 50 ohm
+vtx source 0 dc 0 ac 1
+rtx source tx 50
+rant ant vss 50
+
+.control
+ac lin 1 2.441e9 2.441e9
+let il = -db(2*v(ant))
+let il_db = real(il[0])
+echo "il_db = $&il_db"
+.endc
+.end
