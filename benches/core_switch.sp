@@ -28,8 +28,7 @@ rant ant vss 50
 
 .control
 ac lin 1 2.441e9 2.441e9
-let il = -db(2*v(ant))
-let il_db = real(il[0])
+let il_db = -db(2*v(ant))
 echo "il_db = $&il_db"
 .endc
 .end

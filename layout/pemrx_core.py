@@ -96,9 +96,14 @@ BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 PORTS = "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub".split()
 
 # wide nets, um
-WIDE = {"ant": 2, "tx": 2, "rxsw": 2, "ats": 2, "ptx": 2, "ars": 2, "prx": 2,
-        "dtx": 2, "stx": 2, "drx": 2, "srx": 2, "lna_g": 2, "lna_s": 2, "casc": 2,
+WIDE = {"ant": 1, "tx": 1, "rxsw": 1, "ats": 1, "ptx": 1, "ars": 1, "prx": 1,
+        "dtx": 1, "stx": 1, "drx": 1, "srx": 1, "lna_g": 1, "lna_s": 2, "casc": 2,
         "lna_d": 2, "vdd": 2, "vss": 2, "sub": 2}
+RF = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx", "lna_g"}
+
+# spines left of the switch, so its tracks stay short
+LEFT_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx",
+             "gts", "gth", "grs", "grh", "tx_on", "rx_on", "sub"}
 TRACK = 0.5
 SPACE = 0.6
 
@@ -319,9 +324,13 @@ def finish(row):
         box("nwell", x1, y1, x2, y2)
     cursor = row.top + 1.5
     row.tracks = {}
+    previous = None
     for net in nets:
+        if previous in RF or net in RF:
+            cursor += 2 * SPACE
         row.tracks[net] = cursor + width_of(net) / 2
         cursor += width_of(net) + SPACE
+        previous = net
     row.channel_top = cursor
     for net, x, y, metal in row.stubs:
         name, _, wide = metal.partition(":")
@@ -441,22 +450,28 @@ rows_of = {}
 for row in rows:
     for net in row.tracks:
         rows_of.setdefault(net, []).append(row)
-cursor = max(r.x for r in rows) + 6.0
+right_cursor = max(r.x for r in rows) + 6.0
+left_cursor = -8.0
 spines = {}
 for net in sorted(rows_of, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n)):
     if len(rows_of[net]) > 1 or net in PORTS:
-        spines[net] = cursor + width_of(net) / 2
-        cursor += width_of(net) + SPACE + 0.4
+        pitch = width_of(net) + SPACE + (1.4 if net in RF else 0.4)
+        if net in LEFT_NETS:
+            spines[net] = left_cursor - width_of(net) / 2
+            left_cursor -= pitch
+        else:
+            spines[net] = right_cursor + width_of(net) / 2
+            right_cursor += pitch
 
 for row in rows:
     for net, centre in row.tracks.items():
         xs = [x for n, x, y, m in row.stubs if n == net]
         wide = max([float(m.partition(":")[2] or 0.29) for n, x, y, m in row.stubs if n == net])
-        right = spines.get(net, max(xs))
-        box("metal3", min(xs) - wide / 2, centre - width_of(net) / 2, right + width_of(net) / 2,
-            centre + width_of(net) / 2)
+        ends = xs + [spines[net]] if net in spines else xs
+        box("metal3", min(ends) - max(wide, width_of(net)) / 2, centre - width_of(net) / 2,
+            max(ends) + max(wide, width_of(net)) / 2, centre + width_of(net) / 2)
         if net in spines:
-            via("metal3", "metal4", right, centre, width_of(net), width_of(net))
+            via("metal3", "metal4", spines[net], centre, width_of(net), width_of(net))
 
 for net, x in spines.items():
     ys = [row.tracks[net] for row in rows_of[net]]
