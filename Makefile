@@ -1,8 +1,11 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim unit check trim-curve iip3 noise-check clean
+.PHONY: sim unit check layout layout-png trim-curve iip3 noise-check clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -11,10 +14,16 @@ sim:
 unit:
 	$(TCLSH) tests/unit.tcl
 
-check: unit
+check: unit layout
 	@status=0; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+layout:
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/pemrx_core.py
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
 
 trim-curve:
 	$(TCLSH) trim/make_curve.tcl

@@ -101,8 +101,8 @@ WIDE = {"ant": 1, "tx": 1, "rxsw": 1, "ats": 1, "ptx": 1, "ars": 1, "prx": 1,
         "lna_d": 2, "vdd": 2, "vss": 2, "sub": 2}
 RF = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx", "lna_g"}
 
-# spines left of the switch, so its tracks stay short
-LEFT_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx",
+# spines at the left, the switch's nearest, so its tracks stay short
+SWITCH_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx",
              "gts", "gth", "grs", "grh", "tx_on", "rx_on", "sub"}
 TRACK = 0.5
 SPACE = 0.6
@@ -403,13 +403,15 @@ for bit in range(4, -1, -1):
 mos_row(new_row("logic", True), DRIVERS + buffers)
 
 # trim bypass mims
-row = new_row("dac mims", True)
-for bit in range(4, -1, -1):
-    row.mim("cmim", DAC_MIM_SIDES[bit], "selb%d" % bit, "vss")
-    row.mim("cmim", DAC_MIM_SIDES[bit], "sel%d" % bit, "vss")
-for name, kind, side, plus, minus in BIAS_MIMS:
-    row.mim(kind, side, plus, minus)
-finish(row)
+for bits in ((4, 3), (2, 1, 0)):
+    row = new_row("dac mims", True)
+    for bit in bits:
+        row.mim("cmim", DAC_MIM_SIDES[bit], "selb%d" % bit, "vss")
+        row.mim("cmim", DAC_MIM_SIDES[bit], "sel%d" % bit, "vss")
+    if bit == 0:
+        for name, kind, side, plus, minus in BIAS_MIMS:
+            row.mim(kind, side, plus, minus)
+    finish(row)
 
 # bias mirror
 units = []
@@ -450,18 +452,13 @@ rows_of = {}
 for row in rows:
     for net in row.tracks:
         rows_of.setdefault(net, []).append(row)
-right_cursor = max(r.x for r in rows) + 6.0
-left_cursor = -8.0
+cursor = -8.0
 spines = {}
-for net in sorted(rows_of, key=lambda n: (n not in PORTS, PORTS.index(n) if n in PORTS else 0, n)):
+for net in sorted(rows_of, key=lambda n: (n not in SWITCH_NETS, n not in PORTS,
+                                          PORTS.index(n) if n in PORTS else 0, n)):
     if len(rows_of[net]) > 1 or net in PORTS:
-        pitch = width_of(net) + SPACE + (1.4 if net in RF else 0.4)
-        if net in LEFT_NETS:
-            spines[net] = left_cursor - width_of(net) / 2
-            left_cursor -= pitch
-        else:
-            spines[net] = right_cursor + width_of(net) / 2
-            right_cursor += pitch
+        spines[net] = cursor - width_of(net) / 2
+        cursor -= width_of(net) + SPACE + (1.4 if net in RF else 0.4)
 
 for row in rows:
     for net, centre in row.tracks.items():
