@@ -55,7 +55,7 @@ BUFFER_PMOS = 2
 BUFFER_NMOS = 1
 DAC_MIM_SIDES = {4: 69, 3: 49, 2: 35, 1: 24, 0: 17}
 
-# lna input device, split in two halves for taps within latch-up reach
+# lna input device, 80 fingers of 5 um in two halves, for taps within latch-up reach
 INPUT = [
     ("m1a", "nmos", 200, 0.13, 40, "casc", "lna_g", "lna_s"),
     ("m1b", "nmos", 200, 0.13, 40, "casc", "lna_g", "lna_s"),
@@ -65,30 +65,31 @@ INPUT = [
 UNIT_WIDTH = 4
 UNIT_LENGTH = 0.3
 
-# common-centroid map of the cascode array, point symmetric about its centre
+# common-centroid map of the cascode array, point symmetric about the centre unit
 # b base, s/d steering to load or supply with the bit after it, x dummy
 CASCODE_MAP = [
-    "x d4 s3 b x s3 d4 d3 b s4 x s2 d2 s1 d4 s4 b b d3 b b d3 b x",
-    "x b s4 s4 s2 s4 b d4 d1 s3 s4 s0 b d4 d3 b s3 s4 d4 d2 d4 d4 s4 x",
-    "x s4 d4 d4 d2 d4 s4 s3 b d3 d4 b d0 s4 s3 d1 d4 b s4 s2 s4 s4 b x",
-    "x b d3 b b d3 b b s4 d4 s1 d2 s2 x s4 b d3 d4 s3 x b s3 d4 x",
+    "x d4 d3 s4 s4 s2 d4 d4 d3 s4 s4 s1 d3 d4 b s3 s2 d1 d4 d4 b b s3 d2 d4 d4 b b x",
+    "x s4 s3 b b d3 s4 s4 s3 b b d2 s4 s0 b d0 s4 d2 b b s3 s4 s4 d3 b b s3 s4 x",
+    "x b b d4 d4 d2 s3 b b d4 d4 d1 s2 s3 b d4 d3 s1 s4 s4 d3 d4 d4 s2 s4 s4 d3 d4 x",
 ]
 
-# bias: pmos mirror and nmos pair, one unit each, common centroid with dummies
+# bias: pmos mirror 1:1:1 and the nmos loop, one unit each, common centroid with dummies
 BIAS_PMOS_UNIT = (4, 1.0)
-BIAS_PMOS_MAP = "x p3 p1 p3 p2 p3 p3 p2 p3 p1 p3 x"
+BIAS_PMOS_MAP = ("x p1 p2 p3 p3 p2 p1 p1 p2 p3 p3 p2 p1 "
+                 "p1 p2 p3 p3 p2 p1 p1 p2 p3 p3 p2 p1 x")
 BIAS_PMOS_NETS = {"p1": ("ngate", "pgate"), "p2": ("pgate", "pgate"), "p3": ("vmir", "pgate")}
-BIAS_NMOS_UNIT = (4, 1.0)
-BIAS_NMOS_MAP = "x n2 n2 n1 n2 n2 x"
+# nmos unit is the input device's finger
+BIAS_NMOS_UNIT = (5, 0.13)
+BIAS_NMOS_MAP = "x n2 n2 n2 n2 n2 n2 n2 n2 n1 n2 n2 n2 n2 n2 n2 n2 n2 x"
 BIAS_NMOS_NETS = {"n1": ("ngate", "ngate", "vss"), "n2": ("pgate", "ngate", "nres")}
 BIAS_OTHERS = [
     ("mps", "pmos", 0.5, 10, 1, "kick", "vss", "vdd"),
     ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "vss"),
     ("mst", "nmos", 1, 0.13, 1, "pgate", "kick", "vss"),
-    ("mmr", "nmos", 18.2, 0.13, 4, "vmir", "vmir", "vss"),
+    ("mmr", "nmos", 5, 0.13, 1, "vmir", "vmir", "vss"),
 ]
 BIAS_RESISTORS = [
-    ("r1", "rppd", 2, 8, "vss", "nres"),
+    ("r1", "rppd", 2, 14, "vss", "nres"),
     ("rg", "rppd", 1, 30, "vmir", "lna_g"),
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
@@ -418,10 +419,13 @@ units = []
 for unit in BIAS_PMOS_MAP.split():
     drain, gate = BIAS_PMOS_NETS.get(unit, ("vdd", "vdd"))
     units.append((unit, "pmos", BIAS_PMOS_UNIT[0], BIAS_PMOS_UNIT[1], 1, drain, gate, "vdd"))
+mos_row(new_row("bias pmos", True), units, tap_every=8)
+
+units = []
 for unit in BIAS_NMOS_MAP.split():
     drain, gate, source = BIAS_NMOS_NETS.get(unit, ("vss", "vss", "vss"))
     units.append((unit, "nmos", BIAS_NMOS_UNIT[0], BIAS_NMOS_UNIT[1], 1, drain, gate, source))
-mos_row(new_row("bias", True), units + BIAS_OTHERS, tap_every=8)
+mos_row(new_row("bias nmos", True), units + BIAS_OTHERS, tap_every=8)
 
 row = new_row("bias resistors", True)
 for name, kind, width, length, bottom, top_net in BIAS_RESISTORS:
