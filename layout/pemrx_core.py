@@ -1,9 +1,11 @@
 import os
 import pya
 
-# switch ring, um
-RING_INNER = 44.0
+# switch contact ring, inner sides and width in um, tap area in um2
+RING_LENGTH = 50.0
+RING_HEIGHT = 15.0
 RING_WIDTH = 2.0
+RING_TAP_AREA = 2 * RING_WIDTH * (RING_LENGTH + RING_HEIGHT + 2 * RING_WIDTH)
 
 # mos: name, model, total width, length, fingers, drain, gate, source
 SWITCH = [
@@ -364,8 +366,7 @@ for name, kind, width, length, fingers, drain, gate, source in SWITCH:
     row.mos(kind, width, length, fingers, drain, gate, source)
     row.gap(1.0)
 ring_x, ring_y = 0.0, row.y - RING_WIDTH - 1.5
-RING_LENGTH = row.x + 0.5 - RING_WIDTH
-RING_HEIGHT = row.top + 1.0 - row.y + 1.5
+assert row.x + 0.5 <= RING_WIDTH + RING_LENGTH and row.top + 1.0 <= ring_y + RING_WIDTH + RING_HEIGHT
 outer_x, outer_y = RING_LENGTH + 2 * RING_WIDTH, RING_HEIGHT + 2 * RING_WIDTH
 place("ptap1", ring_x, ring_y, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
 place("ptap1", ring_x, ring_y + outer_y - RING_WIDTH, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
@@ -484,5 +485,6 @@ for net, x in spines.items():
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/pemrx_core.gds")
 bounds = top.dbbox()
-print("pemrx_core %.1f x %.1f um, %.0f um2, ring inner %.2f x %.2f um, ring width %.2f um"
-      % (bounds.width(), bounds.height(), bounds.area(), RING_LENGTH, RING_HEIGHT, RING_WIDTH))
+print("pemrx_core %.1f x %.1f um, %.0f um2, ring inner %.2f x %.2f um, width %.2f um, taps %.1f um2"
+      % (bounds.width(), bounds.height(), bounds.area(), RING_LENGTH, RING_HEIGHT, RING_WIDTH,
+         RING_TAP_AREA))

@@ -3,9 +3,6 @@ import pya
 view = pya.LayoutView()
 view.load_layout("build/layout/pemrx_core.gds", "sg13g2")
 view.max_hier()
-for name in ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
-             "MIM", "DIGITALID", "NWell"):
-    pass
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
