@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 
-.PHONY: sim unit check trim-curve iip3 noise-check clean
+.PHONY: sim unit check trim-curve trim-cases crossings iip3 noise-check clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -18,6 +18,12 @@ check: unit
 
 trim-curve:
 	$(TCLSH) trim/make_curve.tcl
+
+trim-cases:
+	$(TCLSH) trim/make_cases.tcl
+
+crossings:
+	$(TCLSH) crossings/crossings.tcl
 
 iip3:
 	$(SIGNOFF) sim signoff/pemrx.toml iip3 --corner tt
