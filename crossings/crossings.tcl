@@ -128,9 +128,7 @@ foreach {corner description} $crossings {
             if {$name ni $expected} continue
             set value ""
             set limit ""
-            if {![regexp {^(\S+)( \S+)? \(([^)]*)\) at } $detail -> value unit limit]} {
-                set value $detail
-            }
+            set measured [regexp {^(\S+)( \S+)? \(([^)]*)\) at } $detail -> value unit limit]
             set result FAIL
             if {[string match "met*" $status]} {
                 set result pass
@@ -143,10 +141,14 @@ foreach {corner description} $crossings {
             if {[dict exists $rows $name unit]} {
                 set unit [dict get $rows $name unit]
             }
-            lappend results [list $corner $block $name $figure $limit [string trim "$value $unit"] $result $command $netlist]
-            if {$result eq "FAIL"} {
-                lappend failures "$corner $bench: row $name $status, $figure = $value $unit ($limit)"
+            if {!$measured} {
+                set result FAIL
+                set value none
+                lappend failures "$corner $bench: row $name $status, $detail"
+            } elseif {$result eq "FAIL"} {
+                lappend failures "$corner $bench: row $name $status, $figure = [string trim "$value $unit"] ($limit)"
             }
+            lappend results [list $corner $block $name $figure $limit [string trim "$value [expr {$measured ? $unit : {}}]"] $result $command $netlist]
         }
         foreach name $expected {
             if {$name ni $printed} {
