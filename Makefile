@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim unit check layout layout-png trim-curve iip3 noise-check rfmode clean
+.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 noise-check rfmode clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -27,6 +27,12 @@ layout-png: layout
 
 trim-curve:
 	$(TCLSH) trim/make_curve.tcl
+
+trim-cases:
+	$(TCLSH) trim/make_cases.tcl
+
+crossings:
+	$(TCLSH) crossings/crossings.tcl
 
 iip3:
 	$(SIGNOFF) sim signoff/pemrx.toml iip3 --corner tt
