@@ -7,15 +7,21 @@ xboard rxsw lna_g lna_s lna_d out vdd vss sub pemrx_board
 
 * everything outside the drawn core, so that a bench can hold the core at its top level
 .subckt pemrx_board rxsw lna_g lna_s lna_d out vdd vss sub
-xlg rxsw lna_g coil l=6n
+* lg 9 nH tunes the extracted input device, whose gate carries less charge than the
+* pre-layout model's estimate
+xlg rxsw lna_g coil l=9n
 xls lna_s vss coil l=0.4n
-xld vdd lna_d coil l=4n
+xld vdd lna_d coil l=3.1n
 
-* output match, series mim into 50 ohm, 0.86 pF with ld for about 95 ohm at the drain
-xcm lna_d out cap_cmim w=24u l=24u
+* output match, series mim into 50 ohm, 1.1 pF with ld
+xcm lna_d out cap_cmim w=27u l=27u
 
 * output pad dc return, 2 kohm, so the port is not lossless below the band
 xrout out vss vss rppd w=1u l=7.7u b=0
+* output snubber, 0.1 pF and 100 ohm, takes mu above 1 near 10 GHz where the drawn cascode
+* node couples lna_d back to lna_s, and costs 0.1 dB in the band
+xcsn out snub cap_cmim w=8u l=8u
+xrsn snub vss vss rppd w=2u l=0.8u b=0
 
 * switch ring 60 um a side, 2 um wide, substrate 20 ohm cm
 * first guess: r_body = rho/(4*side) = 0.2/(4*60e-6) = 833 ohm
