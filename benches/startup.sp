@@ -11,7 +11,7 @@ xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vcore vss sub pemrx_cor
 rant ant vss 50
 rtx tx vss 50
 rrxsw rxsw vss 50
-rsub sub vss 830
+rsub sub vss 1.5k
 
 * zero-current start: the loop held off from 130 us at full supply, released at 135.1 us
 * leakage alone starts the loop 5 to 8 us after release at tt, so the start is judged 2 us after it

@@ -23,7 +23,9 @@ xrout out vss vss rppd w=1u l=7.7u b=0
 xcsn out snub cap_cmim w=8u l=8u
 xrsn snub vss vss rppd w=2u l=0.8u b=0
 
-* switch ring 60 um a side, 2 um wide, substrate 20 ohm cm
-* first guess: r_body = rho/(4*side) = 0.2/(4*60e-6) = 833 ohm
-rbody sub vss 830
+* body network of the switch, from the drawn contact ring (ring_length and ring_height in
+* layout/pemrx_core.py) on a 20 ohm cm substrate, through the ring's inner perimeter:
+* r_body = rho / (2 (ring_length + ring_height)) = 0.2 / (2 (50e-6 + 15e-6)) = 1538 ohm
+.param ring_length=50u ring_height=15u substrate_rho=0.2
+rbody sub vss {substrate_rho / (2 * (ring_length + ring_height))}
 .ends pemrx_board
