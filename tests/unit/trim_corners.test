@@ -89,13 +89,13 @@ test trim-corner-garbled {a garbled curve row fails} -body {
 test trim-corner-beyond-high {a part 4 dB under typical at mid code clamps to 31} -body {
     set gain_mid [expr {[dict get $typical 15] - 4.0}]
     lassign [trim::pick $typical $gain_mid] code predicted clamp
-    list $code $clamp [expected_clamp $typical $gain_mid] [format %.4f $predicted]
-} -result {31 high {31 high} 11.4314}
+    list $code $clamp [expected_clamp $typical $gain_mid] [expr {abs($predicted - ([dict get $typical 31] - 4.0)) < 1e-9}]
+} -result {31 high {31 high} 1}
 
 test trim-corner-beyond-low {a part 5 dB over typical at mid code clamps to 0} -body {
     set gain_mid [expr {[dict get $typical 15] + 5.0}]
     lassign [trim::pick $typical $gain_mid] code predicted clamp
-    list $code $clamp [expected_clamp $typical $gain_mid] [format %.4f $predicted]
-} -result {0 low {0 low} 12.6202}
+    list $code $clamp [expected_clamp $typical $gain_mid] [expr {abs($predicted - ([dict get $typical 0] + 5.0)) < 1e-9}]
+} -result {0 low {0 low} 1}
 
 cleanupTests
