@@ -43,11 +43,11 @@ proc columns {file count} {
 
 # chosen widths from the cell, r_body from the body network of pemrx
 set netlist [slurp $env(SIGNOFF_NETLIST)]
-if {![regexp -line {^\.subckt\s+trsw\s.*\mwser=([0-9.]+)u} $netlist -> chosen]} {
-    error "no wser default on the trsw subcircuit"
+if {![regexp -line {^\.subckt\s+trsw\s.*\mseries_width=([0-9.]+)u} $netlist -> chosen]} {
+    error "no series_width default on the trsw subcircuit"
 }
-if {![regexp -line {^\.subckt\s+trsw\s.*\mwsh=([0-9.]+)u} $netlist -> shunt]} {
-    error "no wsh default on the trsw subcircuit"
+if {![regexp -line {^\.subckt\s+trsw\s.*\mshunt_width=([0-9.]+)u} $netlist -> shunt]} {
+    error "no shunt_width default on the trsw subcircuit"
 }
 if {![regexp -line {^\s*rbody\s+sub\s+vss\s+([0-9.eE+-]+)\s*$} [slurp [file join $root cells pemrx.spice]] -> rbody]} {
     error "no rbody line in cells/pemrx.spice"
@@ -116,7 +116,7 @@ set deck $header
 lappend deck "vsupply vdd 0 {vdd}"
 foreach w $sweep {
     set body [expr {$rbody * $chosen / $w}]
-    lappend deck "x$w ant$w tx$w rx$w txon$w rxon$w 0 sub$w trsw wser=${w}u" \
+    lappend deck "x$w ant$w tx$w rx$w txon$w rxon$w 0 sub$w trsw series_width=${w}u" \
         "rbody$w sub$w 0 $body" "rtxon$w vdd txon$w 1k" "rrxon$w 0 rxon$w 1k" \
         "vtx$w source$w 0 dc 0 ac 1" "rtx$w source$w tx$w 50" "rant$w ant$w 0 50" "rrx$w rx$w 0 50"
 }

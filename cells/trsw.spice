@@ -1,10 +1,35 @@
-.subckt trsw ant tx rxsw tx_on rx_on vss sub wser=240u wsh=60u
+.subckt trsw ant tx rxsw tx_on rx_on vss sub series_width=240u shunt_width=60u
 
 * tx arm
 * series width from the width study, the loss minimum with isolation above 20 dB
-xmts ats gts ptx sub sg13_lv_nmos w={wser} l=0.13u ng=20
+* every switch device is written finger by finger, as extraction returns it
+xmts1 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts2 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts3 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts4 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts5 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts6 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts7 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts8 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts9 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts10 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts11 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts12 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts13 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts14 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts15 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts16 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts17 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts18 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts19 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts20 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
 * shunt off in transmit, kept narrow so its off capacitance barely loads the tx path
-xmth dtx gth stx sub sg13_lv_nmos w={wsh} l=0.13u ng=6
+xmth1 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth2 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth3 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth4 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth5 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth6 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcta ant ats sub cap_rfcmim w=70u l=70u
 xctp ptx tx sub cap_rfcmim w=70u l=70u
 xctd ptx dtx sub cap_rfcmim w=70u l=70u
@@ -20,9 +45,33 @@ xrdtx tx_on dtx sub rhigh w=0.5u l=76u b=0
 xrstx tx_on stx sub rhigh w=0.5u l=76u b=0
 
 * rx arm
-xmrs ars grs prx sub sg13_lv_nmos w={wser} l=0.13u ng=20
+xmrs1 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs2 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs3 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs4 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs5 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs6 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs7 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs8 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs9 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs10 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs11 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs12 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs13 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs14 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs15 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs16 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs17 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs18 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs19 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs20 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
 * shunt on in transmit, sets the isolation
-xmrh drx grh srx sub sg13_lv_nmos w={wsh} l=0.13u ng=6
+xmrh1 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh2 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh3 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh4 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh5 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh6 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcra ant ars sub cap_rfcmim w=70u l=70u
 xcrp prx rxsw sub cap_rfcmim w=70u l=70u
 xcrd prx drx sub cap_rfcmim w=70u l=70u
