@@ -36,6 +36,7 @@ foreach power $powers index {1 2 3 4 5} {
     if {$power != $stress_power} continue
     foreach {name columns} $devices {
         lassign $columns d g s
+        set terminals {}
         set vds {}
         set vgd {}
         set vdb {}
@@ -44,6 +45,7 @@ foreach power $powers index {1 2 3 4 5} {
             set vg [lindex $row [expr {$g + 1}]]
             set vs [lindex $row [expr {$s + 1}]]
             set vb [lindex $row 14]
+            lappend terminals [list $vd $vg $vs $vb]
             lappend vds [expr {$vd - $vs}]
             lappend vgd [expr {$vg - $vd}] [expr {$vg - $vs}]
             lappend vdb [expr {$vd - $vb}] [expr {$vs - $vb}]
@@ -51,10 +53,15 @@ foreach power $powers index {1 2 3 4 5} {
         foreach kind {vds vgd vdb} {
             set peak($kind,$name) [expr {max($peak($kind,$name), [p1db::peak [set $kind]])}]
         }
+        set stress($name) [p1db::stress $terminals]
     }
 }
 
 puts [format "ip1db_dbm = %.3f" [p1db::compression_point $powers $gains]]
 foreach {name -} $devices {
     foreach kind {vds vgd vdb} { puts [format "%s_%s_peak = %.4f" $kind $name $peak($kind,$name)] }
+    puts [format "device_voltage_%s = %.4f" $name $stress($name)]
 }
+set worst {}
+foreach {name -} $devices { lappend worst $stress($name) }
+puts [format "device_voltage_peak = %.4f" [rf::worst_max $worst]]

@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root lib rf.tcl]
 source [file join $root lib trim.tcl]
 source [file join $root lib rf_noise.tcl]
+source [file join $root lib spice.tcl]
 
 set run $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
@@ -37,18 +38,7 @@ proc write_deck {name code analyses} {
 }
 
 proc simulate {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] $deck >& $log} message]} {
-        fail "ngspice failed on $deck: $message"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|fatal|singular matrix|timestep too small|run simulation\(s\) aborted} $line]} {
-            fail "ngspice reports '$line' in $log"
-        }
-    }
+    if {[catch {spice::run $deck} message]} { fail $message }
 }
 
 # one gain measurement at mid code

@@ -1,5 +1,7 @@
 set root [pwd]
+source [file join $root lib rf.tcl]
 source [file join $root lib width.tcl]
+source [file join $root lib spice.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { error "$name is not set" }
@@ -15,128 +17,320 @@ proc slurp {file} {
     return $text
 }
 
-proc simulate {run name deck} {
-    set file [file join $run $name.sp]
-    set fd [open $file w]
-    puts $fd $deck
-    close $fd
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b $file >& [file join $run $name.log]}]
-    cd $here
-    if {$failed} { error "ngspice failed on $name, see [file join $run $name.log]" }
-    set log [slurp [file join $run $name.log]]
-    if {[regexp -nocase {\merror\M} $log]} { error "ngspice reported an error in $name.log" }
-}
-
-proc columns {file count} {
-    set rows {}
-    foreach line [split [slurp $file] \n] {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != $count} { error "$file: expected $count columns in '$line'" }
-        foreach field $line { width::number $field "field in $file" }
-        lappend rows $line
+# worst of the channels in each data row: 20 log10 of 2 v, so a 1 V emf gives the loss and the isolation
+proc worst_loss {file} {
+    set worst ""
+    foreach row [rf::read_columns $file 2] {
+        set loss [rf::loss_db [expr {2.0 * [lindex $row 1]}]]
+        if {$worst eq "" || $loss > $worst} { set worst $loss }
     }
-    if {![llength $rows]} { error "$file holds no data" }
-    return $rows
+    return $worst
 }
 
-# chosen widths from the cell, r_body from the body network of pemrx
-set netlist [slurp $env(SIGNOFF_NETLIST)]
-if {![regexp -line {^\.subckt\s+trsw\s.*\mseries_width=([0-9.]+)u} $netlist -> chosen]} {
-    error "no series_width default on the trsw subcircuit"
+# drawn width from the netlist under test, the switch itself from the cell
+set chosen [width::series_width [slurp $env(SIGNOFF_NETLIST)]]
+set cell_file [file join $root cells trsw.spice]
+set lines [width::netlist_lines [slurp $cell_file]]
+set header [lsearch -inline -regexp -nocase $lines {^\.subckt\s+trsw\s}]
+if {$header eq ""} { error "no trsw subcircuit in $cell_file" }
+set ports {}
+set defaults {}
+foreach field [lrange $header 2 end] {
+    if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
+        dict set defaults $key [width::spice_value $value]
+    } else {
+        lappend ports $field
+    }
 }
-if {![regexp -line {^\.subckt\s+trsw\s.*\mshunt_width=([0-9.]+)u} $netlist -> shunt]} {
-    error "no shunt_width default on the trsw subcircuit"
-}
+if {$ports ne {ant tx rxsw tx_on rx_on vss sub}} { error "unexpected trsw ports: $ports" }
 if {![regexp -line {^\s*rbody\s+sub\s+vss\s+([0-9.eE+-]+)\s*$} [slurp [file join $root cells pemrx.spice]] -> rbody]} {
     error "no rbody line in cells/pemrx.spice"
 }
 width::positive $rbody rbody
 
+# cell contents: fingers grouped by device, resistors by geometry, capacitors kept as drawn
+set devices {}
+set labels {}
+set resistors {}
+set capacitors {}
+set inside 0
+foreach line $lines {
+    if {$line eq $header} { set inside 1; continue }
+    if {!$inside} continue
+    if {[regexp -nocase {^\.ends} $line]} break
+    set model [string tolower [lindex $line 5]]
+    if {$model eq "sg13_lv_nmos"} {
+        dict lappend devices [lrange $line 1 4] [lrange $line 6 end]
+        if {![dict exists $labels [lrange $line 1 4]]} {
+            dict set labels [lrange $line 1 4] [regsub {\d+$} [lindex $line 0] ""]
+        }
+        continue
+    }
+    set model [string tolower [lindex $line 4]]
+    if {$model in {cap_rfcmim cap_cmim}} {
+        lappend capacitors $line
+    } elseif {$model in {rhigh rppd rsil}} {
+        lappend resistors [list [lindex $line 0] [lrange $line 1 3] [lrange $line 4 end]]
+    } else {
+        error "trsw holds an element the width study does not model: '$line'"
+    }
+}
+
+# a device is on in transmit when its gate resistor goes to tx_on; series devices scale with series_width
+set plan {}
+foreach {nodes fingers} $devices {
+    set gate [lindex $nodes 1]
+    set rail ""
+    foreach resistor $resistors {
+        lassign [lindex $resistor 1] a b
+        if {$a eq $gate} { set rail $b }
+        if {$b eq $gate} { set rail $a }
+    }
+    if {$rail ni {tx_on rx_on}} { error "gate $gate has no resistor to tx_on or rx_on" }
+    set state [expr {$rail eq "tx_on" ? "on" : "off"}]
+    set scaled [string match *series_width* $fingers]
+    dict set plan $nodes [list $state $scaled $fingers]
+}
+
+set frequencies {2.402e9 2.441e9 2.480e9}
 set frequency 2.441e9
 set omega [expr {2.0 * acos(-1) * $frequency}]
-set header [list "width study arm" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\""]
+set fit_widths {40 60 90 135 200 300 450 640}
+set pairs {{0 1} {0 2} {0 3} {1 2} {1 3} {2 3}}
 
-# one arm device at six widths, on and off, body grounded
-set widths {50 100 150 200 300 400}
-set deck $header
-lappend deck "vsupply vdd 0 {vdd}"
-set probes {}
-foreach w $widths {
-    lappend deck "xon$w don$w gon$w son$w 0 sg13_lv_nmos w=${w}u l=0.13u ng=20" \
-        "rgon$w vdd gon$w 20k" "vdon$w don$w 0 dc 0 ac 1" "vson$w son$w 0 dc 0" \
-        "xoff$w doff$w goff$w soff$w 0 sg13_lv_nmos w=${w}u l=0.13u ng=20" \
-        "rgoff$w 0 goff$w 20k" "vdoff$w doff$w 0 dc {vdd} ac 1" "vsoff$w soff$w 0 dc {vdd}"
+# fingers of one device with its widths set, on test nodes
+proc finger_lines {prefix nodes fingers values} {
+    set out {}
+    set index 0
+    foreach params $fingers {
+        foreach {key value} $values { regsub -all "\\m$key\\M" $params "($value)" params }
+        lappend out "x${prefix}f[incr index] $nodes sg13_lv_nmos $params"
+    }
+    return $out
 }
-lappend deck "xcm mim 0 0 cap_rfcmim w=70u l=70u" "vmim mim 0 dc 0 ac 1"
-lappend deck ".options method=gear reltol=1e-4" ".control" "set wr_singlescale" "ac lin 1 $frequency $frequency"
-foreach w $widths {
-    lappend deck "let a$w = i(vdon$w)" "let b$w = i(vson$w)" "let c$w = i(vdoff$w)" "let d$w = i(vsoff$w)"
-    lappend deck "wrdata arm$w.txt real(a$w) imag(a$w) real(b$w) imag(b$w) real(c$w) imag(c$w) real(d$w) imag(d$w)"
-}
-lappend deck "let m = i(vmim)" "wrdata mim.txt real(m) imag(m)" ".endc" ".end"
-simulate $run arm [join $deck \n]
 
-set conductance {}
-set coff {}
-set cjoff {}
-set cjon {}
-foreach w $widths {
-    lassign [lindex [columns [file join $run arm$w.txt] 9] 0] - ar ai br bi cr ci dr di
-    set rs [expr {$br / ($br * $br + $bi * $bi)}]
-    if {$rs <= 0} { error "no on resistance at $w um" }
-    lappend conductance [expr {1.0 / $rs}]
-    lappend coff [expr {$di / $omega}]
-    lappend cjoff [expr {-($ci + $di) / $omega}]
-    lappend cjon [expr {-($ai + $bi) / $omega}]
+# one device on, off, driven at d, g and s in turn; every terminal held by a source that measures its current
+proc drive_lines {prefix fingers values} {
+    set out {}
+    foreach state {on off} {
+        set supply "{vdd}"
+        set bias [expr {$state eq "on" ? [list 0 $supply 0 0] : [list $supply 0 $supply 0]}]
+        foreach drive {0 1 2} {
+            set copy $prefix$state$drive
+            set nodes {}
+            foreach terminal {0 1 2 3} {
+                set ac [expr {$terminal == $drive ? " ac 1" : ""}]
+                lappend out "v${copy}t$terminal ${copy}t$terminal 0 dc [lindex $bias $terminal]$ac"
+                lappend nodes ${copy}t$terminal
+            }
+            lappend out {*}[finger_lines $copy $nodes $fingers $values]
+        }
+    }
+    return $out
 }
-set ron_w [expr {1.0 / [width::slope $widths $conductance]}]
-set coff_w [width::slope $widths $coff]
-set cj_w [width::slope $widths $cjoff]
-set cj_on_w [width::slope $widths $cjon]
-lassign [lindex [columns [file join $run mim.txt] 3] 0] - - mi
-set cmim [expr {-$mi / $omega}]
-foreach {value what} [list $coff_w "off capacitance" $cj_w "junction capacitance" $cmim "mim capacitance"] {
-    if {$value <= 0} { error "$what per width is not positive: $value" }
+
+# fit and transistor-level sweep in one run
+set deck [list "width study" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$cell_file\"" "vsupply vdd 0 {vdd}"]
+set series_fingers ""
+set shunt_fingers ""
+dict for {nodes entry} $plan {
+    lassign $entry state scaled fingers
+    if {$scaled} { set series_fingers $fingers } else { set shunt_fingers $fingers }
 }
-puts [format "fit: ron %.0f ohm um, coff %.3f fF/um, junction off %.3f fF/um, on %.3f fF/um, mim %.2f pF" \
-    $ron_w [expr {$coff_w * 1e15}] [expr {$cj_w * 1e15}] [expr {$cj_on_w * 1e15}] [expr {$cmim * 1e12}]]
+if {$series_fingers eq "" || $shunt_fingers eq ""} { error "trsw needs series and shunt devices" }
+foreach w $fit_widths {
+    lappend deck {*}[drive_lines series$w $series_fingers [dict replace $defaults series_width ${w}e-6]]
+}
+lappend deck {*}[drive_lines shunt $shunt_fingers $defaults]
+set geometries [lsort -unique [lmap resistor $resistors { lindex $resistor 2 }]]
+set index 0
+foreach geometry $geometries {
+    incr index
+    lappend deck "vres${index}a res${index}a 0 dc 0 ac 1" "vres${index}b res${index}b 0 dc 0" \
+        "vres${index}c res${index}c 0 dc 0" "xres$index res${index}a res${index}b res${index}c $geometry"
+}
 
-# equivalent circuit of the switch in transmit, r_body scaled as 1/w from the chosen width
-set params [dict create ron_w $ron_w coff_w $coff_w cj_w $cj_w cj_on_w $cj_on_w wsh $shunt \
-    cmim $cmim rbody $rbody wref $chosen frequency $frequency]
-lassign [width::optimum $params 20.0] w_opt il_opt iso_opt
-puts [format "model: least loss %.3f dB at %.1f um, isolation %.2f dB" $il_opt $w_opt $iso_opt]
-
-# transistor-level switch over width, the chosen width among them
-set sweep {}
-foreach factor {0.5 0.7 1.0 1.4 2.0} { lappend sweep [expr {round($chosen * $factor)}] }
-set deck $header
-lappend deck "vsupply vdd 0 {vdd}"
+set sweep [width::grid $chosen [expr {$chosen / 2.0}] [expr {$chosen * 2.0}] 1.05]
 foreach w $sweep {
-    set body [expr {$rbody * $chosen / $w}]
-    lappend deck "x$w ant$w tx$w rx$w txon$w rxon$w 0 sub$w trsw series_width=${w}u" \
-        "rbody$w sub$w 0 $body" "rtxon$w vdd txon$w 1k" "rrxon$w 0 rxon$w 1k" \
-        "vtx$w source$w 0 dc 0 ac 1" "rtx$w source$w tx$w 50" "rant$w ant$w 0 50" "rrx$w rx$w 0 50"
+    set k [string map {. p} $w]
+    lappend deck "xs$k ant$k tx$k rx$k txon$k rxon$k 0 sub$k trsw series_width=${w}u" \
+        "rbody$k sub$k 0 [expr {$rbody * $chosen / $w}]" "rtxon$k vdd txon$k 1k" "rrxon$k 0 rxon$k 1k" \
+        "vtx$k source$k 0 dc 0 ac 1" "rtx$k source$k tx$k 50" "rant$k ant$k 0 50" "rrx$k rx$k 0 50"
 }
+
 lappend deck ".options method=gear reltol=1e-4" ".control" "set wr_singlescale" "ac lin 3 2.402e9 2.480e9"
-foreach w $sweep { lappend deck "let t$w = mag(v(ant$w))" "wrdata sweep$w.txt t$w" }
+set copies {}
+foreach w $fit_widths { lappend copies series$w }
+lappend copies shunt
+foreach copy $copies {
+    foreach state {on off} {
+        foreach drive {0 1 2} {
+            set name $copy$state$drive
+            set vectors {}
+            foreach terminal {0 1 2 3} {
+                lappend vectors "real(i(v${name}t$terminal))" "imag(i(v${name}t$terminal))"
+            }
+            lappend deck "wrdata fit_$name.txt [join $vectors]"
+        }
+    }
+}
+for {set i 1} {$i <= $index} {incr i} {
+    lappend deck "wrdata fit_res$i.txt real(i(vres${i}b)) imag(i(vres${i}b)) real(i(vres${i}c)) imag(i(vres${i}c))"
+}
+foreach w $sweep {
+    set k [string map {. p} $w]
+    lappend deck "let t$k = mag(v(ant$k))" "let r$k = mag(v(rx$k))" "wrdata sweep_$k.txt t$k" "wrdata sweep_iso_$k.txt r$k"
+}
 lappend deck ".endc" ".end"
-simulate $run sweep [join $deck \n]
+spice::run [spice::write_deck [file join $run fit.sp] $deck]
+
+# element admittance between terminals a and b is the current into the source at a with b driven
+proc admittances {copy} {
+    global run
+    set y {}
+    foreach drive {0 1 2} {
+        set rows [rf::read_columns [file join $run fit_$copy$drive.txt] 9]
+        if {[llength $rows] != 3} { error "fit_$copy$drive.txt holds [llength $rows] frequencies, not 3" }
+        set row [lindex $rows 1]
+        foreach terminal {0 1 2 3} {
+            dict set y $terminal,$drive [list [lindex $row [expr {2 * $terminal + 1}]] [lindex $row [expr {2 * $terminal + 2}]]]
+        }
+    }
+    set elements {}
+    foreach pair $::pairs {
+        lassign $pair a b
+        set values {}
+        foreach {i j} [list $a $b $b $a] {
+            if {$j <= 2} { lappend values [dict get $y $i,$j] }
+        }
+        set g 0.0
+        set c 0.0
+        foreach value $values {
+            set g [expr {$g + [lindex $value 0] / [llength $values]}]
+            set c [expr {$c + [lindex $value 1] / $::omega / [llength $values]}]
+        }
+        lappend elements $g $c
+    }
+    return $elements
+}
+
+# fitted elements of the series device against width, and of the shunt at its own width
+set fit {}
+foreach state {on off} {
+    set columns {}
+    foreach w $fit_widths { lappend columns [admittances series$w$state] }
+    set lines_fit {}
+    for {set e 0} {$e < 12} {incr e} {
+        lappend lines_fit [width::line $fit_widths [lmap column $columns { lindex $column $e }]]
+    }
+    dict set fit series $state $lines_fit
+    dict set fit shunt $state [admittances shunt$state]
+}
+# element e of pair p is 2p for conductance and 2p + 1 for capacitance; pairs run dg ds db gs gb sb
+lassign [lindex [dict get $fit series on] 2] on_slope
+set off {}
+foreach e {1 3 5} { lappend off [expr {[lindex [dict get $fit series off] $e 0] * 1e15}] }
+puts [format "fit: on resistance %.0f ohm um; off gate to drain %.3f, drain to source %.3f, drain to body %.3f fF/um" \
+    [expr {1.0 / $on_slope}] {*}$off]
+
+set resistance {}
+set index 0
+foreach geometry $geometries {
+    incr index
+    lassign [lindex [rf::read_columns [file join $run fit_res$index.txt] 5] 1] - gr - - ci
+    if {$gr <= 0} { error "resistor $geometry has no positive conductance" }
+    dict set resistance $geometry [list [expr {1.0 / $gr}] [expr {$ci / $omega}]]
+}
+
+# equivalent circuit as a netlist: fitted r and c for each device and resistor, the cell's own mims
+set model [list ".subckt trsw_model [join $ports] w=240"]
+set names {d g s b}
+dict for {nodes entry} $plan {
+    lassign $entry state scaled
+    set device [dict get $labels $nodes]
+    set kind [expr {$scaled ? "series" : "shunt"}]
+    set values [dict get $fit $kind $state]
+    foreach pair $pairs {
+        lassign $pair a b
+        set p [lsearch $pairs $pair]
+        set label ${device}_[lindex $names $a][lindex $names $b]
+        set ends "[lindex $nodes $a] [lindex $nodes $b]"
+        if {$scaled} {
+            lassign [lindex $values [expr {2 * $p}]] gs gi
+            lassign [lindex $values [expr {2 * $p + 1}]] cs ci
+            lappend model "r$label $ends {1/max(1e-15, $gs*w + $gi)}" "c$label $ends {$cs*w + $ci}"
+        } else {
+            set g [lindex $values [expr {2 * $p}]]
+            set c [lindex $values [expr {2 * $p + 1}]]
+            lappend model "r$label $ends [expr {1.0 / max(1e-15, $g)}]" "c$label $ends $c"
+        }
+    }
+}
+foreach resistor $resistors {
+    lassign $resistor name nodes geometry
+    lassign $nodes a b bulk
+    lassign [dict get $resistance $geometry] r c
+    lappend model "r$name $a $b $r" "c${name}a $a $bulk $c" "c${name}b $b $bulk $c"
+}
+lappend model {*}$capacitors ".ends trsw_model"
+spice::write_deck [file join $run trsw_model.spice] $model
+
+# loss and isolation of the equivalent circuit at a set of widths, one run
+proc evaluate {name widths} {
+    global run env chosen rbody
+    set deck [list "width study equivalent circuit" ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"[file join $run trsw_model.spice]\""]
+    foreach w $widths {
+        set k [string map {. p} $w]
+        lappend deck "xm$k ant$k tx$k rx$k txon$k rxon$k 0 sub$k trsw_model w=$w" \
+            "rbody$k sub$k 0 [expr {$rbody * $chosen / $w}]" "rtxon$k 0 txon$k 1k" "rrxon$k 0 rxon$k 1k" \
+            "vtx$k source$k 0 dc 0 ac 1" "rtx$k source$k tx$k 50" "rant$k ant$k 0 50" "rrx$k rx$k 0 50"
+    }
+    lappend deck ".control" "set wr_singlescale" "ac lin 3 2.402e9 2.480e9"
+    foreach w $widths {
+        set k [string map {. p} $w]
+        lappend deck "let t$k = mag(v(ant$k))" "let r$k = mag(v(rx$k))" "wrdata ${name}_$k.txt t$k" "wrdata ${name}_iso_$k.txt r$k"
+    }
+    lappend deck ".endc" ".end"
+    spice::run [spice::write_deck [file join $run $name.sp] $deck]
+    set losses {}
+    set isolations {}
+    foreach w $widths {
+        set k [string map {. p} $w]
+        lappend losses [worst_loss [file join $run ${name}_$k.txt]]
+        lappend isolations [worst_loss [file join $run ${name}_iso_$k.txt]]
+    }
+    return [list $losses $isolations]
+}
+
+# search: 2% grid over the fitted range, then 0.1% around its best
+set coarse [width::grid $chosen [lindex $fit_widths 0] [lindex $fit_widths end] 1.02]
+lassign [evaluate model_coarse $coarse] losses isolations
+lassign [width::constrained_min $coarse $losses $isolations 20.0] best
+set fine {}
+for {set i -20} {$i <= 20} {incr i} { lappend fine [format %.2f [expr {$best * pow(1.001, $i)}]] }
+lappend fine $chosen
+lassign [evaluate model_fine $fine] losses isolations
+lassign [width::constrained_min [lrange $fine 0 end-1] [lrange $losses 0 end-1] [lrange $isolations 0 end-1] 20.0] \
+    w_opt il_opt iso_opt
+set model_il [lindex $losses end]
+puts [format "model: least loss %.4f dB at %.1f um, isolation %.2f dB" $il_opt $w_opt $iso_opt]
 
 set losses {}
 foreach w $sweep {
-    set worst ""
-    foreach row [columns [file join $run sweep$w.txt] 2] {
-        set loss [expr {-20.0 * log10(2.0 * [lindex $row 1])}]
-        if {$worst eq "" || $loss > $worst} { set worst $loss }
-    }
-    lappend losses $worst
-    puts [format "sweep: %d um, %.4f dB" $w $worst]
+    set k [string map {. p} $w]
+    lappend losses [worst_loss [file join $run sweep_$k.txt]]
+    puts [format "sweep: %.1f um, %.4f dB, isolation %.2f dB" $w [lindex $losses end] \
+        [worst_loss [file join $run sweep_iso_$k.txt]]]
 }
+set swept_il [lindex $losses [lsearch -exact -real $sweep $chosen]]
 
+puts [format "series_width_um = %.2f" $chosen]
+puts [format "model_il_db = %.4f" $model_il]
+puts [format "swept_il_db = %.4f" $swept_il]
+puts [format "model_error_db = %.4f" [width::difference_db $model_il $swept_il]]
 puts [format "il_gap_db = %.4f" [width::gap_db $chosen $sweep $losses]]
 puts [format "w_opt_um = %.1f" $w_opt]
 puts [format "w_swept_min_um = %.1f" [width::swept_min $sweep $losses]]
-puts [format "edge_margin = %d" [width::edge_margin $sweep $losses]]
+puts [format "edge_ratio = %.3f" [width::edge_ratio $sweep $losses]]
+puts [format "sweep_step = %.4f" [width::step_near_least $sweep $losses 1.5]]

@@ -1,15 +1,12 @@
-namespace eval p1db {}
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
-proc p1db::number {x what} {
-    if {![string is double -strict $x]} { error "$what is not a number: '$x'" }
-    return [expr {double($x)}]
-}
+namespace eval p1db {}
 
 # amplitude of the tone at frequency in samples {time value} over t0..t1, trapezoid rule
 proc p1db::fundamental {rows frequency t0 t1} {
-    set frequency [p1db::number $frequency frequency]
-    set t0 [p1db::number $t0 "window start"]
-    set t1 [p1db::number $t1 "window end"]
+    set frequency [rf::number $frequency frequency]
+    set t0 [rf::number $t0 "window start"]
+    set t1 [rf::number $t1 "window end"]
     if {$frequency <= 0 || $t1 <= $t0} { error "bad window $t0..$t1 at $frequency Hz" }
     set omega [expr {2.0 * acos(-1) * $frequency}]
     set re 0.0
@@ -19,8 +16,8 @@ proc p1db::fundamental {rows frequency t0 t1} {
     set last ""
     foreach row $rows {
         if {[llength $row] < 2} { error "sample '$row' has no value" }
-        set t [p1db::number [lindex $row 0] time]
-        set v [p1db::number [lindex $row 1] sample]
+        set t [rf::number [lindex $row 0] time]
+        set v [rf::number [lindex $row 1] sample]
         if {$t < $t0 || $t > $t1} { set previous ""; continue }
         if {$first eq ""} { set first $t }
         set last $t
@@ -46,7 +43,7 @@ proc p1db::compression_point {powers gains} {
     }
     set points {}
     foreach p $powers g $gains {
-        lappend points [list [p1db::number $p power] [p1db::number $g gain]]
+        lappend points [list [rf::number $p power] [rf::number $g gain]]
     }
     set points [lsort -real -index 0 $points]
     set reference [lindex $points 0 1]
@@ -68,8 +65,24 @@ proc p1db::peak {values} {
     if {![llength $values]} { error "no values" }
     set peak 0.0
     foreach x $values {
-        set x [p1db::number $x voltage]
+        set x [rf::number $x voltage]
         if {abs($x) > $peak} { set peak [expr {abs($x)}] }
+    }
+    return $peak
+}
+
+# largest of vgs, vgd, vgb, vds, vdb and vsb over samples {vd vg vs vb}
+proc p1db::stress {rows} {
+    if {![llength $rows]} { error "no samples" }
+    set peak 0.0
+    foreach row $rows {
+        if {[llength $row] != 4} { error "sample '$row' is not {vd vg vs vb}" }
+        lassign $row vd vg vs vb
+        foreach x $row { rf::number $x voltage }
+        foreach x [list [expr {$vg - $vs}] [expr {$vg - $vd}] [expr {$vg - $vb}] \
+                       [expr {$vd - $vs}] [expr {$vd - $vb}] [expr {$vs - $vb}]] {
+            if {abs($x) > $peak} { set peak [expr {abs($x)}] }
+        }
     }
     return $peak
 }

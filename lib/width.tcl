@@ -1,14 +1,9 @@
-source [file join [file dirname [file normalize [info script]]] complex.tcl]
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 
 namespace eval width {}
 
-proc width::number {x what} {
-    if {![string is double -strict $x]} { error "$what is not a number: '$x'" }
-    return $x
-}
-
 proc width::positive {x what} {
-    width::number $x $what
+    rf::number $x $what
     if {$x <= 0} { error "$what must be positive: $x" }
     return [expr {double($x)}]
 }
@@ -70,135 +65,6 @@ proc width::minimise {command low high {steps 400}} {
     return [list $w [{*}$command $w]]
 }
 
-# solve y v = i for complex y (list of rows) and i
-proc width::solve {y i} {
-    set n [llength $i]
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        set size -1.0
-        for {set r $k} {$r < $n} {incr r} {
-            set m [complex::abs [lindex $y $r $k]]
-            if {$m > $size} { set size $m; set pivot $r }
-        }
-        if {$size <= 0} { error "singular circuit matrix" }
-        if {$pivot != $k} {
-            set row [lindex $y $k]; lset y $k [lindex $y $pivot]; lset y $pivot $row
-            set b [lindex $i $k]; lset i $k [lindex $i $pivot]; lset i $pivot $b
-        }
-        for {set r [expr {$k + 1}]} {$r < $n} {incr r} {
-            set f [complex::div [lindex $y $r $k] [lindex $y $k $k]]
-            for {set c $k} {$c < $n} {incr c} {
-                lset y $r $c [complex::sub [lindex $y $r $c] [complex::mul $f [lindex $y $k $c]]]
-            }
-            lset i $r [complex::sub [lindex $i $r] [complex::mul $f [lindex $i $k]]]
-        }
-    }
-    set v [lrepeat $n {0.0 0.0}]
-    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $i $k]
-        for {set c [expr {$k + 1}]} {$c < $n} {incr c} {
-            set sum [complex::sub $sum [complex::mul [lindex $y $k $c] [lindex $v $c]]]
-        }
-        lset v $k [complex::div $sum [lindex $y $k $k]]
-    }
-    return $v
-}
-
-# stamp an admittance {re im} between nodes a and b (0 is ground)
-proc width::stamp {yname a b admittance} {
-    upvar 1 $yname y
-    lassign $admittance gr gi
-    foreach {p q sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
-        if {$p == 0 || $q == 0} continue
-        set old [lindex $y [expr {$p - 1}] [expr {$q - 1}]]
-        lset y [expr {$p - 1}] [expr {$q - 1}] \
-            [list [expr {[lindex $old 0] + $sign * $gr}] [expr {[lindex $old 1] + $sign * $gi}]]
-    }
-}
-
-# whole switch in transmit, series width w; params is a dict:
-# ron_w (ohm um), coff_w, cj_w and optional cj_on_w (F/um), wsh (um), cmim (F), rbody (ohm at width wref), wref (um),
-# frequency (Hz); returns {il_db iso_db}
-proc width::switch_db {w params} {
-    set w [width::positive $w width]
-    foreach key {ron_w coff_w cj_w wsh cmim rbody wref frequency} {
-        if {![dict exists $params $key]} { error "switch parameters lack $key" }
-        dict set params $key [width::positive [dict get $params $key] $key]
-    }
-    dict with params {}
-    set z0 50.0
-    set omega [expr {2.0 * acos(-1) * $frequency}]
-    set cap [list 0.0 [expr {$omega * $cmim}]]
-    set on [list [expr {$w / $ron_w}] 0.0]
-    set shunt_on [list [expr {$wsh / $ron_w}] 0.0]
-    set off [list 0.0 [expr {$omega * $coff_w * $w}]]
-    set shunt_off [list 0.0 [expr {$omega * $coff_w * $wsh}]]
-    if {![info exists cj_on_w]} { set cj_on_w $cj_w }
-    set junction_on [list 0.0 [expr {$omega * $cj_on_w * $w}]]
-    set junction_off [list 0.0 [expr {$omega * $cj_w * $w}]]
-    set shunt_junction_on [list 0.0 [expr {$omega * $cj_on_w * $wsh}]]
-    set shunt_junction_off [list 0.0 [expr {$omega * $cj_w * $wsh}]]
-    set load [list [expr {1.0 / $z0}] 0.0]
-    set body [list [expr {$w / ($rbody * $wref)}] 0.0]
-
-    # nodes: 1 tx, 2 ptx, 3 ats, 4 ant, 5 ars, 6 prx, 7 rxsw, 8 dtx, 9 stx, 10 drx, 11 srx, 12 sub
-    set n 12
-    set y [lrepeat $n [lrepeat $n {0.0 0.0}]]
-    width::stamp y 1 0 $load
-    foreach {a b} {1 2 3 4 2 8 9 0 4 5 6 7 6 10 11 0} { width::stamp y $a $b $cap }
-    width::stamp y 3 2 $on
-    width::stamp y 5 6 $off
-    width::stamp y 8 9 $shunt_off
-    width::stamp y 10 11 $shunt_on
-    foreach node {2 3} { width::stamp y $node 12 $junction_on }
-    foreach node {5 6} { width::stamp y $node 12 $junction_off }
-    foreach node {8 9} { width::stamp y $node 12 $shunt_junction_off }
-    foreach node {10 11} { width::stamp y $node 12 $shunt_junction_on }
-    width::stamp y 4 0 $load
-    width::stamp y 7 0 $load
-    width::stamp y 12 0 $body
-
-    set i [lrepeat $n {0.0 0.0}]
-    lset i 0 [list [expr {1.0 / $z0}] 0.0]
-    set v [width::solve $y $i]
-    set ant [complex::abs [lindex $v 3]]
-    set rx [complex::abs [lindex $v 6]]
-    return [list [expr {-20.0 * log10(2.0 * $ant)}] [expr {-20.0 * log10(2.0 * $rx)}]]
-}
-
-# width of least loss with isolation at least iso_min
-proc width::optimum {params iso_min {low 10.0} {high 2000.0}} {
-    width::number $iso_min "isolation limit"
-    set lowest [width::minimise [list width::penalised $params $iso_min] $low $high]
-    set w [lindex $lowest 0]
-    lassign [width::switch_db $w $params] il iso
-    if {$iso < $iso_min - 1e-6} { error "no width in $low..$high um reaches $iso_min dB isolation" }
-    return [list $w $il $iso]
-}
-
-proc width::penalised {params iso_min w} {
-    lassign [width::switch_db $w $params] il iso
-    if {$iso < $iso_min} { return [expr {$il + 100.0 + ($iso_min - $iso)}] }
-    return $il
-}
-
-# least squares slope through the origin
-proc width::slope {xs ys} {
-    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
-        error "need matching lists of two or more points"
-    }
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        width::number $x abscissa
-        width::number $y ordinate
-        set sxy [expr {$sxy + $x * $y}]
-        set sxx [expr {$sxx + $x * $x}]
-    }
-    if {$sxx <= 0} { error "all abscissae are zero" }
-    return [expr {$sxy / $sxx}]
-}
-
 # loss at the chosen width above the least loss of the whole swept set
 proc width::gap_db {chosen widths losses} {
     set chosen [width::positive $chosen "chosen width"]
@@ -209,7 +75,7 @@ proc width::gap_db {chosen widths losses} {
     set least ""
     foreach w $widths loss $losses {
         width::positive $w width
-        width::number $loss loss
+        rf::number $loss loss
         if {abs($w - $chosen) <= 1e-6 * $chosen} { set at $loss }
         if {$least eq "" || $loss < $least} { set least $loss }
     }
@@ -225,25 +91,180 @@ proc width::swept_min {widths losses} {
     set best ""
     foreach w $widths loss $losses {
         width::positive $w width
-        width::number $loss loss
+        rf::number $loss loss
         if {$best eq "" || $loss < [lindex $best 1]} { set best [list $w $loss] }
     }
     return [lindex $best 0]
 }
 
-# swept widths between the least loss and the nearer end of the sweep, 0 when the least loss lies at an end
-proc width::edge_margin {widths losses} {
+# smaller of the ratios from the least loss to the two ends of the sweep, 1 when the least loss lies at an end
+proc width::edge_ratio {widths losses} {
     if {[llength $widths] != [llength $losses] || [llength $widths] < 3} {
         error "need matching lists of three or more widths and losses"
     }
     set points {}
     foreach w $widths loss $losses {
-        lappend points [list [width::positive $w width] [width::number $loss loss]]
+        lappend points [list [width::positive $w width] [rf::number $loss loss]]
     }
     set points [lsort -real -index 0 $points]
-    set least 0
-    for {set i 1} {$i < [llength $points]} {incr i} {
-        if {[lindex $points $i 1] < [lindex $points $least 1]} { set least $i }
+    set least [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point 1] < [lindex $least 1]} { set least $point }
     }
-    return [expr {min($least, [llength $points] - 1 - $least)}]
+    set w [lindex $least 0]
+    return [expr {min($w / [lindex $points 0 0], [lindex $points end 0] / $w)}]
+}
+
+# largest ratio between neighbouring widths within a factor span of the least loss
+proc width::step_near_least {widths losses span} {
+    set span [width::positive $span span]
+    if {[llength $widths] != [llength $losses] || [llength $widths] < 2} {
+        error "need matching lists of two or more widths and losses"
+    }
+    set points {}
+    foreach w $widths loss $losses {
+        lappend points [list [width::positive $w width] [rf::number $loss loss]]
+    }
+    set points [lsort -real -index 0 $points]
+    set least [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point 1] < [lindex $least 1]} { set least $point }
+    }
+    set low [expr {[lindex $least 0] / $span}]
+    set high [expr {[lindex $least 0] * $span}]
+    set step 1.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        set a [lindex $points [expr {$i - 1}] 0]
+        set b [lindex $points $i 0]
+        if {$b > $low && $a < $high} { set step [expr {max($step, $b / $a)}] }
+    }
+    return $step
+}
+
+# widths in geometric steps of at most ratio from low to high, centre exactly among them, on a 0.2 um grid
+proc width::grid {centre low high ratio} {
+    foreach name {centre low high ratio} { set $name [width::positive [set $name] $name] }
+    if {$ratio <= 1.0 || $low > $centre || $high < $centre} {
+        error "no grid from $low to $high um through $centre um in steps of $ratio"
+    }
+    set below [expr {int(ceil(log($centre / $low) / log($ratio) - 1e-9))}]
+    set above [expr {int(ceil(log($high / $centre) / log($ratio) - 1e-9))}]
+    set widths {}
+    for {set i -$below} {$i <= $above} {incr i} {
+        if {$i == 0} {
+            lappend widths $centre
+            continue
+        }
+        set w [expr {$centre * pow($low / $centre, -double($i) / $below)}]
+        if {$i > 0} { set w [expr {$centre * pow($high / $centre, double($i) / $above)}] }
+        lappend widths [expr {round($w * 5.0) / 5.0}]
+    }
+    return $widths
+}
+
+# least loss among widths whose isolation reaches iso_min, as {width loss isolation}
+proc width::constrained_min {widths losses isolations iso_min} {
+    rf::number $iso_min "isolation limit"
+    if {[llength $widths] != [llength $losses] || [llength $widths] != [llength $isolations]
+        || ![llength $widths]} {
+        error "need matching lists of widths, losses and isolations"
+    }
+    set best ""
+    foreach w $widths loss $losses iso $isolations {
+        width::positive $w width
+        rf::number $loss loss
+        rf::number $iso isolation
+        if {$iso < $iso_min} continue
+        if {$best eq "" || $loss < [lindex $best 1]} { set best [list $w $loss $iso] }
+    }
+    if {$best eq ""} { error "no width reaches $iso_min dB isolation" }
+    return $best
+}
+
+# magnitude of the difference between two losses
+proc width::difference_db {a b} {
+    return [expr {abs([rf::number $a loss] - [rf::number $b loss])}]
+}
+
+# least squares line, as {slope intercept}
+proc width::line {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "need matching lists of two or more points"
+    }
+    set n [llength $xs]
+    set sx 0.0
+    set sy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + [rf::number $x abscissa]}]
+        set sy [expr {$sy + [rf::number $y ordinate]}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx <= 0} { error "all abscissae are equal" }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$my - $slope * $mx}]]
+}
+
+# value of a spice number with its scale suffix
+proc width::spice_value {text} {
+    if {![regexp -nocase {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*$} $text -> mantissa suffix]} {
+        error "not a spice number: '$text'"
+    }
+    set scale [dict create t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15]
+    set value [rf::number $mantissa "spice number"]
+    if {$suffix ne ""} { set value [expr {$value * [dict get $scale [string tolower $suffix]]}] }
+    return $value
+}
+
+# netlist text with continuation lines joined and comments dropped
+proc width::netlist_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# series width of the switch in um: the default of the trsw subcircuit, or in a flat extracted core the sum
+# of the MOS fingers between x1_ats and x1_ptx
+proc width::series_width {text} {
+    set lines [width::netlist_lines $text]
+    foreach line $lines {
+        if {![regexp -nocase {^\.subckt\s+trsw\s} $line]} continue
+        if {![regexp -nocase {\mseries_width\s*=\s*(\S+)} $line -> value]} {
+            error "the trsw subcircuit has no series_width default"
+        }
+        return [expr {[width::positive [width::spice_value $value] series_width] * 1e6}]
+    }
+    set total 0.0
+    set fingers 0
+    foreach line $lines {
+        if {[llength $line] < 6 || ![string match -nocase {[xm]*} [lindex $line 0]]} continue
+        lassign $line - drain - source -
+        set channel [lsort [string tolower [list $drain $source]]]
+        if {$channel ne {x1_ats x1_ptx} || ![string match -nocase *nmos* [lindex $line 5]]} continue
+        set w ""
+        set multiple 1.0
+        foreach field [lrange $line 6 end] {
+            if {[regexp -nocase {^w=(\S+)$} $field -> value]} { set w [width::spice_value $value] }
+            if {[regexp -nocase {^m=(\S+)$} $field -> value]} { set multiple [width::spice_value $value] }
+        }
+        if {$w eq ""} { error "series finger without w: '$line'" }
+        set total [expr {$total + [width::positive $w "finger width"] * $multiple}]
+        incr fingers
+    }
+    if {!$fingers} { error "netlist holds neither a trsw subcircuit nor series fingers between x1_ats and x1_ptx" }
+    return [expr {$total * 1e6}]
 }

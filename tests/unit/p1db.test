@@ -50,4 +50,33 @@ test peak-orders {peak magnitude in either order} -body {
 } -result {1.2 1.2}
 test peak-empty {no samples fail} -body { p1db::peak {} } -returnCodes error -result {no values}
 
+test stress-off-series {off device at 1.32 V, drain swing 0.5 V, body 0.05 V: drain to body 1.77 V} -body {
+    set rows {}
+    foreach phase {0 1 2 3} {
+        set swing [expr {0.5 * sin($phase * acos(-1) / 2)}]
+        lappend rows [list [expr {1.32 + $swing}] [expr {0.25 * $swing}] 1.32 [expr {0.1 * $swing}]]
+    }
+    near [p1db::stress $rows] 1.77 1e-9
+} -result 1
+test stress-pairs {the two extreme terminals set the peak, whichever pair they are} -body {
+    set peaks {}
+    foreach row {{0.5 1.5 0 0.5} {0 1.5 0.5 0.5} {0.5 1.5 0.5 0} {1.5 0.5 0 0.5} {1.5 0.5 0.5 0} {0.5 0.5 1.5 0}} {
+        lappend peaks [format %.3f [p1db::stress [list $row]]]
+    }
+    set peaks
+} -result {1.500 1.500 1.500 1.500 1.500 1.500}
+test stress-orders {peak is the same with the samples in either order} -body {
+    list [p1db::stress {{1.0 0 1.0 0} {1.6 0 1.0 0.1}}] [p1db::stress {{1.6 0 1.0 0.1} {1.0 0 1.0 0}}]
+} -result {1.6 1.6}
+test stress-garbled {a garbled voltage fails} -body {
+    p1db::stress {{1.0 0 x 0}}
+} -returnCodes error -match glob -result *not\ a\ number*
+test stress-nan {a NaN voltage fails} -body {
+    p1db::stress {{1.0 0 NaN 0}}
+} -returnCodes error -match glob -result *not\ a\ number*
+test stress-short {a sample without its body voltage fails} -body {
+    p1db::stress {{1.0 0 1.0}}
+} -returnCodes error -match glob -result *not\ \{vd\ vg\ vs\ vb\}*
+test stress-empty {no samples fail} -body { p1db::stress {} } -returnCodes error -result {no samples}
+
 cleanupTests

@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib width.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root lib width.tcl]
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
@@ -58,50 +59,106 @@ test swept-min-orders {swept minimum in both orders} -body {
     list [width::swept_min {100 200} {1.3 1.2}] [width::swept_min {200 100} {1.2 1.3}]
 } -result {200 200}
 
-test slope-known {slope through the origin} -body {
-    near [width::slope {1 2 3} {2 4 6}] 2.0 1e-12
+test edge-ratio-known {least loss at 240 um in a sweep from 120 to 480 um} -body {
+    near [width::edge_ratio {120 170 240 340 480} {0.90 0.82 0.80 0.83 0.93}] 2.0 1e-12
 } -result 1
-test slope-garbled {garbled point fails} -body {
-    width::slope {1 2} {2 q}
-} -returnCodes error -match glob -result *not\ a\ number*
-
-# whole switch: an ideal on arm (ron tiny, caps tiny, huge mims) passes everything
-set ideal {ron_w 1e-6 coff_w 1e-21 cj_w 1e-21 wsh 100 cmim 1e-6 rbody 1e9 wref 100 frequency 2.441e9}
-test switch-ideal {ideal switch has no loss and the on shunt isolates} -body {
-    lassign [width::switch_db 100 $ideal] il iso
-    list [near $il 0.0 1e-3] [expr {$iso > 60}]
+test edge-ratio-unsorted {widths in any order give the same ratio} -body {
+    list [near [width::edge_ratio {480 240 120 340 170} {0.93 0.80 0.90 0.83 0.82}] 2.0 1e-12] \
+         [near [width::edge_ratio {120 170 240 340 480} {0.90 0.79 0.80 0.83 0.93}] [expr {170.0 / 120}] 1e-12]
 } -result {1 1}
-test switch-series-resistance {a 50 ohm on resistance gives 3.52 dB} -body {
-    set params [dict replace $ideal ron_w 5000.0]
-    near [lindex [width::switch_db 100 $params] 0] [expr {20 * log10(1.5)}] 1e-3
-} -result 1
-test switch-missing {missing parameter fails} -body {
-    width::switch_db 100 [dict remove $ideal cmim]
-} -returnCodes error -match glob -result *lack\ cmim*
-test optimum-constrained {isolation limit moves the optimum to a narrower width} -body {
-    set params {ron_w 1300 coff_w 0.4e-15 cj_w 0.8e-15 wsh 60 cmim 7e-12 rbody 800 wref 200 frequency 2.441e9}
-    lassign [width::optimum $params 0] w0
-    lassign [width::optimum $params 30] w1 il1 iso1
-    list [expr {$w1 < $w0}] [expr {$iso1 >= 30 - 1e-6}]
-} -result {1 1}
-
-test edge-margin-known {least loss in the middle of five widths} -body {
-    width::edge_margin {50 100 150 200 300} {1.6 1.4 1.3 1.35 1.5}
-} -result 2
-test edge-margin-unsorted {widths in any order give the same margin} -body {
-    width::edge_margin {300 150 50 200 100} {1.5 1.3 1.6 1.35 1.4}
-} -result 2
-test edge-margin-low-end {least loss at the narrowest width is at an end} -body {
-    width::edge_margin {50 100 150 200 300} {1.2 1.4 1.5 1.6 1.7}
-} -result 0
-test edge-margin-high-end {least loss at the widest width is at an end} -body {
-    width::edge_margin {50 100 150 200 300} {1.7 1.6 1.5 1.4 1.2}
-} -result 0
-test edge-margin-garbled {a garbled loss fails} -body {
-    width::edge_margin {50 100 150} {1.2 x 1.3}
+test edge-ratio-ends {least loss at either end gives 1} -body {
+    list [width::edge_ratio {50 100 150} {1.2 1.4 1.5}] [width::edge_ratio {50 100 150} {1.5 1.4 1.2}]
+} -result {1.0 1.0}
+test edge-ratio-garbled {a garbled loss fails} -body {
+    width::edge_ratio {50 100 150} {1.2 x 1.3}
 } -returnCodes error -match glob -result *not\ a\ number*
-test edge-margin-short {two widths fail} -body {
-    width::edge_margin {50 100} {1.2 1.3}
+test edge-ratio-short {two widths fail} -body {
+    width::edge_ratio {50 100} {1.2 1.3}
 } -returnCodes error -match glob -result *three\ or\ more*
+
+test step-near-least {coarse steps outside a factor of 1.5 of the least loss do not count} -body {
+    set widths {30 60 85 93 102 112 123 133 146 160 176 193 210 420}
+    set losses {1.9 1.4 1.1 1.0 0.95 0.92 0.90 0.89 0.90 0.91 0.93 0.96 1.0 1.3}
+    near [width::step_near_least $widths $losses 1.5] 1.1 1e-9
+} -result 1
+test step-near-least-orders {the same step with the widths in either order, and the coarse end counts once the least loss is there} -body {
+    set widths {420 210 193 176 160 146 133 123 112 102 93 85 60 30}
+    set losses {1.3 1.0 0.96 0.93 0.91 0.90 0.89 0.90 0.92 0.95 1.0 1.1 1.4 1.9}
+    list [near [width::step_near_least $widths $losses 1.5] 1.1 1e-9] \
+         [near [width::step_near_least $widths [lreplace $losses end end 0.5] 1.5] 2.0 1e-9]
+} -result {1 1}
+test step-near-least-garbled {a garbled width fails} -body {
+    width::step_near_least {50 q} {1 2} 1.5
+} -returnCodes error -match glob -result *not\ a\ number*
+
+test grid-ratio {grid keeps the centre and steps by no more than the ratio} -body {
+    set widths [width::grid 240 120 480 1.05]
+    set worst 1.0
+    foreach a [lrange $widths 0 end-1] b [lrange $widths 1 end] { set worst [expr {max($worst, $b / $a)}] }
+    list [expr {[lsearch -exact -real $widths 240] >= 0}] [lindex $widths 0] [lindex $widths end] [expr {$worst <= 1.05 + 1e-3}] [llength $widths]
+} -result {1 120.0 480.0 1 31}
+test grid-empty {a centre outside the range fails} -body {
+    width::grid 600 120 480 1.05
+} -returnCodes error -match glob -result {no grid*}
+
+test constrained-min {the isolation limit excludes the widest width} -body {
+    list [width::constrained_min {100 200 300} {1.0 0.8 0.7} {30 25 18} 20] \
+         [width::constrained_min {300 200 100} {0.7 0.8 1.0} {18 25 30} 20]
+} -result {{200 0.8 25} {200 0.8 25}}
+test constrained-none {no width reaching the isolation fails} -body {
+    width::constrained_min {100 200} {1.0 0.8} {18 19} 20
+} -returnCodes error -match glob -result {no width*}
+test constrained-garbled {a garbled isolation fails} -body {
+    width::constrained_min {100 200} {1.0 0.8} {30 NaN} 20
+} -returnCodes error -match glob -result *not\ a\ number*
+
+test difference-orders {model error has the same size in both orders} -body {
+    list [near [width::difference_db 0.74 0.50] 0.24 1e-12] [near [width::difference_db 0.50 0.74] 0.24 1e-12]
+} -result {1 1}
+test difference-missing {a missing loss fails} -body {
+    width::difference_db 0.74 ""
+} -returnCodes error -match glob -result *not\ a\ number*
+
+test line-known {slope and intercept of 2x + 3} -body {
+    lassign [width::line {1 2 4} {5 7 11}] slope intercept
+    list [near $slope 2.0 1e-12] [near $intercept 3.0 1e-12]
+} -result {1 1}
+test line-negative {a falling line keeps its sign} -body {
+    lassign [width::line {1 2 4} {1 -1 -5}] slope intercept
+    list [near $slope -2.0 1e-12] [near $intercept 3.0 1e-12]
+} -result {1 1}
+test line-garbled {a garbled point fails} -body {
+    width::line {1 2} {2 q}
+} -returnCodes error -match glob -result *not\ a\ number*
+test line-flat {equal abscissae fail} -body {
+    width::line {2 2} {1 3}
+} -returnCodes error -match glob -result *equal*
+
+test spice-value {suffixes and exponents} -body {
+    list [near [width::spice_value 240u] 240e-6 1e-15] [near [width::spice_value 1.2e-05] 12e-6 1e-15] \
+         [near [width::spice_value 2meg] 2e6 1e-6] [near [width::spice_value 3k] 3e3 1e-9] [near [width::spice_value 70U] 70e-6 1e-15]
+} -result {1 1 1 1 1}
+test spice-value-garbled {a garbled number fails} -body {
+    width::spice_value u240
+} -returnCodes error -match glob -result {not a spice number*}
+
+proc case {name} {
+    set fd [open [file join $::root tests cases $name]]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+test series-hierarchical {series width from the trsw default} -body {
+    near [width::series_width [case trsw_hierarchical.spice]] 240.0 1e-9
+} -result 1
+test series-flat {series width summed over the fingers of a flat core} -body {
+    near [width::series_width [case core_flat.spice]] 54.0 1e-9
+} -result 1
+test series-neither {a core without the series fingers fails} -body {
+    width::series_width [case core_without_switch.spice]
+} -returnCodes error -match glob -result {*neither*}
+test series-no-default {a trsw subcircuit without its default fails} -body {
+    width::series_width ".subckt trsw ant tx rxsw tx_on rx_on vss sub\n.ends"
+} -returnCodes error -match glob -result {*no series_width default*}
 
 cleanupTests

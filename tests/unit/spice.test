@@ -1,0 +1,55 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root lib spice.tcl]
+set cases [file join $root tests cases]
+set scratch [file join [pwd] build unit spice]
+file mkdir $scratch
+
+test log-clean {a clean log passes} -body {
+    file tail [spice::check_log [file join $cases ngspice_clean.log]]
+} -result ngspice_clean.log
+test log-error {an error line fails} -body {
+    spice::check_log [file join $cases ngspice_error.log]
+} -returnCodes error -match glob -result {*reports 'Error: unknown subckt*}
+test log-singular {a singular matrix fails} -body {
+    spice::check_log [file join $cases ngspice_singular.log]
+} -returnCodes error -match glob -result {*singular matrix*}
+test log-timestep {a timestep too small fails} -body {
+    spice::check_log [file join $cases ngspice_timestep.log]
+} -returnCodes error -match glob -result {*Timestep too small*}
+test log-aborted {an aborted analysis fails} -body {
+    spice::check_log [file join $cases ngspice_aborted.log]
+} -returnCodes error -match glob -result {*simulation(s) aborted*}
+test log-fatal {a fatal line fails} -body {
+    spice::check_log [file join $cases ngspice_fatal.log]
+} -returnCodes error -match glob -result {*Fatal error*}
+test log-missing {a missing log fails} -body {
+    spice::check_log [file join $cases no_such.log]
+} -returnCodes error -match glob -result {no ngspice log*}
+test log-empty {an empty log fails} -setup {
+    close [open [file join $scratch empty.log] w]
+} -body {
+    spice::check_log [file join $scratch empty.log]
+} -returnCodes error -match glob -result {*is empty}
+
+test run-clean {a divider deck runs and leaves its log beside the deck} -setup {
+    file copy -force [file join $cases divider.sp] $scratch
+} -body {
+    file tail [spice::run [file join $scratch divider.sp]]
+} -result divider.log
+test run-error {a deck with an unknown subcircuit fails} -setup {
+    file copy -force [file join $cases missing_subcircuit.sp] $scratch
+} -body {
+    spice::run [file join $scratch missing_subcircuit.sp]
+} -returnCodes error -match glob -result {ngspice failed*}
+test run-exit-status {a non-zero exit status fails} -setup {
+    file copy -force [file join $cases divider.sp] $scratch
+} -body {
+    spice::run [file join $scratch divider.sp] false
+} -returnCodes error -match glob -result {ngspice failed*}
+test run-no-deck {a missing deck fails} -body {
+    spice::run [file join $scratch no_such.sp]
+} -returnCodes error -match glob -result {no deck*}
+
+cleanupTests
