@@ -67,7 +67,7 @@ foreach line $lines {
         continue
     }
     set model [string tolower [lindex $line 4]]
-    if {$model in {cap_rfcmim cap_cmim}} {
+    if {$model eq "cap_rfcmim" || [string tolower [lindex $line 3]] eq "cap_cmim"} {
         lappend capacitors $line
     } elseif {$model in {rhigh rppd rsil}} {
         lappend resistors [list [lindex $line 0] [lrange $line 1 3] [lrange $line 4 end]]
@@ -76,27 +76,29 @@ foreach line $lines {
     }
 }
 
-# a device is on in transmit when its gate resistor goes to tx_on; series devices scale with series_width
-set plan {}
-foreach {nodes fingers} $devices {
-    set gate [lindex $nodes 1]
-    set rail ""
-    foreach resistor $resistors {
-        lassign [lindex $resistor 1] a b
-        if {$a eq $gate} { set rail $b }
-        if {$b eq $gate} { set rail $a }
-    }
-    if {$rail ni {tx_on rx_on}} { error "gate $gate has no resistor to tx_on or rx_on" }
-    set state [expr {$rail eq "tx_on" ? "on" : "off"}]
-    set scaled [string match *series_width* $fingers]
-    dict set plan $nodes [list $state $scaled $fingers]
-}
-
-set frequencies {2.402e9 2.441e9 2.480e9}
 set frequency 2.441e9
 set omega [expr {2.0 * acos(-1) * $frequency}]
 set fit_widths {40 60 90 135 200 300 450 640}
 set pairs {{0 1} {0 2} {0 3} {1 2} {1 3} {2 3}}
+
+# whole switch in transmit at one width, rails through 1 kohm, ports loaded
+proc switch_lines {k w} {
+    global rbody chosen
+    return [list "xs$k ant$k tx$k rx$k txon$k rxon$k 0 sub$k trsw series_width=${w}u" \
+        "rbody$k sub$k 0 [expr {$rbody * $chosen / $w}]" "rtxon$k vdd txon$k 1k" "rrxon$k 0 rxon$k 1k" \
+        "vtx$k source$k 0 dc 0 ac 1" "rtx$k source$k tx$k 50" "rant$k ant$k 0 50" "rrx$k rx$k 0 50"]
+}
+
+# operating point of every device node in transmit at the drawn width
+set nodes_used [lsort -unique [concat {*}[lmap {nodes -} $devices { lrange $nodes 0 2 }]]]
+set deck [list "width study operating point" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$cell_file\"" \
+    "vsupply vdd 0 {vdd}" {*}[switch_lines op $chosen] ".options method=gear reltol=1e-4" ".control" \
+    "set wr_singlescale" "op" "wrdata op.txt [join [lmap node $nodes_used { format v(xsop.%s) $node }]]" ".endc" ".end"]
+spice::run [spice::write_deck [file join $run op.sp] $deck]
+set levels {}
+foreach node $nodes_used value [lrange [lindex [rf::read_columns [file join $run op.txt] [expr {[llength $nodes_used] + 1}]] 0] 1 end] {
+    dict set levels $node $value
+}
 
 # fingers of one device with its widths set, on test nodes
 proc finger_lines {prefix nodes fingers values} {
@@ -109,39 +111,41 @@ proc finger_lines {prefix nodes fingers values} {
     return $out
 }
 
-# one device on, off, driven at d, g and s in turn; every terminal held by a source that measures its current
-proc drive_lines {prefix fingers values} {
+# one device at its own bias, driven at d, g and s in turn; every terminal held by a source that measures its current
+proc drive_lines {prefix fingers values bias} {
     set out {}
-    foreach state {on off} {
-        set supply "{vdd}"
-        set bias [expr {$state eq "on" ? [list 0 $supply 0 0] : [list $supply 0 $supply 0]}]
-        foreach drive {0 1 2} {
-            set copy $prefix$state$drive
-            set nodes {}
-            foreach terminal {0 1 2 3} {
-                set ac [expr {$terminal == $drive ? " ac 1" : ""}]
-                lappend out "v${copy}t$terminal ${copy}t$terminal 0 dc [lindex $bias $terminal]$ac"
-                lappend nodes ${copy}t$terminal
-            }
-            lappend out {*}[finger_lines $copy $nodes $fingers $values]
+    foreach drive {0 1 2} {
+        set copy $prefix$drive
+        set nodes {}
+        foreach terminal {0 1 2 3} {
+            set ac [expr {$terminal == $drive ? " ac 1" : ""}]
+            lappend out "v${copy}t$terminal ${copy}t$terminal 0 dc [lindex $bias $terminal]$ac"
+            lappend nodes ${copy}t$terminal
         }
+        lappend out {*}[finger_lines $copy $nodes $fingers $values]
     }
     return $out
 }
 
-# fit and transistor-level sweep in one run
+# fit and transistor-level sweep in one run; series devices are fitted over width, shunts at their own width
 set deck [list "width study" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$cell_file\"" "vsupply vdd 0 {vdd}"]
-set series_fingers ""
-set shunt_fingers ""
-dict for {nodes entry} $plan {
-    lassign $entry state scaled fingers
-    if {$scaled} { set series_fingers $fingers } else { set shunt_fingers $fingers }
+set copies {}
+set scaled_count 0
+foreach {nodes fingers} $devices {
+    set label [dict get $labels $nodes]
+    set bias [list {*}[lmap node [lrange $nodes 0 2] { dict get $levels $node }] 0]
+    if {[string match *series_width* $fingers]} {
+        incr scaled_count
+        foreach w $fit_widths {
+            lappend deck {*}[drive_lines $label$w $fingers [dict replace $defaults series_width ${w}e-6] $bias]
+            lappend copies $label$w
+        }
+    } else {
+        lappend deck {*}[drive_lines $label $fingers $defaults $bias]
+        lappend copies $label
+    }
 }
-if {$series_fingers eq "" || $shunt_fingers eq ""} { error "trsw needs series and shunt devices" }
-foreach w $fit_widths {
-    lappend deck {*}[drive_lines series$w $series_fingers [dict replace $defaults series_width ${w}e-6]]
-}
-lappend deck {*}[drive_lines shunt $shunt_fingers $defaults]
+if {!$scaled_count} { error "trsw has no device that scales with series_width" }
 set geometries [lsort -unique [lmap resistor $resistors { lindex $resistor 2 }]]
 set index 0
 foreach geometry $geometries {
@@ -151,27 +155,17 @@ foreach geometry $geometries {
 }
 
 set sweep [width::grid $chosen [expr {$chosen / 2.0}] [expr {$chosen * 2.0}] 1.05]
-foreach w $sweep {
-    set k [string map {. p} $w]
-    lappend deck "xs$k ant$k tx$k rx$k txon$k rxon$k 0 sub$k trsw series_width=${w}u" \
-        "rbody$k sub$k 0 [expr {$rbody * $chosen / $w}]" "rtxon$k vdd txon$k 1k" "rrxon$k 0 rxon$k 1k" \
-        "vtx$k source$k 0 dc 0 ac 1" "rtx$k source$k tx$k 50" "rant$k ant$k 0 50" "rrx$k rx$k 0 50"
-}
+foreach w $sweep { lappend deck {*}[switch_lines [string map {. p} $w] $w] }
 
 lappend deck ".options method=gear reltol=1e-4" ".control" "set wr_singlescale" "ac lin 3 2.402e9 2.480e9"
-set copies {}
-foreach w $fit_widths { lappend copies series$w }
-lappend copies shunt
 foreach copy $copies {
-    foreach state {on off} {
-        foreach drive {0 1 2} {
-            set name $copy$state$drive
-            set vectors {}
-            foreach terminal {0 1 2 3} {
-                lappend vectors "real(i(v${name}t$terminal))" "imag(i(v${name}t$terminal))"
-            }
-            lappend deck "wrdata fit_$name.txt [join $vectors]"
+    foreach drive {0 1 2} {
+        set name $copy$drive
+        set vectors {}
+        foreach terminal {0 1 2 3} {
+            lappend vectors "real(i(v${name}t$terminal))" "imag(i(v${name}t$terminal))"
         }
+        lappend deck "wrdata fit_$name.txt [join $vectors]"
     }
 }
 for {set i 1} {$i <= $index} {incr i} {
@@ -214,24 +208,31 @@ proc admittances {copy} {
     return $elements
 }
 
-# fitted elements of the series device against width, and of the shunt at its own width
+# fitted elements of each series device against width, and of each shunt at its own width
 set fit {}
-foreach state {on off} {
-    set columns {}
-    foreach w $fit_widths { lappend columns [admittances series$w$state] }
-    set lines_fit {}
-    for {set e 0} {$e < 12} {incr e} {
-        lappend lines_fit [width::line $fit_widths [lmap column $columns { lindex $column $e }]]
+foreach {nodes fingers} $devices {
+    set label [dict get $labels $nodes]
+    if {[string match *series_width* $fingers]} {
+        set columns [lmap w $fit_widths { admittances $label$w }]
+        set lines_fit {}
+        for {set e 0} {$e < 12} {incr e} {
+            lappend lines_fit [width::line $fit_widths [lmap column $columns { lindex $column $e }]]
+        }
+        dict set fit $label [list 1 $lines_fit]
+    } else {
+        dict set fit $label [list 0 [admittances $label]]
     }
-    dict set fit series $state $lines_fit
-    dict set fit shunt $state [admittances shunt$state]
 }
 # element e of pair p is 2p for conductance and 2p + 1 for capacitance; pairs run dg ds db gs gb sb
-lassign [lindex [dict get $fit series on] 2] on_slope
-set off {}
-foreach e {1 3 5} { lappend off [expr {[lindex [dict get $fit series off] $e 0] * 1e15}] }
-puts [format "fit: on resistance %.0f ohm um; off gate to drain %.3f, drain to source %.3f, drain to body %.3f fF/um" \
-    [expr {1.0 / $on_slope}] {*}$off]
+dict for {label entry} $fit {
+    lassign $entry scaled values
+    if {!$scaled} continue
+    set conductance [lindex $values 2 0]
+    set on [expr {$conductance > 0 ? [format "%.0f ohm um" [expr {1.0 / $conductance}]] : "open"}]
+    puts [format "fit %s: drain to source %s and %.3f fF/um, gate to drain %.3f fF/um, drain to body %.3f fF/um" \
+        $label $on [expr {[lindex $values 3 0] * 1e15}] [expr {[lindex $values 1 0] * 1e15}] \
+        [expr {[lindex $values 5 0] * 1e15}]]
+}
 
 set resistance {}
 set index 0
@@ -245,11 +246,9 @@ foreach geometry $geometries {
 # equivalent circuit as a netlist: fitted r and c for each device and resistor, the cell's own mims
 set model [list ".subckt trsw_model [join $ports] w=240"]
 set names {d g s b}
-dict for {nodes entry} $plan {
-    lassign $entry state scaled
+foreach {nodes -} $devices {
     set device [dict get $labels $nodes]
-    set kind [expr {$scaled ? "series" : "shunt"}]
-    set values [dict get $fit $kind $state]
+    lassign [dict get $fit $device] scaled values
     foreach pair $pairs {
         lassign $pair a b
         set p [lsearch $pairs $pair]
