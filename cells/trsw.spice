@@ -1,10 +1,35 @@
-.subckt trsw ant tx rxsw tx_on rx_on vss sub wser=240u wsh=60u
+.subckt trsw ant tx rxsw tx_on rx_on vss sub series_width=240u shunt_width=60u
 
 * tx arm
 * series width from the width study, the loss minimum with isolation above 20 dB
-xmts ats gts ptx sub sg13_lv_nmos w={wser} l=0.13u ng=20
+* every switch device is written finger by finger, as extraction returns it
+xmts1 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts2 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts3 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts4 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts5 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts6 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts7 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts8 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts9 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts10 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts11 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts12 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts13 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts14 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts15 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts16 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts17 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts18 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts19 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmts20 ats gts ptx sub sg13_lv_nmos w={series_width/20} l=0.13u
 * shunt off in transmit, kept narrow so its off capacitance barely loads the tx path
-xmth dtx gth stx sub sg13_lv_nmos w={wsh} l=0.13u ng=6
+xmth1 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth2 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth3 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth4 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth5 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmth6 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcta ant ats sub cap_rfcmim w=70u l=70u
 xctp ptx tx sub cap_rfcmim w=70u l=70u
 xctd ptx dtx sub cap_rfcmim w=70u l=70u
@@ -13,16 +38,48 @@ xcts stx vss sub cap_rfcmim w=70u l=70u
 * gate float, 20 kohm against about 330 ohm of gate reactance
 xrgts tx_on gts sub rhigh w=0.5u l=7.5u b=0
 xrgth rx_on gth sub rhigh w=0.5u l=7.5u b=0
+* An on gate sits at 0.95 vdd through this divider, so that gate to body stays inside the kit's 1.6 V
+* at 5 dBm and ff_cold while the gate follows the channel swing and the substrate follows less.
+xrgtslow vss gts sub rhigh w=0.5u l=150u b=0
+xrgthlow vss gth sub rhigh w=0.5u l=150u b=0
 * channel bias, 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us
 xrats rx_on ats sub rhigh w=0.5u l=76u b=0
 xrptx rx_on ptx sub rhigh w=0.5u l=76u b=0
-xrdtx tx_on dtx sub rhigh w=0.5u l=76u b=0
-xrstx tx_on stx sub rhigh w=0.5u l=76u b=0
+* The off shunt channel sits at half supply, not at vdd, because its drain carries the full port swing
+* and its source is quiet. Two 400 kohm halves keep the 200 kohm of the other channel nodes.
+xrdtx tx_on dtx sub rhigh w=0.5u l=152u b=0
+xrdtxlow vss dtx sub rhigh w=0.5u l=152u b=0
+xrstx tx_on stx sub rhigh w=0.5u l=152u b=0
+xrstxlow vss stx sub rhigh w=0.5u l=152u b=0
 
 * rx arm
-xmrs ars grs prx sub sg13_lv_nmos w={wser} l=0.13u ng=20
+xmrs1 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs2 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs3 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs4 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs5 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs6 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs7 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs8 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs9 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs10 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs11 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs12 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs13 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs14 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs15 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs16 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs17 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs18 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs19 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
+xmrs20 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
 * shunt on in transmit, sets the isolation
-xmrh drx grh srx sub sg13_lv_nmos w={wsh} l=0.13u ng=6
+xmrh1 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh2 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh3 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh4 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh5 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+xmrh6 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcra ant ars sub cap_rfcmim w=70u l=70u
 xcrp prx rxsw sub cap_rfcmim w=70u l=70u
 xcrd prx drx sub cap_rfcmim w=70u l=70u
@@ -30,8 +87,17 @@ xcrs srx vss sub cap_rfcmim w=70u l=70u
 
 xrgrs rx_on grs sub rhigh w=0.5u l=7.5u b=0
 xrgrh tx_on grh sub rhigh w=0.5u l=7.5u b=0
+xrgrslow vss grs sub rhigh w=0.5u l=150u b=0
+xrgrhlow vss grh sub rhigh w=0.5u l=150u b=0
 xrars tx_on ars sub rhigh w=0.5u l=76u b=0
 xrprx tx_on prx sub rhigh w=0.5u l=76u b=0
-xrdrx rx_on drx sub rhigh w=0.5u l=76u b=0
-xrsrx rx_on srx sub rhigh w=0.5u l=76u b=0
+xrdrx rx_on drx sub rhigh w=0.5u l=152u b=0
+xrdrxlow vss drx sub rhigh w=0.5u l=152u b=0
+xrsrx rx_on srx sub rhigh w=0.5u l=152u b=0
+xrsrxlow vss srx sub rhigh w=0.5u l=152u b=0
+
+* substrate ring to vss, 96 fF
+* This sets the substrate swing near half the antenna swing. The off series source and the on shunt gate are
+* quiet and want less, while the on series gate follows the swing and wants more.
+xcsub sub vss cap_cmim w=8u l=8u
 .ends trsw
