@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root lib rf.tcl]
 source [file join $root lib width.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib body.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { error "$name is not set" }
@@ -43,10 +44,9 @@ foreach field [lrange $header 2 end] {
     }
 }
 if {$ports ne {ant tx rxsw tx_on rx_on vss sub}} { error "unexpected trsw ports: $ports" }
-if {![regexp -line {^\s*rbody\s+sub\s+vss\s+([0-9.eE+-]+)\s*$} [slurp [file join $root cells pemrx.spice]] -> rbody]} {
-    error "no rbody line in cells/pemrx.spice"
-}
-width::positive $rbody rbody
+# r_body from the drawn ring that cells/pemrx.spice states
+set ring [body::board_ring [slurp [file join $root cells pemrx.spice]]]
+set rbody [body::ring_resistance [dict get $ring rho] [dict get $ring length] [dict get $ring height]]
 
 # cell contents: fingers grouped by device, resistors by geometry, capacitors kept as drawn
 set devices {}
