@@ -121,6 +121,10 @@ SWITCH_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "d
 TRACK = 0.5
 SPACE = 0.6
 
+# cascode node track nearest its devices, lna source track farthest
+NEAREST = ["casc"]
+FARTHEST = ["lna_s"]
+
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
     "psd": (14, 0), "digital": (16, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
@@ -334,13 +338,16 @@ def finish(row):
     for net, *_ in row.stubs:
         if net not in nets:
             nets.append(net)
+    nets = ([net for net in NEAREST if net in nets]
+            + [net for net in nets if net not in NEAREST + FARTHEST]
+            + [net for net in FARTHEST if net in nets])
     for x1, y1, x2, y2 in row.wells:
         box("nwell", x1, y1, x2, y2)
     cursor = row.top + 1.5
     row.tracks = {}
     previous = None
     for net in nets:
-        if previous in RF or net in RF:
+        if previous in RF or net in RF or "casc" in (previous, net):
             cursor += 2 * SPACE
         row.tracks[net] = cursor + width_of(net) / 2
         cursor += width_of(net) + SPACE
@@ -369,6 +376,14 @@ def mos_row(row, devices, tap_every=6):
     finish(row)
 
 
+# switch resistors, below the switch so that its spines to the mims stay short
+row = new_row("resistors", False)
+for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
+    row.resistor(kind, width, length, bottom, top_net)
+name, kind, side, plus, minus = SUBSTRATE_MIM
+row.mim(kind, side, plus, minus)
+finish(row)
+
 # switch in its contact ring
 row = new_row("switch", False)
 row.gap(RING_WIDTH + 1.0)
@@ -387,14 +402,6 @@ place("ptap1", ring_x + outer_x - RING_WIDTH, ring_y + RING_WIDTH,
 via("metal1", "metal2", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.stub("sub", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.extent(0, outer_x, ring_y + outer_y)
-finish(row)
-
-# switch resistors
-row = new_row("resistors", False)
-for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
-    row.resistor(kind, width, length, bottom, top_net)
-name, kind, side, plus, minus = SUBSTRATE_MIM
-row.mim(kind, side, plus, minus)
 finish(row)
 
 # switch mims
