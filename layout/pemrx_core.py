@@ -18,18 +18,29 @@ SWITCH = [
 # resistors: name, kind, width, length, bottom, top
 SWITCH_RESISTORS = [
     ("rgts", "rhigh", 0.5, 7.5, "tx_on", "gts"),
+    ("rgtslow", "rhigh", 0.5, 150, "vss", "gts"),
     ("rgth", "rhigh", 0.5, 7.5, "rx_on", "gth"),
+    ("rgthlow", "rhigh", 0.5, 150, "vss", "gth"),
     ("rgrs", "rhigh", 0.5, 7.5, "rx_on", "grs"),
+    ("rgrslow", "rhigh", 0.5, 150, "vss", "grs"),
     ("rgrh", "rhigh", 0.5, 7.5, "tx_on", "grh"),
+    ("rgrhlow", "rhigh", 0.5, 150, "vss", "grh"),
     ("rats", "rhigh", 0.5, 76, "rx_on", "ats"),
     ("rptx", "rhigh", 0.5, 76, "rx_on", "ptx"),
-    ("rdtx", "rhigh", 0.5, 76, "tx_on", "dtx"),
-    ("rstx", "rhigh", 0.5, 76, "tx_on", "stx"),
+    ("rdtx", "rhigh", 0.5, 152, "tx_on", "dtx"),
+    ("rdtxlow", "rhigh", 0.5, 152, "vss", "dtx"),
+    ("rstx", "rhigh", 0.5, 152, "tx_on", "stx"),
+    ("rstxlow", "rhigh", 0.5, 152, "vss", "stx"),
     ("rars", "rhigh", 0.5, 76, "tx_on", "ars"),
     ("rprx", "rhigh", 0.5, 76, "tx_on", "prx"),
-    ("rdrx", "rhigh", 0.5, 76, "rx_on", "drx"),
-    ("rsrx", "rhigh", 0.5, 76, "rx_on", "srx"),
+    ("rdrx", "rhigh", 0.5, 152, "rx_on", "drx"),
+    ("rdrxlow", "rhigh", 0.5, 152, "vss", "drx"),
+    ("rsrx", "rhigh", 0.5, 152, "rx_on", "srx"),
+    ("rsrxlow", "rhigh", 0.5, 152, "vss", "srx"),
 ]
+
+# substrate mim: name, kind, side, top plate, bottom plate
+SUBSTRATE_MIM = ("csub", "cmim", 8, "sub", "vss")
 
 # mims: name, kind, side, top plate, bottom plate
 SWITCH_MIMS_TX = [
@@ -109,6 +120,10 @@ SWITCH_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "d
              "gts", "gth", "grs", "grh", "tx_on", "rx_on", "sub"}
 TRACK = 0.5
 SPACE = 0.6
+
+# cascode node track nearest its devices, lna source track farthest
+NEAREST = ["casc"]
+FARTHEST = ["lna_s"]
 
 LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1": (8, 0),
@@ -323,13 +338,16 @@ def finish(row):
     for net, *_ in row.stubs:
         if net not in nets:
             nets.append(net)
+    nets = ([net for net in NEAREST if net in nets]
+            + [net for net in nets if net not in NEAREST + FARTHEST]
+            + [net for net in FARTHEST if net in nets])
     for x1, y1, x2, y2 in row.wells:
         box("nwell", x1, y1, x2, y2)
     cursor = row.top + 1.5
     row.tracks = {}
     previous = None
     for net in nets:
-        if previous in RF or net in RF:
+        if previous in RF or net in RF or "casc" in (previous, net):
             cursor += 2 * SPACE
         row.tracks[net] = cursor + width_of(net) / 2
         cursor += width_of(net) + SPACE
@@ -358,6 +376,14 @@ def mos_row(row, devices, tap_every=6):
     finish(row)
 
 
+# switch resistors, below the switch so that its spines to the mims stay short
+row = new_row("resistors", False)
+for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
+    row.resistor(kind, width, length, bottom, top_net)
+name, kind, side, plus, minus = SUBSTRATE_MIM
+row.mim(kind, side, plus, minus)
+finish(row)
+
 # switch in its contact ring
 row = new_row("switch", False)
 row.gap(RING_WIDTH + 1.0)
@@ -376,12 +402,6 @@ place("ptap1", ring_x + outer_x - RING_WIDTH, ring_y + RING_WIDTH,
 via("metal1", "metal2", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.stub("sub", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.extent(0, outer_x, ring_y + outer_y)
-finish(row)
-
-# switch resistors
-row = new_row("resistors", False)
-for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
-    row.resistor(kind, width, length, bottom, top_net)
 finish(row)
 
 # switch mims
