@@ -16,10 +16,10 @@ rtrim1 vdd trim1 1k
 rtrim0 vdd trim0 1k
 
 * lna coils and body network as in pemrx
-xlg rxsw lna_g coil l=6n
+xlg rxsw lna_g coil l=9n
 xls lna_s vss coil l=0.4n
-xld vdd lna_d coil l=3n
-rbody sub vss 830
+xld vdd lna_d coil l=3.1n
+rbody sub vss 1538
 
 * tx source emf 1 V, ant loaded by 50 ohm
 vtx source 0 dc 0 ac 1

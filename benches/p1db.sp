@@ -79,11 +79,13 @@ rtx5 source5 tx5 50
 rant5 ant5 vss 50
 rout5 out5 vss 50
 
-.options method=gear reltol=1e-4
+* reltol 1e-3 and a 10 ps step: with the input device in rfmode 1 (nqs charge) the run stalls
+* at its first step with 1e-4, and at 10 ns at 85 C with 20 ps steps
+.options method=gear reltol=1e-3
 .control
 set wr_singlescale
 save v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1) v(ant2) v(xcore2.x1.ats) v(xcore2.x1.gts) v(xcore2.x1.ptx) v(xcore2.x1.dtx) v(xcore2.x1.gth) v(xcore2.x1.stx) v(xcore2.x1.ars) v(xcore2.x1.grs) v(xcore2.x1.prx) v(xcore2.x1.drx) v(xcore2.x1.grh) v(xcore2.x1.srx) v(sub2) v(ant3) v(xcore3.x1.ats) v(xcore3.x1.gts) v(xcore3.x1.ptx) v(xcore3.x1.dtx) v(xcore3.x1.gth) v(xcore3.x1.stx) v(xcore3.x1.ars) v(xcore3.x1.grs) v(xcore3.x1.prx) v(xcore3.x1.drx) v(xcore3.x1.grh) v(xcore3.x1.srx) v(sub3) v(ant4) v(xcore4.x1.ats) v(xcore4.x1.gts) v(xcore4.x1.ptx) v(xcore4.x1.dtx) v(xcore4.x1.gth) v(xcore4.x1.stx) v(xcore4.x1.ars) v(xcore4.x1.grs) v(xcore4.x1.prx) v(xcore4.x1.drx) v(xcore4.x1.grh) v(xcore4.x1.srx) v(sub4) v(ant5) v(xcore5.x1.ats) v(xcore5.x1.gts) v(xcore5.x1.ptx) v(xcore5.x1.dtx) v(xcore5.x1.gth) v(xcore5.x1.stx) v(xcore5.x1.ars) v(xcore5.x1.grs) v(xcore5.x1.prx) v(xcore5.x1.drx) v(xcore5.x1.grh) v(xcore5.x1.srx) v(sub5)
-tran 20p 16n 0 20p
+tran 20p 16n 0 10p
 wrdata p1db1.txt v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)
 wrdata p1db2.txt v(ant2) v(xcore2.x1.ats) v(xcore2.x1.gts) v(xcore2.x1.ptx) v(xcore2.x1.dtx) v(xcore2.x1.gth) v(xcore2.x1.stx) v(xcore2.x1.ars) v(xcore2.x1.grs) v(xcore2.x1.prx) v(xcore2.x1.drx) v(xcore2.x1.grh) v(xcore2.x1.srx) v(sub2)
 wrdata p1db3.txt v(ant3) v(xcore3.x1.ats) v(xcore3.x1.gts) v(xcore3.x1.ptx) v(xcore3.x1.dtx) v(xcore3.x1.gth) v(xcore3.x1.stx) v(xcore3.x1.ars) v(xcore3.x1.grs) v(xcore3.x1.prx) v(xcore3.x1.drx) v(xcore3.x1.grh) v(xcore3.x1.srx) v(sub3)
