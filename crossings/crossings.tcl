@@ -106,6 +106,9 @@ foreach {corner description} $crossings {
         regexp {Not a sign-off\. ([^;]+);} $text -> netlist
         if {$netlist eq "Schematic of pemrx_core"} {
             set netlist schematic
+        } elseif {$netlist eq "Configured netlists"} {
+            # signoff/pemrx.toml names the drawn core's layout, so its configured netlist is the extraction
+            set netlist "extracted core"
         }
         if {$bench eq "trim"} {
             set code ""

@@ -1,13 +1,13 @@
 Design notes
 ============
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure is from the schematic,
-and the run that made it is named.
+Each entry is a failure met while designing, with its cause and the fix. Every figure names the run that made
+it and says whether it came from the schematic or the extracted core.
 
 Total width of a fingered device
    The first input device drew far less than its planned current. The kit's ``w`` on sg13_lv_nmos is the total width,
-   not the width of one finger, so ``w=5u ng=80`` was a 5 um device. The widths are now totals (input device
-   ``w=400u ng=80``, bias replica ``w=18.2u ng=4``).
+   not the width of one finger, so ``w=5u ng=80`` was a 5 um device. The widths became totals (input device
+   ``w=400u ng=80``), and the RF devices are now written finger by finger (see below).
 
 Wire load on a child's inner net
    A cparasitic on ``x3.casc`` written in pemrx_core is no legal netlist line. The cascode node's wire load
@@ -71,6 +71,116 @@ Reference start without the start-up device
    startup row there.
 
 Body separation
-   The schematic keeps the LNA, DAC, bias and driver bodies on vss and the switch bodies alone on sub, which is
-   the DIGITALID separation of the plan. Whether the kit's DRC deck accepts DIGITALID over the LNA is open until
-   the core is drawn, so the run of the stability and dac benches with R_body at 1 ohm has not been made.
+   The schematic keeps the LNA, DAC, bias and driver bodies on vss and the switch bodies alone on sub. The drawn
+   core places the LNA, DAC, bias and driver rows under DIGITALID (16/0), which the kit's DRC deck accepts with
+   no error (``signoff run signoff/pemrx_core.toml``). The extraction then keeps the two substrate nodes apart:
+   the switch bodies, the rfcmim substrate pins and the rhigh bodies are on sub, and the nMOS bodies under the
+   marker are on vss. The run of the stability and dac benches with R_body at 1 ohm is therefore not needed and
+   was not made.
+
+Gain spread of the reference
+   The first cut held the gm of an l = 1 um loop device, and the gain at mid code spread from 9.46 dB (ss_hot)
+   to 13.72 dB (ff_cold). A loop built from the input device's own 5 um finger with k = 4 and 8 um pmos loads
+   still spread from 7.3 to 11.3 dB, because the gm of one finger ran from 0.61 mS at ss_hot to 1.0 mS at
+   ff_cold. The cause is the supply. xn1's drain sits at its own gate voltage while xn2's follows vdd less one
+   pmos gate voltage, and at l = 0.13 um the difference in drain-induced barrier lowering moves the loop's
+   current with vdd (9.7 to 11.1 dB from 1.08 to 1.32 V at the tt process). The pmos loads are now 32 um wide,
+   so xn2 keeps its drain voltage at 1.08 V, and k is 16, which doubles the drop on r and halves the share of
+   the barrier lowering. The remaining spread is mostly rppd's own tolerance, since the loop holds gm near
+   1.5/r. These figures come from a hand copy of the trim bench's receive deck at code 15, run in ngspice on
+   the schematic at each corner and at tt with the supply at 1.08 and 1.32 V. That copy is not kept.
+
+Trim span at ss_hot
+   After the bias change the gain from code 15 to 31 was 3.19 dB at ss_hot, with k fitted to 0
+   (``signoff sim signoff/pemrx.toml dac --corner ss_hot``, schematic), against the 3.3 dB that a 0.3 dB margin
+   needs. The base cascode now has 19 units. The plain fraction then gives 3.35 dB from code 15 to 31 and
+   0.45 dB for the step from code 0, and the same run gave 3.41 dB and a largest step of 0.425 dB.
+
+Input device in rfmode 1
+   ``make rfmode`` runs the kit's own RF test (a common-source stage with rppd gate and drain resistors, whose
+   schematic notes that rfmode 1 improves the model above 1 GHz) and the input device in four forms at its tt
+   operating point (gate 0.56 V, drain 0.6 V, 2.441 GHz, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Form
+        - Gate capacitance
+        - Gate resistance
+        - gm
+      * - one instance, ng 80, rfmode 0
+        - 474 fF
+        - 0.25 ohm
+        - 75.2 mS
+      * - one instance, ng 80, rfmode 1
+        - 439 fF
+        - 40.9 ohm
+        - 68.9 mS
+      * - 80 fingers, rfmode 0
+        - 632 fF
+        - 0.25 ohm
+        - 75.2 mS
+      * - 80 fingers, rfmode 1
+        - 622 fF
+        - 1.15 ohm
+        - 75.1 mS
+
+   The single instance in rfmode 1 carries the whole rgo of one finger, which is not divided by ng, so its
+   40.9 ohm of gate resistance gave the first cut's noise figure of 4.77 dB. The kit's stage loses 0.16 dB at
+   5 GHz in rfmode 1 (0.497 against 0.488 mV). The input device and the switch devices are written finger by
+   finger, and the input device in rfmode 1, which is also how signoff simulates the extracted fingers on a gate
+   net that the schematic marks rfmode 1.
+
+Input match after extraction
+   With Lg at 6 nH the extracted core gave a return loss of -6.4 dB and a mid-code gain of 13.5 dB at tt
+   (``signoff sim signoff/pemrx.toml trim --corner tt``, extracted). The extracted fingers carry
+   ``pre_layout=0``, which drops the model's estimate of the layout's gate fringe charge, and the extracted
+   wiring adds less than that estimate, so the gate resonates higher. Lg is now 9 nH, Ld 3.1 nH and the output
+   MIM 1.1 pF, chosen on the extracted core at all four corners.
+
+Stability near 10 GHz after extraction
+   The extracted core gave mu of 0.9916 at 10 GHz and code 31 (``signoff sim signoff/pemrx.toml stability
+   --corner tt``, extracted), where the drawn cascode node couples the LNA drain back to its source. A snubber
+   of 0.1 pF and 100 ohm at the output pad lifts mu above 1.04 at 10 GHz for 0.1 dB of gain in the band. The
+   output pad's 2 kohm DC return keeps the output port lossy below the band, where mu had rested on rounding
+   (1.0003).
+
+Start-up deck on the drawn core
+   Once the core is extracted there is no bias subcircuit to simulate alone, so the startup deck holds the
+   whole core. Three copies of the core (normal, ramp, held) took 10 min 14 s at tt. The deck now uses one
+   core: the normal operating point from an op analysis, then the 100 us ramp judged at 130 us, then the
+   loop held at zero current from 130 us, released at 135.1 us and judged 2 us later. It takes 9 s at tt
+   (``signoff sim signoff/pemrx.toml startup --corner tt``).
+
+Compression deck with the input device in rfmode 1
+   With the input fingers in rfmode 1 the compression transient stopped at its first step (timestep too
+   small at 0.2 ps) at reltol 1e-4, and at 10 ns at ff transistors, 85 C and 1.08 V with 20 ps steps. Without
+   rfmode 1 it ran. The deck now runs at reltol 1e-3 with a largest step of 10 ps, which takes about 9 minutes
+   for the two runs at ff_cold (``signoff sim signoff/pemrx.toml p1db --corner ff_cold``, extracted).
+
+Switch loss after extraction
+   The first drawing of the core lost 1.96 dB from TX to ANT at tt (``signoff sim signoff/pemrx_core.toml
+   core_switch --corner tt``, extracted), because long parallel 2 um switch tracks added about 150 fF between
+   ats and ptx and 100 fF from each RF net to sub. With the spines beside the switch and the RF tracks spaced,
+   the present core loses 1.25 dB at tt against 0.84 dB on the schematic. Each switch node still carries 40 to
+   80 fF to sub and ats to ptx carries 42 fF, mostly from the MIM plates and the fingered devices. Whether
+   Magic's substrate capacitance of an rfcmim's bottom plate repeats the model's own substrate network has not
+   been checked.
+
+Body resistance from the drawn ring
+   R_body is stated in ``cells/pemrx.spice`` from the drawn ring (inner sides 50 by 15 um on 20 ohm cm,
+   1538 ohm) in place of the first guess of 830 ohm for a 60 um square. ``tests/unit/body.test`` checks that the
+   ring constants there equal those in ``layout/pemrx_core.py``. With it the width study's optimum is 251.6 um
+   and the swept least loss lies at 251.4 um, and the drawn 240 um lies 0.0008 dB above it (``signoff sim
+   signoff/pemrx.toml width --corner tt``, width read from the extracted core).
+
+Device voltages at 5 dBm
+   At ff_cold and 5 dBm the tx shunt reached 1.6487 V from source to body (``signoff sim signoff/pemrx.toml
+   p1db --corner ff_cold``, schematic) against the kit's 1.6 V. The substrate swings by 0.31 V through R_body,
+   and the worst peaks come at the tone's onset. Three attempts were made on the schematic, the first two on
+   the ff_cold deck cut to its 5 dBm copy and run in ngspice directly. First, the shunt channels at half
+   supply (two 400 kohm halves) gave 1.6116 V, now limited by the on gates and the off series source to body.
+   Second, a substrate MIM of 6 to 16 um gave 1.624 to 1.677 V, as the on series gate then moves against a
+   quieter substrate. Third, on gates held at 0.95 vdd by a divider, with an 8 um substrate MIM, gave 1.5836 V.
+   The extracted core gives 1.6164 V at ff_cold, so the row switch_device_voltage stays in ``signoff/pending``
+   with that figure.

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
-R14. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
+R14. R15 to R23 come from a review of the first cut's schematic run at all four corners. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
-failing cases are the reviewers' hand calculations on the plan, not simulations.
+failing cases of R1 to R14 are the reviewers' hand calculations on the plan, and those of R15 to R23 come from
+the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935).
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,8 @@ failing cases are the reviewers' hand calculations on the plan, not simulations.
      - The configuration of kind analog, which comes with the drawn core, holds the gain, noise figure, return
        loss, insertion loss, isolation, compression and power rows on the extracted core with the same limits
        and corners.
-     - not built yet: the core is not drawn, and the rule stands under core_layout in ``signoff/pending``
+     - ``signoff/pemrx.toml`` names the drawn core's layout, so every one of its rows simulates the extracted
+       core (``layout/pemrx_core.py``, DRC and LVS in ``signoff/pemrx_core.toml``)
    * - R14
      - medium
      - The width bench could judge a newly computed optimum instead of the width in the switch that ships, and a
@@ -100,3 +102,63 @@ failing cases are the reviewers' hand calculations on the plan, not simulations.
        the least loss and the nearer end.
      - switch_width row on the drawn width; project row switch_width_bracket (edge_margin at least 1);
        ``tests/unit/width.test`` (edge cases at both ends and in both orders)
+   * - R15
+     - high
+     - The whole front end gains 9.30 dB at mid code at ss_hot against the 9 dB floor, and the gain before trim
+       spreads from 9.46 dB (ss_hot) to 13.72 dB (ff_cold); the drawn core's wiring lowers ss_hot further.
+     - The constant-gm loop is built from the input device's own finger (k of 16, wide pmos loads against the
+       loop's supply pull), the replica is one finger at the loop's density, and the gain is centred with the
+       output match on the extracted core.
+     - function and function_tt rows on the extracted core at every corner, with at least 0.75 dB to either limit
+   * - R16
+     - medium
+     - 9.66 mW at tt against 10 mW, with the noise figure 3.4 dB inside its limit.
+     - 6.4 mA in the LNA and three reference branches of about 80 uA.
+     - power row (largest over 32 codes, extracted core), at most 9.0 mW
+   * - R17
+     - medium
+     - mu is 1.0003 at 0.1 GHz at every corner, because the output MIM leaves the output port lossless below the
+       band; after extraction mu fell to 0.9916 at 10 GHz.
+     - A 2 kohm rppd DC return at the output pad, and a 0.1 pF and 100 ohm snubber there.
+     - stability row over 0.1 to 10 GHz at codes 0, 15 and 31 on the extracted core, at least 1.01
+   * - R18
+     - medium
+     - Code 15 to 31 gives 3.24 dB at ss_hot against 3 dB.
+     - 19 base units in place of 22 (plain fraction 3.35 dB, code-0 step 0.45 dB).
+     - trim_range_up at every corner on the extracted core, at least 3.3 dB; trim_step_mismatch (20 samples)
+   * - R19
+     - medium
+     - The width study's equivalent circuit gives a least loss of 0.50 dB where the swept switch loses 0.74 dB.
+     - The equivalent circuit is a SPICE netlist of resistors and capacitors fitted at each device's operating
+       point, with the cell's own MIMs and R_body, solved by ngspice at each width; Tcl keeps the fit and the
+       search.
+     - project row switch_width_model (equivalent circuit against the swept switch at the drawn width, at most
+       0.1 dB); ``tests/unit/width.test``
+   * - R20
+     - low
+     - The width sweep steps by a factor of 1.4, so the gap is taken against the best of five points.
+     - 31 widths in 5% steps from 0.5 to 2 times the drawn width.
+     - project rows switch_width_step (at most 1.1) and switch_width_bracket (least-loss width at least 1.5
+       times from either end); ``tests/unit/width.test``
+   * - R21
+     - low
+     - Three copies of the number check, and two ngspice runners of which one looks only for the word error.
+     - rf::number in every procedure that reads a figure, and one runner (``lib/spice.tcl``) with the strict log
+       check.
+     - ``tests/unit/spice.test`` on the logs in ``tests/cases``; ``tests/unit/rf.test``
+   * - R22
+     - high
+     - The input device as one ng = 80 instance in rfmode 0 gives 12.1 dB and 2.19 dB where its 80 fingers give
+       10.6 dB and 2.39 dB, and one ng = 80 instance in rfmode 1 gives 4.77 dB of noise figure.
+     - The input device and the switch devices are written finger by finger, the input device in rfmode 1, and
+       the input match is retuned on the extracted core (Lg 9 nH).
+     - ``make rfmode`` (kit's RF test and the four forms, in ``doc/design_notes.rst``); every row of
+       ``signoff/pemrx.toml`` on the extracted core
+   * - R23
+     - medium
+     - At 5 dBm and ff_cold the off switch devices reach 1.63 V gate to drain and drain to body against the
+       kit's 1.6 V.
+     - Shunt channels at half supply, on gates at 0.95 vdd and a 96 fF substrate MIM; 1.5836 V on the
+       schematic, 1.6164 V on the extracted core after three recorded attempts.
+     - project row switch_device_voltage on the p1db bench at every corner, at most 1.6 V; unmet and listed in
+       ``signoff/pending`` with its best figure

@@ -1,10 +1,11 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval complex {}
 
-# complex numbers are {re im} pairs; string is double takes NaN, which compares false with everything
+# complex numbers are {re im} pairs
 proc complex::pair {z {what value}} {
     if {[llength $z] != 2} { error "$what is not a {re im} pair: '$z'" }
     foreach part $z {
-        if {![string is double -strict $part] || $part != $part} { error "$what is not a number: '$part'" }
+        rf::number $part $what
     }
     return $z
 }

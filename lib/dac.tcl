@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval dac {}
 
 # gains in dB, index = code; steps between adjacent codes
@@ -6,7 +7,7 @@ proc dac::steps {gains} {
     set steps {}
     foreach low [lrange $gains 0 end-1] high [lrange $gains 1 end] {
         foreach x [list $low $high] {
-            if {![string is double -strict $x]} { error "gain is not a number: '$x'" }
+            rf::number $x gain
         }
         lappend steps [expr {$high - $low}]
     }
@@ -40,7 +41,7 @@ proc dac::fraction {c k {base 22}} {
 # k from the gain drops of codes 0 and 15 below code 31, least squares over a grid of k
 proc dac::fit_k {g0 g15 g31 {base 22}} {
     foreach x [list $g0 $g15 $g31] {
-        if {![string is double -strict $x]} { error "gain is not a number: '$x'" }
+        rf::number $x gain
     }
     set target0 [expr {$g0 - $g31}]
     set target15 [expr {$g15 - $g31}]

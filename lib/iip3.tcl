@@ -1,12 +1,11 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval iip3 {}
 
 # input third-order intercept from the input power per tone and the output
 # amplitudes of one fundamental and the IM3 product beside it
 proc iip3::iip3_dbm {pin_dbm fundamental im3} {
     foreach {value what} [list $pin_dbm "input power" $fundamental "fundamental amplitude" $im3 "IM3 amplitude"] {
-        if {![string is double -strict $value]} {
-            error "$what is not a number: '$value'"
-        }
+        rf::number $value $what
     }
     if {$fundamental <= 0 || $im3 <= 0} {
         error "amplitudes must be positive: fundamental $fundamental, IM3 $im3"

@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval rf_noise {
     variable boltzmann 1.380649e-23
 }
@@ -6,9 +7,7 @@ namespace eval rf_noise {
 proc rf_noise::nf_db {density rs {t0 290.0}} {
     variable boltzmann
     foreach {value what} [list $density "input-referred density" $rs "source resistance"] {
-        if {![string is double -strict $value]} {
-            error "$what is not a number: '$value'"
-        }
+        rf::number $value $what
     }
     if {$density < 0} {
         error "input-referred density $density is negative"

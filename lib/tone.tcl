@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval tone {}
 
 # amplitude of the tone at freq in rows of {time value}, by a single-bin DFT
@@ -6,9 +7,7 @@ namespace eval tone {}
 # is integrated exactly as a straight line, so uneven solver steps are fine.
 proc tone::amplitude {rows freq t0 t1 {period ""}} {
     foreach {value what} [list $freq frequency $t0 "window start" $t1 "window end"] {
-        if {![string is double -strict $value]} {
-            error "$what is not a number: '$value'"
-        }
+        rf::number $value $what
     }
     if {$freq <= 0} {
         error "frequency $freq is not positive"
@@ -39,7 +38,7 @@ proc tone::amplitude {rows freq t0 t1 {period ""}} {
             error "garbled sample: $row"
         }
         lassign $row time value
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
+        if {[catch {rf::number $time; rf::number $value}]} {
             error "garbled sample: $row"
         }
         if {$previous ne ""} {

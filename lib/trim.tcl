@@ -1,3 +1,4 @@
+source [file join [file dirname [file normalize [info script]]] rf.tcl]
 namespace eval trim {
     variable codes 32
     variable mid 15
@@ -33,7 +34,7 @@ proc trim::read_curve {path} {
         lassign $fields code gain
         set code [string trim $code]
         set gain [string trim $gain]
-        if {![string is integer -strict $code] || ![string is double -strict $gain]} {
+        if {![string is integer -strict $code] || [catch {rf::number $gain}]} {
             error "gain curve $path has a garbled row: $line"
         }
         set code [scan $code %d]
@@ -61,9 +62,7 @@ proc trim::pick {curve gain_mid {target ""}} {
     if {$target eq ""} {
         set target $trim::target
     }
-    if {![string is double -strict $gain_mid]} {
-        error "gain at mid code is not a number: '$gain_mid'"
-    }
+    rf::number $gain_mid "gain at mid code"
     if {[dict size $curve] != $codes} {
         error "gain curve has [dict size $curve] codes, not $codes"
     }
@@ -94,4 +93,22 @@ proc trim::pick {curve gain_mid {target ""}} {
     }
     set predicted [expr {[dict get $curve $best] + $offset}]
     return [list $best $predicted $clamp]
+}
+
+# the 32-code curve that the dac bench's post printed as gain_code_NN = value
+proc trim::curve_from_log {log} {
+    variable codes
+    set curve [dict create]
+    foreach {- code gain} [regexp -all -inline {gain_code_(\d+)\s*=\s*([^,\s]+)} $log] {
+        if {[catch {rf::number $gain}]} {
+            error "garbled gain for code $code: $gain"
+        }
+        dict set curve [scan $code %d] $gain
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $curve $code]} {
+            error "the dac bench printed no gain for code $code"
+        }
+    }
+    return $curve
 }

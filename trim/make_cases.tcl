@@ -1,4 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib rf.tcl]
+source [file join $root lib trim.tcl]
 cd $root
 
 # signoff corners first, then the crossings; ss_cold is both
@@ -35,24 +37,17 @@ foreach {corner config} $cases {
     regexp {Not a sign-off\. ([^;]+);} $text -> netlist
     if {$netlist eq "Schematic of pemrx_core"} {
         set netlist "the schematic"
+    } elseif {$netlist eq "Configured netlists"} {
+        set netlist "the extracted core"
     }
 
     set channel [open $post_log]
     set log [read $channel]
     close $channel
-    set curve [dict create]
-    foreach {- code gain} [regexp -all -inline {gain_code_(\d+)\s*=\s*([^,\s]+)} $log] {
-        if {![string is double -strict $gain]} {
-            fail "garbled gain for code $code at $corner: $gain"
-        }
-        dict set curve [scan $code %d] $gain
+    if {[catch {trim::curve_from_log $log} curve]} {
+        fail "$curve at $corner"
     }
-    for {set code 0} {$code < 32} {incr code} {
-        if {![dict exists $curve $code]} {
-            fail "the dac bench printed no gain for code $code at $corner"
-        }
-    }
-    if {![regexp {gain_mid_db\s*=\s*([^,\s]+)} $log -> gain_mid] || ![string is double -strict $gain_mid]} {
+    if {![regexp {gain_mid_db\s*=\s*([^,\s]+)} $log -> gain_mid] || [catch {rf::number $gain_mid}]} {
         fail "the dac bench printed no mid-code gain at $corner"
     }
 

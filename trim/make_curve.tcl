@@ -1,4 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib rf.tcl]
+source [file join $root lib trim.tcl]
 cd $root
 set output [file join $root trim gain_curve_tt.csv]
 
@@ -27,21 +29,9 @@ if {![regexp -line {^trim_range_up,tt,[^,]*,[^,]*,(\w+)$} $table -> netlist] || 
     exit 1
 }
 
-set curve [dict create]
-foreach {- code gain} [regexp -all -inline {gain_code_(\d+)\s*=\s*([^,\s]+)} $log] {
-    set code [scan $code %d]
-    if {![string is double -strict $gain]} {
-        puts stderr "make_curve: garbled gain for code $code: $gain"
-        exit 1
-    }
-    dict set curve $code $gain
-}
-for {set code 0} {$code < 32} {incr code} {
-    if {![dict exists $curve $code]} {
-        puts stderr $log
-        puts stderr "make_curve: the dac bench printed no gain for code $code"
-        exit 1
-    }
+if {[catch {trim::curve_from_log $log} curve]} {
+    puts stderr "make_curve: $curve"
+    exit 1
 }
 
 set channel [open $output.new w]

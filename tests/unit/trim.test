@@ -60,4 +60,23 @@ test trim-read-unmarked {a curve without its generated-by line fails} -body {
     trim::read_curve [file join $cases gain_curve_unmarked.csv]
 } -returnCodes error -match glob -result {*make trim-curve*}
 
+# gains as the dac post prints them, code n at 7 + n / 4 dB
+proc post_log {{skip -1} {bad -1}} {
+    set lines {}
+    for {set code 0} {$code < 32} {incr code} {
+        if {$code == $skip} continue
+        set gain [expr {$code == $bad ? "nan" : 7.0 + $code / 4.0}]
+        lappend lines [format "gain_code_%02d = %s" $code $gain]
+    }
+    return [join $lines \n]
+}
+test trim-log-known {codes 0, 15 and 31 read back from the post log} -body {
+    set curve [trim::curve_from_log [post_log]]
+    list [dict size $curve] [dict get $curve 0] [dict get $curve 15] [dict get $curve 31]
+} -result {32 7.0 10.75 14.75}
+test trim-log-missing {a log without code 20 fails} -body { trim::curve_from_log [post_log 20] } \
+    -returnCodes error -match glob -result {*no gain for code 20*}
+test trim-log-nan {a NaN gain fails} -body { trim::curve_from_log [post_log -1 9] } \
+    -returnCodes error -match glob -result {*garbled gain for code 09*}
+
 cleanupTests

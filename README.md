@@ -16,7 +16,9 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
              +------------------------------------------------------------------+
 ```
 
-The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias. The coils Lg, Ls and Ld, the output MIM and the body resistor R_body are outside it, in cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz.
+The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn ring around the switch (inner sides 50 by 15 um, 20 ohm cm, 1538 ohm).
+
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, the width that the gate-width study of the series switch places within 0.001 dB of its least loss.
 
 ## Ports
 
@@ -71,18 +73,33 @@ The tests are the Tcl unit tests and `signoff run` on every configuration in sig
 
     make check
 
-Both need ngspice 45, tclsh with tcllib, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff` command on the path. `signoff` is the project's sign-off tool and is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the distribution packages it uses, runs `make check` and prints signoff/pending.
+Both need ngspice 45, tclsh with tcllib, KLayout, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff` command on the path. `make check` draws the core first, since the benches simulate its extracted netlist. `signoff` is the project's sign-off tool and is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the distribution packages it uses, runs `make check` and prints signoff/pending.
 
-Other targets are `make trim-curve` (regenerates trim/gain_curve_tt.csv from the dac bench at tt), `make iip3` (two-tone bench at tt), `make noise-check` (one rppd resistor in .noise) and `make unit`.
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws the core into build/layout/pemrx_core.gds (never committed) |
+| `make layout-png` | plots the drawn core into doc/pemrx_core.png |
+| `make trim-curve` | regenerates trim/gain_curve_tt.csv from the dac bench at tt on the extracted core |
+| `make trim-cases` | writes each corner's and crossing's mid-code gain and 32-code curve into tests/cases/trim_*.csv |
+| `make crossings` | runs each block's shortest bench at the crossing corners and writes doc/crossings.rst |
+| `make iip3` | two-tone bench at tt |
+| `make noise-check` | one rppd resistor in .noise |
+| `make rfmode` | the kit's RF test and the input device in four forms |
+| `make unit` | the Tcl unit tests |
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, pemrx_core, coil, pemrx |
+| cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, pemrx_core, coil, pemrx and pemrx_board |
+| layout/ | the drawing script of the core and the plot script of doc/pemrx_core.png |
 | benches/ | ngspice decks, Tcl post-processors and the two command benches (width, trim) |
 | lib/ | Tcl procedures for every figure the project computes |
 | trim/ | the trim procedure and the typical gain curve it uses |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| signoff/ | the configurations (pemrx.toml, and pemrx_core.toml for DRC, LVS and the core alone), the copy of the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
+| studies/ | the configuration of design studies run outside CI (`make rfmode`) |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossing results and the plot of the drawn core |
