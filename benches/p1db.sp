@@ -28,8 +28,8 @@ rout1 out1 vss 50
 
 
 
-* reltol 1e-3 and a 5 ps step: with the input device in rfmode 1 (nqs charge) the run stalls
-* at its first step with 1e-4, at 10 ns at 85 C with 20 ps steps, and at 25 dBm with 10 ps steps
+* reltol 1e-3 and 5 ps steps, 2 ps at 25 dBm: with the input device in rfmode 1 (nqs charge) the run
+* stalls at its first step with 1e-4, at 10 ns at 85 C with 20 ps steps, and at 25 dBm and ss_cold with 5 ps
 * one power a run: five cores side by side shared one time step and stalled at tt
 .options method=gear reltol=1e-3
 .control
@@ -51,7 +51,7 @@ tran 20p 16n 0 5p
 wrdata p1db4.txt v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)
 alterparam amplitude = 11.247
 reset
-tran 20p 16n 0 5p
+tran 20p 16n 0 2p
 wrdata p1db5.txt v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)
 .endc
 .end

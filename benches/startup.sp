@@ -17,8 +17,8 @@ rsub sub vss 1.5k
 * leakage alone starts the loop 5 to 8 us after release at tt, so the start is judged 2 us after it
 xholdn xdut.x5.ngate holdn vss vss sg13_lv_nmos w=2u l=0.13u
 xholdp xdut.x5.pgate holdp vcore vcore sg13_lv_pmos w=4u l=0.13u
-vholdn holdn 0 pwl(0 0 130u 0 130.1u {vdd} 135u {vdd} 135.1u 0)
-vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 130.1u 0 135u 0 135.1u {vdd})
+vholdn holdn 0 pwl(0 0 130u 0 131u {vdd} 135u {vdd} 135.1u 0)
+vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 131u 0 135u 0 135.1u {vdd})
 
 .options method=gear reltol=1e-4
 .control
