@@ -184,3 +184,22 @@ Device voltages at 5 dBm
    quieter substrate. Third, on gates held at 0.95 vdd by a divider, with an 8 um substrate MIM, gave 1.5836 V.
    The extracted core gives 1.6164 V at ff_cold, so the row switch_device_voltage stays in ``signoff/pending``
    with that figure.
+
+Start-up hold at a crossing
+   ``make crossings`` found the startup deck stalled at 130.03 us at ss_bcs (ss transistors, bcs passives,
+   -20 C, 1.08 V, extracted core), where the hold transistors pulled the loop to zero current within 100 ns.
+   The hold now comes in over 1 us, and the same run then gives a current ratio of 1 (``signoff sim
+   crossings/pemrx_crossings.toml startup --corner ss_bcs``). The release stays at 100 ns, since the start is
+   judged 2 us after it.
+
+Compression deck run by run
+   Five copies of the extracted core side by side in one transient shared one time step, and the deck stalled
+   at tt, ss_hot and ss_cold (``signoff run signoff/pemrx.toml``). Each power now runs alone, one after
+   another in the same deck, with 5 ps steps and 2 ps at 25 dBm, where ss_cold still stalled at 5 ps. A
+   corner then takes about 5 minutes.
+
+Trim against the corners
+   ``make trim-cases`` on the extracted core gives mid-code gains from 10.62 dB (ss_hot) to 13.32 dB (ff_cold),
+   and the typical curve then picks codes 10 to 21. Every corner and crossing lands within 0.1 dB of 12 dB on
+   its own curve (``tests/unit/trim_corners.test``). No corner needs code 0 or 31, so the clamp is tested with
+   two parts 4 dB under and 5 dB over the typical curve at mid code.
