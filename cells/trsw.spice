@@ -38,15 +38,15 @@ xcts stx vss sub cap_rfcmim w=70u l=70u
 * gate float, 20 kohm against about 330 ohm of gate reactance
 xrgts tx_on gts sub rhigh w=0.5u l=7.5u b=0
 xrgth rx_on gth sub rhigh w=0.5u l=7.5u b=0
-* An on gate sits at 0.95 vdd through this divider, so that gate to body stays inside the kit's 1.6 V
-* at 5 dBm and ff_cold while the gate follows the channel swing and the substrate follows less.
+* on gate at 0.95 vdd through this divider, so gate to body stays inside the kit's 1.6 V at 5 dBm
+* and ff_cold while the gate follows the channel swing and the substrate follows less
 xrgtslow vss gts sub rhigh w=0.5u l=150u b=0
 xrgthlow vss gth sub rhigh w=0.5u l=150u b=0
 * channel bias, 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us
 xrats rx_on ats sub rhigh w=0.5u l=76u b=0
 xrptx rx_on ptx sub rhigh w=0.5u l=76u b=0
-* The off shunt channel sits at half supply, not at vdd, because its drain carries the full port swing
-* and its source is quiet. Two 400 kohm halves keep the 200 kohm of the other channel nodes.
+* off shunt channel at half supply, not at vdd, as its drain carries the full port swing and its
+* source is quiet; two 400 kohm halves keep the 200 kohm of the other channel nodes
 xrdtx tx_on dtx sub rhigh w=0.5u l=152u b=0
 xrdtxlow vss dtx sub rhigh w=0.5u l=152u b=0
 xrstx tx_on stx sub rhigh w=0.5u l=152u b=0
@@ -96,8 +96,7 @@ xrdrxlow vss drx sub rhigh w=0.5u l=152u b=0
 xrsrx rx_on srx sub rhigh w=0.5u l=152u b=0
 xrsrxlow vss srx sub rhigh w=0.5u l=152u b=0
 
-* substrate ring to vss, 96 fF
-* This sets the substrate swing near half the antenna swing. The off series source and the on shunt gate are
-* quiet and want less, while the on series gate follows the swing and wants more.
+* substrate ring to vss, 96 fF, sets the substrate swing near half the antenna swing; the off series
+* source and the on shunt gate want less, the on series gate, which follows the swing, wants more
 xcsub sub vss cap_cmim w=8u l=8u
 .ends trsw

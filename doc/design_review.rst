@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
 R14. R15 to R23 come from a review of the first cut's schematic run at all four corners. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
-covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``. A
+covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
+the figures given for R15 to R23 come from ``.ci/run`` on commit c1790e5 (extracted core) unless the row says
+otherwise. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, and those of R15 to R23 come from
 the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935).
@@ -109,23 +111,26 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - The constant-gm loop is built from the input device's own finger (k of 16, wide pmos loads against the
        loop's supply pull), the replica is one finger at the loop's density, and the gain is centred with the
        output match on the extracted core.
-     - function and function_tt rows on the extracted core at every corner, with at least 0.75 dB to either limit
+     - project row function_margin (9.75 to 14.25 dB) at every corner on the extracted core: 10.35 dB at ss_hot to
+       13.16 dB at ff_cold
    * - R16
      - medium
      - 9.66 mW at tt against 10 mW, with the noise figure 3.4 dB inside its limit.
      - 6.4 mA in the LNA and three reference branches of about 80 uA.
-     - power row (largest over 32 codes, extracted core), at most 9.0 mW
+     - project row power_margin (largest over 32 codes, at most 9.0 mW): 7.74 mW at tt on the extracted core
    * - R17
      - medium
      - mu is 1.0003 at 0.1 GHz at every corner, because the output MIM leaves the output port lossless below the
        band; after extraction mu fell to 0.9916 at 10 GHz.
      - A 2 kohm rppd DC return at the output pad, and a 0.1 pF and 100 ohm snubber there.
-     - stability row over 0.1 to 10 GHz at codes 0, 15 and 31 on the extracted core, at least 1.01
+     - project row stability_margin (at least 1.01) over 0.1 to 10 GHz at codes 0, 15 and 31: 1.045 at ss_hot
+       on the extracted core
    * - R18
      - medium
      - Code 15 to 31 gives 3.24 dB at ss_hot against 3 dB.
      - 19 base units in place of 22 (plain fraction 3.35 dB, code-0 step 0.45 dB).
-     - trim_range_up at every corner on the extracted core, at least 3.3 dB; trim_step_mismatch (20 samples)
+     - project row trim_range_up_margin (at least 3.3 dB): 3.43 dB at ss_hot on the extracted core;
+       trim_step_mismatch (20 samples): 0.435 dB
    * - R19
      - medium
      - The width study's equivalent circuit gives a least loss of 0.50 dB where the swept switch loses 0.74 dB.

@@ -20,6 +20,12 @@ The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transis
 
 The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, the width that the gate-width study of the series switch places within 0.001 dB of its least loss.
 
+## Layout
+
+![pemrx_core](doc/pemrx_core.png)
+
+The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch sits in its own contact ring (inner sides 50 by 15 um, net sub) at the bottom, with its eight 70 um rfcmim capacitors above it. The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -34,34 +40,40 @@ The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (t
 
 ## Results
 
-The figures below come from `signoff run signoff/pemrx.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit 7e3af71) on the schematic netlists, with estimated wire loads and no extracted layout. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 15 at tt, 27 at ss_hot, 20 at ss_cold and 8 at ff_cold.
+The figures below come from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit c1790e5), and every one of them simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold and 10 at ff_cold.
 
 | Row | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| gain after trim | 11 to 13 | 12.15 | 11.78 (ff_cold) | dB |
-| noise figure after trim | at most 6 | 2.20 | 2.61 (ss_hot) | dB |
-| return loss after trim | at most -7 | -10.57 | -10.19 (ss_hot) | dB |
-| insertion loss, transmit | at most 1.8 | 0.75 | 0.80 (ss_hot) | dB |
-| isolation, transmit | at least 20 | 32.2 | 31.7 (ss_hot) | dB |
-| input 1 dB compression, transmit | at least 5 | 21.4 | 21.2 (ss_hot) | dBm |
-| compression at 85 C and 1.08 V | at least 5 | 21.2 | 21.1 (ff process) | dBm |
-| supply power, largest over codes | at most 10 | 9.66 | tt only | mW |
-| receive IIP3 (stretch) | at least -10 | 3.3 | tt only | dBm |
-| gain from code 15 to 31 | at least 3 | 3.34 | 3.24 (ss_hot) | dB |
-| gain from code 0 to 15 | at least 3 | 4.47 | 4.47 (ss_hot) | dB |
-| largest step between codes | at most 0.5 | 0.375 | 0.377 (ss_hot) | dB |
-| largest step, 20 mismatch samples | at most 0.5 | 0.381 | tt only | dB |
-| gain at mid code before trim | reported | 12.09 | 9.46 to 13.72 | dB |
-| gain at mid code, mismatch sigma | reported | 0.13 | tt only | dB |
-| width gap of the chosen series width | at most 0.1 | 0.00 | tt only | dB |
-| swept widths beyond the least loss | at least 1 | 2 | tt only | |
-| whole front end, receive gain at mid code | 9 to 15 | 11.98 | 9.30 (ss_hot) | dB |
-| stability factor mu, 0.1 to 10 GHz | at least 1 | 1.0003 | 1.0003 | |
+| gain after trim | 11 to 13 | 11.94 | 11.86 (ff_cold) | dB |
+| noise figure after trim | at most 6 | 2.95 | 3.39 (ss_hot) | dB |
+| return loss after trim | at most -7 | -13.52 | -12.52 (ff_cold) | dB |
+| insertion loss, transmit | at most 1.8 | 1.25 | 1.30 (ss_hot) | dB |
+| isolation, transmit | at least 20 | 26.7 | 26.1 (ss_hot) | dB |
+| input 1 dB compression, transmit | at least 5 | 18.8 | 17.4 (ss_hot) | dBm |
+| compression at 85 C and 1.08 V | at least 5 | 17.4 | 17.4 (ss_hot, ss_cold) | dBm |
+| switch device voltage at 5 dBm (kit limit) | at most 1.6 | 1.495 | 1.616 (ff_cold), unmet | V |
+| supply power, largest over codes | at most 10 (9.0 for margin) | 7.74 | tt only | mW |
+| receive IIP3 (stretch) | at least -10 | 3.95 | tt only | dBm |
+| gain from code 15 to 31 | at least 3 (3.3 for margin) | 3.50 | 3.43 (ss_hot) | dB |
+| gain from code 0 to 15 | at least 3 | 4.90 | 4.88 (ff_cold) | dB |
+| largest step between codes | at most 0.5 | 0.424 | 0.428 (ss_cold) | dB |
+| largest step, 20 mismatch samples | at most 0.5 | 0.435 | tt only | dB |
+| gain at mid code before trim | reported | 12.26 | 10.62 to 13.32 | dB |
+| gain at mid code, mismatch sigma | reported | 0.20 | tt only | dB |
+| width gap of the drawn series width | at most 0.1 | 0.0008 | tt only | dB |
+| width study against the swept switch | at most 0.1 | 0.0053 | tt only | dB |
+| least-loss width from the sweep's ends, ratio | at least 1.5 | 1.91 | tt only | |
+| width sweep step, ratio | at most 1.1 | 1.048 | tt only | |
+| whole front end, receive gain at mid code | 9 to 15 (9.75 to 14.25 for margin) | 12.04 | 10.35 (ss_hot), 13.16 (ff_cold) | dB |
+| stability factor mu, 0.1 to 10 GHz | at least 1 (1.01 for margin) | 1.050 | 1.045 (ss_hot) | |
 | reference current after start-up, ratio | 0.95 to 1.05 | 1.00 | 1.00 | |
 | rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | tt only | |
+| core alone, TX to ANT loss (pemrx_core.toml) | at most 1.8 | 1.24 | 1.29 (ss_hot) | dB |
 | model gain error | at most 0.5 | not built | not built | dB |
 
-From the same run: the chosen series width is 240 um, against 242.8 um from the equivalent circuit, and the transmit loss in the whole-front-end transient is 0.78 dB at tt. At 5 dBm the peak drain-source voltage of the switch transistors is at most 0.56 V at every corner, while the gate-drain and drain-body peaks reach 1.63 V at ff_cold, where vdd is 1.32 V. After a txen edge the LNA gate settles within 5 mV in 4.3 us at tt. The output-conductance term k of the trim curve fits to 0.002 at tt. The mu figure is least at 0.1 GHz, where the output MIM makes the output port nearly lossless and mu tends to 1 from above. One rppd resistor alone in .noise gives 1.00 times 4kTR at tt (row rppd_noise, also `make noise-check`), so the poly resistors make thermal noise in the noise figure.
+The switch device voltage row is the one binding row missed: the off rx series device reaches 1.616 V from drain to body at ff_cold and 5 dBm, and the row stands in signoff/pending with that figure after three recorded attempts. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 251.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.817 dB and the equivalent circuit 0.812 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.28 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt (4.3 us at ss_hot). The output-conductance term k of the trim curve fits to 0.0015 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 9 min 31 s on this 8-core machine.
+
+The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core. Every row printed there is met.
 
 ## Use
 
