@@ -175,7 +175,7 @@ lappend lines "Each block's shortest bench was run once at the crossings of proc
 that the specified ranges allow and that the signoff corners do not pair. The corners are defined in\
 crossings/pemrx_crossings.toml, which includes signoff/pemrx.toml, so CI never runs them. Each figure\
 comes from one ``signoff sim`` run of that configuration at that corner, named in the table, and is judged\
-by signoff against the specification's row. The circuit has not been changed to meet a crossing. The startup deck's hold, which stalled the run at ss_bcs when it came in over 100 ns, now comes in over 1 us (see the design notes).\
+by signoff against the specification's row. The circuit has not been changed to meet a crossing. The startup deck's hold, which stalled the run at ss_bcs when it came in over 100 ns, now comes in over 1 us (see the design notes), and ss_bcs is kept as a corner of signoff/pemrx.toml, so CI runs it.\
 Slow and cold is the signoff corner ss_cold, which already takes the low supply and the wcs passives,\
 and it is run here again so that the table holds every crossing. The comment beside each corner in the\
 configuration gives the reason for its supply and temperature." ""
