@@ -19,8 +19,11 @@ check: unit layout
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
+# the kit's PCell library writes preprocessed modules under fixed names in TMPDIR, so builds that run
+# at once (the planted faults) each get their own
 layout:
-	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/pemrx_core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/pemrx_core.py
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py

@@ -203,3 +203,10 @@ Trim against the corners
    and the typical curve then picks codes 10 to 21. Every corner and crossing lands within 0.1 dB of 12 dB on
    its own curve (``tests/unit/trim_corners.test``). No corner needs code 0 or 31, so the clamp is tested with
    two parts 4 dB under and 5 dB over the typical curve at mid code.
+
+Layout builds at once
+   In one ``.ci/run`` the unit_slip fault's build failed with ``No such file or directory:
+   '/tmp/rfnmosHV_code_pre.py'``, while the no_startup fault's build ran beside it. The kit's PCell library
+   writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so
+   two KLayout runs at once remove each other's file. ``make layout`` now gives KLayout a temporary folder in
+   build/layout/tmp of its own project copy.
