@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
 R14. R15 to R23 come from a review of the first cut's schematic run at all four corners. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
-the figures given for R15 to R23 come from ``.ci/run`` on commit c1790e5 (extracted core) unless the row says
+the figures given for R15 to R23 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
 otherwise. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, and those of R15 to R23 come from

@@ -40,17 +40,17 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 ## Results
 
-The figures below come from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit c1790e5), and every one of them simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold and ff_cold. The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold and 10 at ff_cold.
+The figures below come from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit 5cb40a7), and every one of them simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings). The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold, 10 at ff_cold and 16 at ss_bcs.
 
 | Row | Limit | tt | Worst corner | Unit |
 |---|---|---|---|---|
-| gain after trim | 11 to 13 | 11.94 | 11.86 (ff_cold) | dB |
+| gain after trim | 11 to 13 | 11.94 | 11.85 (ss_bcs) | dB |
 | noise figure after trim | at most 6 | 2.95 | 3.39 (ss_hot) | dB |
 | return loss after trim | at most -7 | -13.52 | -12.52 (ff_cold) | dB |
-| insertion loss, transmit | at most 1.8 | 1.25 | 1.30 (ss_hot) | dB |
-| isolation, transmit | at least 20 | 26.7 | 26.1 (ss_hot) | dB |
-| input 1 dB compression, transmit | at least 5 | 18.8 | 17.4 (ss_hot) | dBm |
-| compression at 85 C and 1.08 V | at least 5 | 17.4 | 17.4 (ss_hot, ss_cold) | dBm |
+| insertion loss, transmit | at most 1.8 | 1.25 | 1.36 (ss_bcs) | dB |
+| isolation, transmit | at least 20 | 26.7 | 25.7 (ss_bcs) | dB |
+| input 1 dB compression, transmit | at least 5 | 18.8 | 17.3 (ss_bcs) | dBm |
+| compression at 85 C and 1.08 V | at least 5 | 17.4 | 17.0 (ss_bcs process) | dBm |
 | switch device voltage at 5 dBm (kit limit) | at most 1.6 | 1.495 | 1.616 (ff_cold), unmet | V |
 | supply power, largest over codes | at most 10 (9.0 for margin) | 7.74 | tt only | mW |
 | receive IIP3 (stretch) | at least -10 | 3.95 | tt only | dBm |
@@ -71,7 +71,7 @@ The figures below come from `signoff run signoff/pemrx.toml` and `signoff run si
 | core alone, TX to ANT loss (pemrx_core.toml) | at most 1.8 | 1.24 | 1.29 (ss_hot) | dB |
 | model gain error | at most 0.5 | not built | not built | dB |
 
-The switch device voltage row is the one binding row missed: the off rx series device reaches 1.616 V from drain to body at ff_cold and 5 dBm, and the row stands in signoff/pending with that figure after three recorded attempts. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 251.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.817 dB and the equivalent circuit 0.812 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.28 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt (4.3 us at ss_hot). The output-conductance term k of the trim curve fits to 0.0015 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 9 min 31 s on this 8-core machine.
+The switch device voltage row is the one binding row missed: the off rx series device reaches 1.616 V from drain to body at ff_cold and 5 dBm, and the row stands in signoff/pending with that figure after three recorded attempts. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 251.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.817 dB and the equivalent circuit 0.812 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.28 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt (4.3 us at ss_hot). The output-conductance term k of the trim curve fits to 0.0015 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 12 min on this 8-core machine.
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core. Every row printed there is met.
 
