@@ -112,3 +112,17 @@ proc trim::curve_from_log {log} {
     }
     return $curve
 }
+
+# a curve as code,gain_db rows below the given header lines, replacing the file only once written
+proc trim::write_curve {path header curve} {
+    variable codes
+    set channel [open $path.new w]
+    foreach line $header { puts $channel $line }
+    puts $channel "code,gain_db"
+    for {set code 0} {$code < $codes} {incr code} {
+        puts $channel [format "%d,%.4f" $code [dict get $curve $code]]
+    }
+    close $channel
+    file rename -force $path.new $path
+    return $path
+}
