@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 noise-check rfmode clean
+.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -33,6 +33,11 @@ trim-curve:
 
 trim-cases:
 	$(TCLSH) trim/make_cases.tcl
+
+# the mismatch sigma comes from the named run's values
+YIELD_RUN ?= ci-215d289
+trim-yield: layout
+	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/values.csv
 
 crossings:
 	$(TCLSH) crossings/crossings.tcl

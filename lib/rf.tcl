@@ -25,6 +25,14 @@ proc rf::loss_db {mag} {
     return [expr {-[rf::db20 $mag]}]
 }
 
+# available power of a source of emf e into z0 over the power that v and i deliver at a port, in dB
+proc rf::isolation_db {vre vim ire iim emf z0} {
+    foreach x [list $vre $vim $ire $iim $emf $z0] { rf::number $x }
+    set delivered [expr {0.5 * ($vre * $ire + $vim * $iim)}]
+    if {$delivered <= 0} { error "no power reaches the port" }
+    return [rf::db10 [expr {$emf * $emf / (8.0 * $z0) / $delivered}]]
+}
+
 proc rf::power_mw {volts amps} {
     rf::number $volts supply
     rf::number $amps current

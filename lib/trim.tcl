@@ -126,3 +126,46 @@ proc trim::write_curve {path header curve} {
     file rename -force $path.new $path
     return $path
 }
+
+# count draws of a normal spread with the given sigma, from a fixed seed (Box-Muller on tcl's rand)
+proc trim::normal_draws {count sigma seed} {
+    rf::number $sigma sigma
+    if {![string is integer -strict $count] || $count <= 0} { error "draw count '$count' is not a positive count" }
+    if {![string is integer -strict $seed] || $seed <= 0} { error "seed '$seed' is not a positive integer" }
+    if {$sigma < 0} { error "sigma $sigma is negative" }
+    expr {srand($seed)}
+    set draws {}
+    while {[llength $draws] < $count} {
+        set u1 [expr {1.0 - rand()}]
+        set u2 [expr {rand()}]
+        set radius [expr {sqrt(-2.0 * log($u1))}]
+        lappend draws [expr {$sigma * $radius * cos(2.0 * acos(-1) * $u2)}]
+        lappend draws [expr {$sigma * $radius * sin(2.0 * acos(-1) * $u2)}]
+    }
+    return [lrange $draws 0 [expr {$count - 1}]]
+}
+
+# mean, sigma (over n - 1), least and greatest of a list
+proc trim::summary {values} {
+    if {[llength $values] < 2} { error "need two or more values, got [llength $values]" }
+    set sum 0.0
+    foreach x $values { set sum [expr {$sum + [rf::number $x]}] }
+    set mean [expr {$sum / [llength $values]}]
+    set squares 0.0
+    foreach x $values { set squares [expr {$squares + ($x - $mean) ** 2}] }
+    set sorted [lsort -real $values]
+    return [dict create mean $mean sigma [expr {sqrt($squares / ([llength $values] - 1))}] \
+        least [lindex $sorted 0] greatest [lindex $sorted end]]
+}
+
+# share of values within centre +/- half, ends included
+proc trim::share_within {values centre half} {
+    if {![llength $values]} { error "no values" }
+    rf::number $centre centre
+    rf::number $half "half width"
+    set inside 0
+    foreach x $values {
+        if {abs([rf::number $x] - $centre) <= $half} { incr inside }
+    }
+    return [expr {double($inside) / [llength $values]}]
+}

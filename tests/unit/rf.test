@@ -47,4 +47,18 @@ test figure-absent {an absent figure fails} -setup {
     set file [makeFile "il_db = 1.25\n" figures.txt]
 } -body { rf::figure $file iso_db } -returnCodes error -match glob -result *no\ line* -cleanup { removeFile figures.txt }
 
+# 1 V emf into 50 ohm is 2.5 mW available; 0.1 V in phase with 2 mA delivers 0.1 mW, 25 times less
+test isolation-known {2.5 mW available over 0.1 mW delivered is 13.98 dB} -body {
+    expr {abs([rf::isolation_db 0.1 0 0.002 0 1.0 50.0] - 13.9794) < 1e-4}
+} -result 1
+test isolation-quadrature {current in quadrature with the voltage delivers nothing} -body {
+    rf::isolation_db 0.1 0 0 0.002 1.0 50.0
+} -returnCodes error -match glob -result *no\ power*
+test isolation-sign {power flowing out of the port fails} -body {
+    rf::isolation_db 0.1 0 -0.002 0 1.0 50.0
+} -returnCodes error -match glob -result *no\ power*
+test isolation-garbled {a garbled current fails} -body {
+    rf::isolation_db 0.1 0 x 0 1.0 50.0
+} -returnCodes error -match glob -result *not\ a\ number*
+
 cleanupTests
