@@ -4,8 +4,13 @@ TCLSH ?= tclsh
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GNUPLOT ?= gnuplot
+BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
+TABLE_FILES := README.md
+FROM ?= build/signoff
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 noise-check rfmode clean
+.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 noise-check rfmode clean \
+	band plot-band width-record plot-width tables record-run
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -48,3 +53,22 @@ clean:
 
 rfmode:
 	$(SIGNOFF) sim studies/pemrx_studies.toml rfmode --corner tt
+
+band:
+	$(TCLSH) doc/record_band.tcl $(BAND_CORNERS)
+
+plot-band:
+	$(GNUPLOT) doc/plots/rx_band.gp
+	$(GNUPLOT) doc/plots/tx_band.gp
+
+width-record:
+	$(TCLSH) doc/record_width.tcl
+
+plot-width:
+	$(GNUPLOT) doc/plots/width.gp
+
+tables:
+	$(TCLSH) doc/tables.tcl "$(RUN)" "$(CONFIGS)" $(TABLE_FILES)
+
+record-run:
+	$(TCLSH) doc/record_run.tcl "$(RUN)" "$(FROM)" $(CONFIGS)

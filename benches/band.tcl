@@ -1,0 +1,104 @@
+set root [pwd]
+source [file join $root lib rf.tcl]
+source [file join $root lib trim.tcl]
+source [file join $root lib band.tcl]
+source [file join $root lib spice.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        puts stderr "band: $name is not set"
+        exit 1
+    }
+}
+set run $env(SIGNOFF_DIR)
+set header $env(SIGNOFF_HEADER)
+set netlist $env(SIGNOFF_NETLIST)
+set corner $env(SIGNOFF_CORNER)
+set pemrx [file join $root cells pemrx.spice]
+set curve_file [file join $root trim gain_curve_tt.csv]
+set source_ohms 50.0
+set mid_code 15
+
+# 2.0 to 2.9 GHz in 10 MHz steps
+set sweep "lin 91 2.0g 2.9g"
+
+proc fail {message} {
+    puts stderr "band: $message"
+    exit 1
+}
+
+# pemrx with txen and the trim pins through 1 kohm, and the given ports and analyses
+proc write_deck {name title txen code ports analyses} {
+    global run header netlist pemrx
+    set lines [list $title ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
+        "xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx" \
+        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k"]
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? "high" : "vss"}]
+        lappend lines "rtrim$bit $level trim$bit 1k"
+    }
+    lappend lines "" {*}$ports "" ".options method=gear reltol=1e-4" ".control" {*}$analyses ".endc" ".end"
+    return [spice::write_deck [file join $run $name.sp] $lines]
+}
+
+proc simulate {deck} {
+    if {[catch {spice::run $deck} message]} { fail $message }
+}
+
+# noiseless source and load, so nf is the front end's own
+set receive_ports {"vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" "rtx tx vss 50" "rout out vss 50 noisy=0"}
+
+# gain at mid code and the trim pick, as the trim bench does it
+simulate [write_deck mid "pemrx receive at mid code" vss $mid_code $receive_ports {
+    "set wr_singlescale" "ac lin 1 2.441g 2.441g" "let gain = db(2 * v(out))" "wrdata mid.txt gain"
+}]
+if {[catch {
+    set gain_mid [lindex [rf::read_columns [file join $run mid.txt] 2] 0 end]
+    lassign [trim::pick [trim::read_curve $curve_file] $gain_mid] code predicted clamp
+} message]} {
+    fail $message
+}
+if {$clamp ne "none"} {
+    puts "note: target gain lies outside the curve, code clamped to $code"
+}
+
+# receive over the sweep at the picked code
+simulate [write_deck receive "pemrx receive over the band at code $code" vss $code $receive_ports [list \
+    "set wr_singlescale" "ac $sweep" "let gain = db(2 * v(out))" "let s11 = db(2 * v(ant) - 1)" \
+    "wrdata receive_ac.txt gain s11" "noise v(out) vant $sweep" "setplot noise1" \
+    "wrdata receive_noise.txt inoise_spectrum"]]
+
+# transmit over the sweep at mid code, as the switch bench has it, with a 1 V emf at tx
+set transmit_ports {"vtx source 0 dc 0 ac 1" "rtx source tx 50" "rant ant vss 50" "rout out vss 50"}
+simulate [write_deck transmit "pemrx transmit over the band" high $mid_code $transmit_ports [list \
+    "set wr_singlescale" "ac $sweep" "let are = real(v(ant))" "let aim = imag(v(ant))" \
+    "let rre = real(v(xdut.rxsw))" "let rim = imag(v(xdut.rxsw))" \
+    "let ire = real(i(l.xdut.xboard.xlg.l1))" "let iim = imag(i(l.xdut.xboard.xlg.l1))" \
+    "wrdata transmit.txt are aim rre rim ire iim"]]
+
+if {[catch {
+    set ac [rf::read_columns [file join $run receive_ac.txt] 3]
+    set noise [rf::read_columns [file join $run receive_noise.txt] 2]
+    set receive [band::receive $ac $noise $source_ohms]
+    set transmit [band::transmit [rf::read_columns [file join $run transmit.txt] 7] 1.0 50.0]
+    if {[llength $receive] != 91 || [llength $transmit] != 91} {
+        error "expected 91 points, got [llength $receive] in receive and [llength $transmit] in transmit"
+    }
+} message]} {
+    fail $message
+}
+
+set channel [open [file join $run band.csv] w]
+puts $channel [join $band::columns ,]
+foreach point $receive tx_point $transmit {
+    lassign $point frequency gain nf s11
+    lassign $tx_point tx_frequency il iso
+    if {abs($frequency - $tx_frequency) > 1.0} { fail "receive at $frequency Hz against transmit at $tx_frequency Hz" }
+    puts $channel [format "%s,%d,%.3f,%.3f,%.3f,%.3f,%.4f,%.3f" $corner $code [expr {$frequency / 1e9}] \
+        $gain $nf $s11 $il $iso]
+}
+close $channel
+
+puts [format "gain_mid_db = %.3f" $gain_mid]
+puts "code = $code"
+puts "points = [llength $receive]"
