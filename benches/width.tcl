@@ -305,6 +305,7 @@ proc evaluate {name widths} {
 # search: 2% grid over the fitted range, then 0.1% around its best
 set coarse [width::grid $chosen [lindex $fit_widths 0] [lindex $fit_widths end] 1.02]
 lassign [evaluate model_coarse $coarse] losses isolations
+set coarse_losses $losses
 lassign [width::constrained_min $coarse $losses $isolations 20.0] best
 set fine {}
 for {set i -20} {$i <= 20} {incr i} { lappend fine [format %.2f [expr {$best * pow(1.001, $i)}]] }
@@ -333,3 +334,27 @@ puts [format "w_opt_um = %.1f" $w_opt]
 puts [format "w_swept_min_um = %.1f" [width::swept_min $sweep $losses]]
 puts [format "edge_ratio = %.3f" [width::edge_ratio $sweep $losses]]
 puts [format "sweep_step = %.4f" [width::step_near_least $sweep $losses 1.5]]
+
+# sweep and equivalent circuit by width, for make width-record
+set record {}
+foreach w $sweep loss $losses { dict set record [format %.2f $w] swept [format %.4f $loss] }
+foreach w $coarse loss $coarse_losses { dict set record [format %.2f $w] model [format %.4f $loss] }
+dict set record [format %.2f $chosen] model [format %.4f $model_il]
+dict set record [format %.2f $w_opt] model [format %.4f $il_opt]
+foreach {w mark} [list $chosen drawn [width::swept_min $sweep $losses] "swept least" $w_opt "model least"] {
+    set key [format %.2f $w]
+    set marks [expr {[dict exists $record $key mark] ? [dict get $record $key mark] : {}}]
+    dict set record $key mark [linsert $marks end $mark]
+}
+set channel [open [file join $run width.csv] w]
+puts $channel "width_um,swept_il_db,model_il_db,mark"
+foreach w [lsort -real [dict keys $record]] {
+    set entry [dict get $record $w]
+    set fields [list $w]
+    foreach key {swept model} {
+        lappend fields [expr {[dict exists $entry $key] ? [dict get $entry $key] : ""}]
+    }
+    lappend fields [expr {[dict exists $entry mark] ? [join [dict get $entry mark] " and "] : ""}]
+    puts $channel [join $fields ,]
+}
+close $channel
