@@ -1,0 +1,4 @@
+[[spec]]
+name = "loss"
+figure = "switch.il_db"
+max = "1.8"

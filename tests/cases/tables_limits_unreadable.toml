@@ -1,0 +1,3 @@
+[[spec]]
+name = "loss"
+max 1.8

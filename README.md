@@ -40,40 +40,63 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 ## Results
 
-The figures below come from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit 5cb40a7), and every one of them simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it. The tt column is the worst of the three channels (2.402, 2.441 and 2.480 GHz) at the typical corner, and the last column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings). The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold, 10 at ff_cold and 16 at ss_bcs.
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-22, run by `.ci/run` on a clean clone of commit 215d289). Their spec/values.csv files are kept in doc/records/runs/ci-215d289, and `make tables RUN=ci-215d289` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the schematic switch cell, and rppd_noise simulates one resistor. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold, 10 at ff_cold and 16 at ss_bcs.
 
-| Row | Limit | tt | Worst corner | Unit |
-|---|---|---|---|---|
-| gain after trim | 11 to 13 | 11.94 | 11.85 (ss_bcs) | dB |
-| noise figure after trim | at most 6 | 2.95 | 3.39 (ss_hot) | dB |
-| return loss after trim | at most -7 | -13.52 | -12.52 (ff_cold) | dB |
-| insertion loss, transmit | at most 1.8 | 1.25 | 1.36 (ss_bcs) | dB |
-| isolation, transmit | at least 20 | 26.7 | 25.7 (ss_bcs) | dB |
-| input 1 dB compression, transmit | at least 5 | 18.8 | 17.3 (ss_bcs) | dBm |
-| compression at 85 C and 1.08 V | at least 5 | 17.4 | 17.0 (ss_bcs process) | dBm |
-| switch device voltage at 5 dBm (kit limit) | at most 1.6 | 1.495 | 1.616 (ff_cold), unmet | V |
-| supply power, largest over codes | at most 10 (9.0 for margin) | 7.74 | tt only | mW |
-| receive IIP3 (stretch) | at least -10 | 3.95 | tt only | dBm |
-| gain from code 15 to 31 | at least 3 (3.3 for margin) | 3.50 | 3.43 (ss_hot) | dB |
-| gain from code 0 to 15 | at least 3 | 4.90 | 4.88 (ff_cold) | dB |
-| largest step between codes | at most 0.5 | 0.424 | 0.428 (ss_cold) | dB |
-| largest step, 20 mismatch samples | at most 0.5 | 0.435 | tt only | dB |
-| gain at mid code before trim | reported | 12.26 | 10.62 to 13.32 | dB |
-| gain at mid code, mismatch sigma | reported | 0.20 | tt only | dB |
-| width gap of the drawn series width | at most 0.1 | 0.0008 | tt only | dB |
-| width study against the swept switch | at most 0.1 | 0.0053 | tt only | dB |
-| least-loss width from the sweep's ends, ratio | at least 1.5 | 1.91 | tt only | |
-| width sweep step, ratio | at most 1.1 | 1.048 | tt only | |
-| whole front end, receive gain at mid code | 9 to 15 (9.75 to 14.25 for margin) | 12.04 | 10.35 (ss_hot), 13.16 (ff_cold) | dB |
-| stability factor mu, 0.1 to 10 GHz | at least 1 (1.01 for margin) | 1.050 | 1.045 (ss_hot) | |
-| reference current after start-up, ratio | 0.95 to 1.05 | 1.00 | 1.00 | |
-| rppd noise over 4kTR | 0.9 to 1.1 | 1.00 | tt only | |
-| core alone, TX to ANT loss (pemrx_core.toml) | at most 1.8 | 1.24 | 1.29 (ss_hot) | dB |
-| model gain error | at most 0.5 | not built | not built | dB |
+<!-- results table start -->
 
-The switch device voltage row is the one binding row missed: the off rx series device reaches 1.616 V from drain to body at ff_cold and 5 dBm, and the row stands in signoff/pending with that figure after three recorded attempts. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 251.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.817 dB and the equivalent circuit 0.812 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.28 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt (4.3 us at ss_hot). The output-conductance term k of the trim curve fits to 0.0015 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 12 min on this 8-core machine.
+Generated by `make tables RUN=ci-215d289` (doc/tables.tcl) from the signoff values of run ci-215d289, kept in doc/records/runs/ci-215d289.
+
+| Row | Limit | tt | Worst corner | Source | Result |
+|---|---|---|---|---|---|
+| gain | 11 to 13 dB | 11.941 dB | 11.851 dB (ss_bcs) | extracted layout | met |
+| noise_figure | at most 6 dB | 2.95 dB | 3.387 dB (ss_hot) | extracted layout | met |
+| return_loss | at most -7 dB | -13.52 dB | -12.522 dB (ff_cold) | extracted layout | met |
+| insertion_loss | at most 1.8 dB | 1.2523 dB | 1.3597 dB (ss_bcs) | extracted layout | met |
+| isolation | at least 20 dB | 26.73 dB | 25.665 dB (ss_bcs) | extracted layout | met |
+| compression | at least 5 dBm | 18.75 dBm | 17.332 dBm (ss_bcs) | extracted layout | met |
+| power | at most 10 mW | 7.741 mW | tt only | extracted layout | met |
+| iip3 | at least -10 dBm | 3.95 dBm | tt only | extracted layout | stretch, met |
+| trim_range_up | at least 3 dB | 3.4988 dB | 3.4289 dB (ss_hot) | extracted layout | met |
+| trim_range_down | at least 3 dB | 4.8953 dB | 4.878 dB (ff_cold) | extracted layout | met |
+| trim_step | at most 0.5 dB | 0.4241 dB | 0.4282 dB (ss_cold) | extracted layout | met |
+| trim_step_mismatch | at most 0.5 dB | 0.4351 dB (tt sample 5) | tt only | extracted layout | met |
+| gain_untrimmed | none | 12.259 dB | 10.619 to 13.318 dB | extracted layout | reported |
+| gain_untrimmed_mismatch | none | 0.19514 dB | tt only | extracted layout | reported |
+| switch_width | at most 0.1 dB | 0.0008 dB | tt only | schematic | met |
+| function_tt | 9 to 15 dB | 12.04 dB | tt only | extracted layout | met |
+| function | 9 to 15 dB | 12.04 dB | 10.348 dB (ss_hot) | extracted layout | met |
+| stability | at least 1 | 1.0503 | 1.0454 (ss_hot) | extracted layout | met |
+| startup | 0.95 to 1.05 | 1 | 1 (tt) | extracted layout | met |
+| model_gain | at most 0.5 dB | not measured | not measured | model | not measured, pending |
+| compression_hot_low | at least 5 dBm | 17.418 dBm (tt temp=85 vdd=1.08) | 17.041 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
+| switch_device_voltage | at most 1.6 V | 1.495 V | 1.6161 V (ff_cold) | extracted layout | missed, pending |
+| switch_width_bracket | at least 1.5 | 1.909 | tt only | schematic | met |
+| switch_width_step | at most 1.1 | 1.0481 | tt only | schematic | met |
+| switch_width_model | at most 0.1 dB | 0.0053 dB | tt only | schematic | met |
+| rppd_noise | 0.9 to 1.1 | 1 | tt only | schematic | met |
+| function_margin | 9.75 to 14.25 dB | 12.04 dB | 10.348 dB (ss_hot) | extracted layout | met |
+| power_margin | at most 9.0 mW | 7.741 mW | tt only | extracted layout | met |
+| stability_margin | at least 1.01 | 1.0503 | 1.0454 (ss_hot) | extracted layout | met |
+| trim_range_up_margin | at least 3.3 dB | 3.4988 dB | 3.4289 dB (ss_hot) | extracted layout | met |
+| core_insertion_loss | at most 1.8 dB | 1.2425 dB | 1.2869 dB (ss_hot) | extracted layout | met |
+
+<!-- results table end -->
+
+The switch device voltage row is the one binding row missed: the off rx series device reaches 1.616 V from drain to body at ff_cold and 5 dBm, and the row stands in signoff/pending with that figure after three recorded attempts. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 251.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.817 dB and the equivalent circuit 0.812 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.28 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt (4.3 us at ss_hot). The dac bench fits the output-conductance term k to 0.0005 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 691 s on this 8-core machine.
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core. Every row printed there is met.
+
+## Sweeps
+
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-23 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above, and at 2.480 GHz its figures equal those of the CI run at every corner. From 2.41 to 2.48 GHz the gain lies between 11.88 and 12.09 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.07 to 2.89 GHz.
+
+![receive gain and noise figure over the band](doc/plots/rx_band.png)
+
+![transmit insertion loss and isolation over the band](doc/plots/tx_band.png)
+
+`make width-record` runs the width bench at tt and keeps the swept loss of the schematic switch cell and the loss of the equivalent circuit against the series width in doc/records/width.csv (run of 2026-12-23, whose printed figures equal those of the CI run). `make plot-width` draws them with the drawn width of 240 um, read from the extracted core.
+
+![insertion loss against series width](doc/plots/width.png)
 
 ## Use
 
@@ -86,6 +109,8 @@ The tests are the Tcl unit tests and `signoff run` on every configuration in sig
     make check
 
 Both need ngspice 45, tclsh with tcllib, KLayout, Magic and Netgen, the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff` command on the path. `make check` draws the core first, since the benches simulate its extracted netlist. `signoff` is the project's sign-off tool and is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the distribution packages it uses, runs `make check` and prints signoff/pending.
+
+The plot targets need gnuplot with the pngcairo terminal (the Debian package gnuplot-nox). CI draws no plots.
 
 Other targets:
 
@@ -100,6 +125,12 @@ Other targets:
 | `make noise-check` | one rppd resistor in .noise |
 | `make rfmode` | the kit's RF test and the input device in four forms |
 | `make unit` | the Tcl unit tests |
+| `make band` | runs the band study at five corners on the extracted core and writes doc/records/band.csv |
+| `make plot-band` | draws doc/plots/rx_band.png and doc/plots/tx_band.png from doc/records/band.csv |
+| `make width-record` | runs the width bench at tt and writes doc/records/width.csv |
+| `make plot-width` | draws doc/plots/width.png from doc/records/width.csv |
+| `make record-run RUN=name FROM=folder` | copies each configuration's spec/values.csv from a signoff output folder (default build/signoff) into doc/records/runs/name |
+| `make tables RUN=name` | regenerates the results table of each file in TABLE_FILES (README.md) from doc/records/runs/name |
 
 ## Files
 
@@ -107,11 +138,13 @@ Other targets:
 |---|---|
 | cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, pemrx_core, coil, pemrx and pemrx_board |
 | layout/ | the drawing script of the core and the plot script of doc/pemrx_core.png |
-| benches/ | ngspice decks, Tcl post-processors and the two command benches (width, trim) |
+| benches/ | ngspice decks, Tcl post-processors and the command benches (width, trim, and band for the studies) |
 | lib/ | Tcl procedures for every figure the project computes |
 | trim/ | the trim procedure and the typical gain curve it uses |
 | signoff/ | the configurations (pemrx.toml, and pemrx_core.toml for DRC, LVS and the core alone), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
-| studies/ | the configuration of design studies run outside CI (`make rfmode`) |
+| studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`) |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
-| doc/ | design review, design notes, crossing results and the plot of the drawn core |
+| doc/ | design review, design notes, crossing results, the plot of the drawn core, and the scripts behind the records, plots and results table |
+| doc/records/ | generated records of the sweeps, and the signoff values of named runs (doc/records/runs) |
+| doc/plots/ | gnuplot scripts and the plots they draw |

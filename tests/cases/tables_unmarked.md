@@ -1,0 +1,4 @@
+# Page
+
+<!-- results table start -->
+old table without its end marker
