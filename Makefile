@@ -4,8 +4,13 @@ TCLSH ?= tclsh
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+GNUPLOT ?= gnuplot
+BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
+TABLE_FILES := README.md
+FROM ?= build/signoff
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean
+.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean \
+	band plot-band width-record plot-width tables record-run
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -37,7 +42,7 @@ trim-cases:
 # the mismatch sigma comes from the named run's values
 YIELD_RUN ?= ci-215d289
 trim-yield: layout
-	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/values.csv
+	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/pemrx/values.csv
 
 crossings:
 	$(TCLSH) crossings/crossings.tcl
@@ -53,3 +58,22 @@ clean:
 
 rfmode:
 	$(SIGNOFF) sim studies/pemrx_studies.toml rfmode --corner tt
+
+band:
+	$(TCLSH) doc/record_band.tcl $(BAND_CORNERS)
+
+plot-band:
+	$(GNUPLOT) doc/plots/rx_band.gp
+	$(GNUPLOT) doc/plots/tx_band.gp
+
+width-record:
+	$(TCLSH) doc/record_width.tcl
+
+plot-width:
+	$(GNUPLOT) doc/plots/width.gp
+
+tables:
+	$(TCLSH) doc/tables.tcl "$(RUN)" "$(CONFIGS)" $(TABLE_FILES)
+
+record-run:
+	$(TCLSH) doc/record_run.tcl "$(RUN)" "$(FROM)" $(CONFIGS)
