@@ -87,7 +87,8 @@ if {[catch {
             }
             lassign [lmap key {min max unit stretch} { dict get $row $key }] min max unit stretch
             lassign [tables::cells $entries $min $max $unit] typical worst
-            lappend table [list $row_name [tables::limit_text $min $max $unit] $typical $worst \
+            lassign [tables::extremes $entries $unit] least greatest
+            lappend table [list $row_name [tables::limit_text $min $max $unit] $least $typical $greatest $worst \
                 $source \
                 [tables::result [lmap entry $entries { lindex $entry 1 }] $min $max $stretch $is_pending]]
         }
@@ -96,7 +97,7 @@ if {[catch {
     fail $message
 }
 
-set header {Row Limit tt "Worst corner" Source Result}
+set header {Row Limit Least tt Greatest "Worst corner" Source Result}
 set texts {}
 dict for {path text} $originals {
     set format [file extension $path]

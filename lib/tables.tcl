@@ -57,10 +57,21 @@ proc tables::read_toml {path} {
     set name ""
     set entries [dict create]
     set number 0
+    set open ""
     foreach line $lines {
         incr number
         set line [string trim [tables::strip_comment $line]]
         if {$line eq ""} continue
+        # an array over several lines is read once its last line is in
+        if {$open ne ""} {
+            set line "$open $line"
+            set open ""
+        }
+        if {[regexp {^[\w-]+\s*=\s*\[} $line] && [catch {tables::toml_value [regsub {^[\w-]+\s*=\s*} $line ""] ""}]
+                && ![regexp {\]\s*$} $line]} {
+            set open $line
+            continue
+        }
         if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]$} $line -> table] || [regexp {^\[\s*([\w.-]+)\s*\]$} $line -> table]} {
             lappend tables [list $name $entries]
             set name $table
@@ -72,6 +83,7 @@ proc tables::read_toml {path} {
             error "$path line $number: cannot read '$line'"
         }
     }
+    if {$open ne ""} { error "$path: an array is not closed by the end of the file" }
     lappend tables [list $name $entries]
     return $tables
 }
@@ -215,6 +227,14 @@ proc tables::cells {entries min max unit} {
     set tt_cell "not run"
     if {[llength $typical]} { set tt_cell [tables::cell $typical $min $max $unit 1] }
     return [list $tt_cell [tables::cell $entries $min $max $unit 0]]
+}
+
+# least and greatest value over all entries, corners, channels and samples alike
+proc tables::extremes {entries unit} {
+    if {![llength $entries]} { return [list "not measured" "not measured"] }
+    set unit [expr {$unit eq "" ? "" : " $unit"}]
+    set values [lmap entry $entries { lindex $entry 1 }]
+    return [list "[tables::number [rf::worst_min $values]]$unit" "[tables::number [rf::worst_max $values]]$unit"]
 }
 
 # the worst entry by the limits with its place, or the range of a row without limits

@@ -122,4 +122,25 @@ test script-unmarked {the script fails on a named file without markers and write
         [file join $cases tables_unmarked.md]
 } -returnCodes error -match glob -result {*tables_unmarked.md: expected one*}
 
+test extremes-known {least and greatest over corners and channels, in both orders} -body {
+    list [tables::extremes {{tt 1.25} {ss_hot 1.36} {ff_cold 1.2313}} dB] \
+        [tables::extremes {{ff_cold 1.2313} {ss_hot 1.36} {tt 1.25}} dB]
+} -result {{{1.2313 dB} {1.36 dB}} {{1.2313 dB} {1.36 dB}}}
+test extremes-sign {negative values order by sign, not by size} -body {
+    tables::extremes {{tt -13.52} {ff_cold -12.522} {ss_hot -15.415}} dB
+} -result {{-15.415 dB} {-12.522 dB}}
+test extremes-none {a row without entries says so} -body { tables::extremes {} dB } -result {{not measured} {not measured}}
+test extremes-garbled {a garbled value fails} -body { tables::extremes {{tt 1.2x}} dB } \
+    -returnCodes error -match glob -result *not\ a\ number*
+
+test toml-array-lines {an array over several lines reads as one value} -setup {
+    set path [makeFile "\[\[spec\]\]\nname = \"a\"\nout_of_reach = \[\n    \"first, with a comma\",\n    \"second\",\n\]\nmax = 1.6\n" array.toml]
+} -body {
+    lassign [lindex [tables::read_toml $path] 1] name entries
+    list $name [lindex [dict get $entries out_of_reach] 0] [dict get $entries max]
+} -cleanup { removeFile array.toml } -result {spec inline {number 1.6}}
+test toml-array-open {an array left open fails} -setup {
+    set path [makeFile "\[\[spec\]\]\nout_of_reach = \[\n    \"first\",\n" open.toml]
+} -body { tables::read_toml $path } -cleanup { removeFile open.toml } -returnCodes error -match glob -result *not\ closed*
+
 cleanupTests
