@@ -10,7 +10,7 @@ TABLE_FILES := README.md
 FROM ?= build/signoff
 
 .PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean \
-	band plot-band width-record plot-width tables record-run
+	band plot-band width-record plot-width tables record-run model-record plot-model
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -61,6 +61,12 @@ rfmode:
 
 band:
 	$(TCLSH) doc/record_band.tcl $(BAND_CORNERS)
+
+model-record: layout
+	$(TCLSH) doc/record_model.tcl $(BAND_CORNERS)
+
+plot-model:
+	$(GNUPLOT) doc/plots/trim_curve.gp
 
 plot-band:
 	$(GNUPLOT) doc/plots/rx_band.gp

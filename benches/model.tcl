@@ -131,6 +131,11 @@ if {[catch {
     fail $message
 }
 
+# parameters to six figures, as written and as the model reads them
+set parameters [dict map {channel values} $parameters {
+    dict map {name value} $values { format %.6g $value }
+}]
+
 # the model at all 32 codes, one run a channel
 set fd [open [file join $run model_params.csv] w]
 puts $fd "channel_ghz,[join $model::parameters ,]"

@@ -210,3 +210,23 @@ Layout builds at once
    writes each preprocessed module to a fixed name in the temporary folder and deletes it after loading, so
    two KLayout runs at once remove each other's file. ``make layout`` now gives KLayout a temporary folder in
    build/layout/tmp of its own project copy.
+
+Model against the extracted core
+   The model bench fits, at each corner and channel, the receive switch loss (rxsw into 50 ohm with the LNA's
+   input left open), the LNA's full-code gain and k from the whole front end at codes 0, 15 and 31, and the
+   partition term from the noise figures at codes 0 and 15. At tt (``signoff sim signoff/pemrx.toml model
+   --corner tt``, extracted core) k fits to 0.0005 to 0.0010, the switch loses 1.22 to 1.24 dB in receive, and
+   the model lies within 0.1045 dB of the transistors over 32 codes and three channels. The model runs about
+   0.1 dB high near mid code, and exact at code 31: with B = 19 drawn units the real curve bends a little less
+   than the loaded fraction, and one k cannot meet codes 0 and 15 at once.
+
+Unknown inputs in Icarus
+   The model's first check of its inputs, ``$isunknown({txen, trim})``, reported every known code as unknown in
+   Icarus 13, so every code read as nan. The model now asks ``$isunknown`` of each input alone, and its outputs
+   are continuous assignments, since an ``always`` block that two inputs woke at once in the same time step
+   kept the value from the first.
+
+Crossed trim bits
+   The planted fault crossed_trim_bits gives the buffers of trim bits 2 and 3 each other's pins. At tt the
+   model bench then reads 1.405 dB against the model fitted from codes 0, 15 and 31, which it leaves unchanged
+   (``signoff sim signoff/pemrx.toml model --corner tt`` on a patched copy of the project, extracted core).

@@ -37,7 +37,9 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - high
      - The steered-off cascodes load the output, so the plain fraction (B + c)/(B + 31) is 1.0 dB off.
      - The model uses the loaded fraction with k fitted at each corner.
-     - dac bench prints k (tested in ``lib/dac.tcl``); model_gain row once the model exists
+     - dac bench prints k (tested in ``tests/unit/dac.test``); model_gain row on the model bench at every corner,
+       0.1045 dB at tt (``signoff sim signoff/pemrx.toml model --corner tt``, model against the extracted core);
+       fault crossed_trim_bits moves it to 1.405 dB
    * - R4
      - medium
      - Losses counted as noise at 290 K understate the noise figure at ss_hot by 0.65 dB.
@@ -47,7 +49,9 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - medium
      - Steering partition noise makes the noise figure about 0.5 dB worse at code 5 than at mid code.
      - Noise figure judged at the picked code.
-     - noise_figure row at the picked code at every corner
+     - noise_figure row at the picked code at every corner; the model's noise figure carries the partition term,
+       fitted from codes 0 and 15, and the model bench prints nf_error_db over 32 codes and three channels
+       (0.0162 dB at tt, same run as R3)
    * - R6
      - medium
      - At the txen falling edge the RX series gate turns on while A holds vdd, and the rxsw MIM kicks the LNA
@@ -78,9 +82,11 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - ``tests/unit/width.test``
    * - R11
      - low
-     - A chosen width off the sweep grid gives a negative gap.
-     - The chosen width is one of the swept widths and the gap is taken against the set's minimum.
-     - ``tests/unit/width.test`` (off-grid width, both orders)
+     - A chosen width off the sweep grid gives a negative gap, and a signed model error can hide the same way.
+     - The chosen width is one of the swept widths and the gap is taken against the set's minimum;
+       gain_error_db is the largest absolute difference.
+     - ``tests/unit/width.test`` (off-grid width, both orders); ``tests/unit/model.test`` (gain_error_db with the
+       model above and below the transistors, both orders)
    * - R12
      - medium
      - Compression is worst at low threshold, hot and low supply, a pairing no corner runs.
