@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GNUPLOT ?= gnuplot
 BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
-TABLE_FILES := README.md
+TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
 .PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean \
