@@ -21,14 +21,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {file} {
-    if {![file readable $file]} { fail "no file $file" }
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # receive at each code: gain and input noise at the three channels, code pins through 1 kohm
 proc receive_deck {name codes} {
     global run header netlist pemrx
@@ -105,7 +97,7 @@ proc simulate {deck} {
 }
 
 # fit: switch blocks, and the whole front end at codes 0, 15 and 31
-set base [dac::base_units [slurp [file join $root cells lna.spice]]]
+set base [dac::base_units [rf::read_text [file join $root cells lna.spice]]]
 simulate [switch_deck]
 set fit_codes {0 15 31}
 simulate [receive_deck fit $fit_codes]

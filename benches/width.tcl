@@ -10,14 +10,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 set run $env(SIGNOFF_DIR)
 file mkdir $run
 
-proc slurp {file} {
-    if {![file readable $file]} { error "no file $file" }
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # worst of the channels in each data row: 20 log10 of 2 v, so a 1 V emf gives the loss and the isolation
 proc worst_loss {file} {
     set worst ""
@@ -29,9 +21,9 @@ proc worst_loss {file} {
 }
 
 # drawn width from the netlist under test, the switch itself from the cell
-set chosen [width::series_width [slurp $env(SIGNOFF_NETLIST)]]
+set chosen [width::series_width [rf::read_text $env(SIGNOFF_NETLIST)]]
 set cell_file [file join $root cells trsw.spice]
-set lines [width::netlist_lines [slurp $cell_file]]
+set lines [width::netlist_lines [rf::read_text $cell_file]]
 set header [lsearch -inline -regexp -nocase $lines {^\.subckt\s+trsw\s}]
 if {$header eq ""} { error "no trsw subcircuit in $cell_file" }
 set ports {}
@@ -45,7 +37,7 @@ foreach field [lrange $header 2 end] {
 }
 if {$ports ne {ant tx rxsw tx_on rx_on vss sub}} { error "unexpected trsw ports: $ports" }
 # r_body from the drawn ring that cells/pemrx.spice states
-set ring [body::board_ring [slurp [file join $root cells pemrx.spice]]]
+set ring [body::board_ring [rf::read_text [file join $root cells pemrx.spice]]]
 set rbody [body::ring_resistance [dict get $ring rho] [dict get $ring length] [dict get $ring height]]
 
 # cell contents: fingers grouped by device, resistors by geometry, capacitors kept as drawn

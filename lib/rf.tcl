@@ -48,6 +48,14 @@ proc rf::emf_peak {dbm {r 50.0}} {
     return [expr {sqrt(8.0 * $r * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
+proc rf::read_text {file} {
+    if {![file readable $file]} { error "no file $file" }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 proc rf::read_columns {file {ncols 0}} {
     if {![file readable $file]} { error "no file $file" }
     set fd [open $file]

@@ -10,14 +10,6 @@ proc fail {message} {
     exit 1
 }
 
-proc slurp {file} {
-    if {![file readable $file]} { fail "no file $file" }
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 if {$argc != 2} { fail "usage: tclsh trim/yield.tcl RUN_NAME VALUES_CSV" }
 lassign $argv run_name values_file
 set corners {tt ss_hot ss_cold ff_cold ss_bcs}
@@ -29,7 +21,7 @@ set histogram [file join $root doc records trim_yield.csv]
 
 # mismatch sigma of the mid-code gain, from the named run
 set sigma ""
-foreach line [split [slurp $values_file] \n] {
+foreach line [split [rf::read_text $values_file] \n] {
     set fields [csv::split $line]
     if {[lindex $fields 0] eq "gain_untrimmed_mismatch"} { set sigma [lindex $fields 2] }
 }
@@ -43,11 +35,11 @@ set bins {}
 foreach corner $corners {
     catch {exec signoff sim signoff/pemrx.toml model --corner $corner 2>@1}
     set folder [file join $root build signoff pemrx.sim.model spec model $corner]
-    set table [slurp [file join $root build signoff pemrx.sim.model spec values.csv]]
+    set table [rf::read_text [file join $root build signoff pemrx.sim.model spec values.csv]]
     if {![regexp -line "^model_gain,$corner,\[^,\]*,\[^,\]*,(\\w+)\$" $table -> netlist] || $netlist eq "schematic"} {
         fail "the model bench at $corner did not run on the extracted core"
     }
-    set lines [split [string trim [slurp [file join $folder model_params.csv]]] \n]
+    set lines [split [string trim [rf::read_text [file join $folder model_params.csv]]] \n]
     set names [lrange [split [lindex $lines 0] ,] 1 end]
     if {$names ne $model::parameters} { fail "model_params.csv at $corner has columns $names" }
     set model {}

@@ -61,4 +61,10 @@ test isolation-garbled {a garbled current fails} -body {
     rf::isolation_db 0.1 0 x 0 1.0 50.0
 } -returnCodes error -match glob -result *not\ a\ number*
 
+test read-text-known {a file reads back whole} -setup {
+    set file [makeFile "a b\nc" text.txt]
+} -body { rf::read_text $file } -cleanup { removeFile text.txt } -result "a b\nc\n"
+test read-text-missing {a missing file fails} -body { rf::read_text /nonexistent/none.txt } \
+    -returnCodes error -match glob -result *no\ file*
+
 cleanupTests
