@@ -2,10 +2,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
+GNUPLOT ?= gnuplot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 noise-check rfmode clean
+.PHONY: sim unit check layout layout-png trim-curve trim-cases crossings iip3 iip3-record p1db-full plot-p1db noise-check rfmode clean
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -39,6 +40,16 @@ crossings:
 
 iip3:
 	$(SIGNOFF) sim signoff/pemrx.toml iip3 --corner tt
+
+iip3-record: layout
+	$(TCLSH) studies/iip3_record.tcl
+
+# about 30 min on two cores
+p1db-full: layout
+	$(TCLSH) studies/p1db_full.tcl
+
+plot-p1db:
+	cd doc/plots && $(GNUPLOT) compression.gp && $(GNUPLOT) device_voltage.gp
 
 noise-check:
 	$(SIGNOFF) sim signoff/pemrx.toml noise --corner tt

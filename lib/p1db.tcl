@@ -86,3 +86,56 @@ proc p1db::stress {rows} {
     }
     return $peak
 }
+
+# peak magnitude of each terminal pair over samples {vd vg vs vb}, as a dict keyed vgs vgd vgb vds vdb vsb
+proc p1db::terminal_peaks {rows} {
+    if {![llength $rows]} { error "no samples" }
+    set peaks [dict create vgs 0.0 vgd 0.0 vgb 0.0 vds 0.0 vdb 0.0 vsb 0.0]
+    foreach row $rows {
+        if {[llength $row] != 4} { error "sample '$row' is not {vd vg vs vb}" }
+        foreach x $row { rf::number $x voltage }
+        lassign $row vd vg vs vb
+        set pairs [list [expr {$vg - $vs}] [expr {$vg - $vd}] [expr {$vg - $vb}] \
+                       [expr {$vd - $vs}] [expr {$vd - $vb}] [expr {$vs - $vb}]]
+        foreach kind {vgs vgd vgb vds vdb vsb} x $pairs {
+            if {abs($x) > [dict get $peaks $kind]} { dict set peaks $kind [expr {abs($x)}] }
+        }
+    }
+    return $peaks
+}
+
+# lowest power at which values first rise above limit, interpolated linearly from the point below it;
+# empty when no point is above the limit
+proc p1db::first_above {powers values limit} {
+    if {[llength $powers] != [llength $values] || [llength $powers] < 2} {
+        error "need matching lists of two or more powers and values"
+    }
+    set limit [rf::number $limit limit]
+    set points {}
+    foreach p $powers v $values {
+        lappend points [list [rf::number $p power] [rf::number $v value]]
+    }
+    set points [lsort -real -index 0 $points]
+    set previous ""
+    foreach point $points {
+        lassign $point p v
+        if {$v > $limit} {
+            if {$previous eq ""} { error "already above $limit at the lowest power, $p" }
+            lassign $previous pp vp
+            return [expr {$pp + ($limit - $vp) * ($p - $pp) / ($v - $vp)}]
+        }
+        set previous $point
+    }
+    return ""
+}
+
+# name and value of the largest entry of a dict of name and value
+proc p1db::largest {values} {
+    if {![dict size $values]} { error "no values" }
+    set best ""
+    dict for {name x} $values {
+        rf::number $x $name
+        if {$best eq "" || $x > [lindex $best 1]} { set best [list $name $x] }
+    }
+    return $best
+}

@@ -79,4 +79,63 @@ test stress-short {a sample without its body voltage fails} -body {
 } -returnCodes error -match glob -result *not\ \{vd\ vg\ vs\ vb\}*
 test stress-empty {no samples fail} -body { p1db::stress {} } -returnCodes error -result {no samples}
 
+test terminal-peaks-known {off device at 1.32 V with a 0.5 V drain swing: each pair its own peak} -body {
+    set rows {}
+    foreach phase {0 1 2 3} {
+        set swing [expr {0.5 * sin($phase * acos(-1) / 2)}]
+        lappend rows [list [expr {1.32 + $swing}] [expr {0.25 * $swing}] 1.32 [expr {0.1 * $swing}]]
+    }
+    set peaks {}
+    dict for {kind x} [p1db::terminal_peaks $rows] { lappend peaks $kind [format %.3f $x] }
+    set peaks
+} -result {vgs 1.445 vgd 1.695 vgb 0.075 vds 0.500 vdb 1.770 vsb 1.370}
+test terminal-peaks-orders {same peaks with the samples in either order} -body {
+    set rows {{1.0 0 1.0 0} {1.6 0.2 1.0 0.1} {0.9 -0.3 1.1 0}}
+    expr {[p1db::terminal_peaks $rows] eq [p1db::terminal_peaks [lreverse $rows]]}
+} -result 1
+test terminal-peaks-sign {a negative gate excursion counts by its magnitude} -body {
+    dict get [p1db::terminal_peaks {{0 -1.7 0 0}}] vgs
+} -result 1.7
+test terminal-peaks-garbled {a garbled voltage fails} -body {
+    p1db::terminal_peaks {{1.0 0 x 0}}
+} -returnCodes error -match glob -result *not\ a\ number*
+test terminal-peaks-short {a sample without its body voltage fails} -body {
+    p1db::terminal_peaks {{1.0 0 1.0}}
+} -returnCodes error -match glob -result *not\ \{vd\ vg\ vs\ vb\}*
+test terminal-peaks-empty {no samples fail} -body { p1db::terminal_peaks {} } -returnCodes error -result {no samples}
+
+test first-above-known {1.6 V is passed a third of the way from 2 to 3 dBm} -body {
+    format %.4f [p1db::first_above {0 1 2 3} {1.2 1.4 1.5 1.8} 1.6]
+} -result 2.3333
+test first-above-orders {same power with the sweep in either order} -body {
+    list [format %.4f [p1db::first_above {3 2 1 0} {1.8 1.5 1.4 1.2} 1.6]] \
+         [format %.4f [p1db::first_above {2 0 3 1} {1.5 1.2 1.8 1.4} 1.6]]
+} -result {2.3333 2.3333}
+test first-above-first {the first crossing counts when the curve falls back and rises again} -body {
+    format %.4f [p1db::first_above {0 1 2 3 4} {1.5 1.7 1.5 1.5 1.9} 1.6]
+} -result 0.5000
+test first-above-none {no point above the limit gives no power} -body {
+    p1db::first_above {0 5 10} {1.2 1.5 1.6} 1.6
+} -result {}
+test first-above-lowest {a curve above the limit at its lowest power fails} -body {
+    p1db::first_above {0 5 10} {1.7 1.8 1.9} 1.6
+} -returnCodes error -match glob -result *already\ above*
+test first-above-missing {a missing value fails} -body {
+    p1db::first_above {0 5 10} {1.2 1.5} 1.6
+} -returnCodes error -match glob -result *matching*
+test first-above-garbled {a garbled value fails} -body {
+    p1db::first_above {0 5 10} {1.2 x 1.7} 1.6
+} -returnCodes error -match glob -result *not\ a\ number*
+
+test largest-orders {the largest entry in either order} -body {
+    list [p1db::largest {a 1.2 b 1.5 c 0.3}] [p1db::largest {c 0.3 b 1.5 a 1.2}]
+} -result {{b 1.5} {b 1.5}}
+test largest-negative {the largest is by value, not by magnitude} -body {
+    p1db::largest {a -2.0 b -1.0}
+} -result {b -1.0}
+test largest-garbled {a garbled value fails} -body {
+    p1db::largest {a 1.2 b NaN}
+} -returnCodes error -match glob -result *not\ a\ number*
+test largest-empty {no values fail} -body { p1db::largest {} } -returnCodes error -result {no values}
+
 cleanupTests
