@@ -44,7 +44,7 @@ iip3:
 iip3-record: layout
 	$(TCLSH) studies/iip3_record.tcl
 
-# about 30 min on two cores
+# about 20 min, two runs at once
 p1db-full: layout
 	$(TCLSH) studies/p1db_full.tcl
 
