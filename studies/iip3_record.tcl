@@ -32,7 +32,9 @@ if {[catch {
 }
 
 set printed ""
+set row ""
 regexp -line {^iip3 tt: (.*)$} $text -> printed
+regexp -line {^row iip3, (.*)$} $text -> row
 if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "unknown" }
 set date [clock format $start -format %Y-%m-%d -gmt 1]
 
@@ -43,7 +45,7 @@ puts $fd "# [join $command], [format %.1f $minutes] min"
 puts $fd "# two tones of -30 dBm available at 2.440 and 2.450 GHz into ant, receive, mid code 15, worse of the two IM3 products"
 if {$failure eq ""} {
     puts $fd [format "iip3_dbm = %.2f" $iip3]
-    puts $fd "signoff sim printed: $printed"
+    puts $fd "stretch row: $row"
     puts $fd "post printed:"
     foreach line [split $post \n] { puts $fd "    $line" }
 } else {
