@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TCLSH ?= tclsh
 KLAYOUT ?= klayout
+GNUPLOT ?= gnuplot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GNUPLOT ?= gnuplot
@@ -9,8 +10,8 @@ BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
 TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 noise-check rfmode clean \
-	band plot-band width-record plot-width tables record-run model-record plot-model
+.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 iip3-record p1db-full \
+	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model
 
 sim:
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -49,6 +50,16 @@ crossings:
 
 iip3:
 	$(SIGNOFF) sim signoff/pemrx.toml iip3 --corner tt
+
+iip3-record: layout
+	$(TCLSH) studies/iip3_record.tcl
+
+# about 20 min, two runs at once
+p1db-full: layout
+	$(TCLSH) studies/p1db_full.tcl
+
+plot-p1db:
+	cd doc/plots && $(GNUPLOT) compression.gp && $(GNUPLOT) device_voltage.gp
 
 noise-check:
 	$(SIGNOFF) sim signoff/pemrx.toml noise --corner tt
