@@ -230,3 +230,8 @@ Crossed trim bits
    The planted fault crossed_trim_bits gives the buffers of trim bits 2 and 3 each other's pins. At tt the
    model bench then reads 1.405 dB against the model fitted from codes 0, 15 and 31, which it leaves unchanged
    (``signoff sim signoff/pemrx.toml model --corner tt`` on a patched copy of the project, extracted core).
+
+Attempt records
+   The first ``.ci/run`` with the row switch_device_voltage marked out of reach failed that row's check, as
+   out_of_reach had been given the three attempts as sentences, and signoff takes it as the paths of their
+   records. The attempts now stand as files in ``doc/records/attempts``, and the row names them.

@@ -172,4 +172,5 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - Shunt channels at half supply, on gates at 0.95 vdd and a 96 fF substrate MIM; 1.5836 V on the
        schematic, 1.6164 V on the extracted core after three recorded attempts.
      - project row switch_device_voltage on the p1db bench at every corner, at most 1.6 V; unmet and listed in
-       ``signoff/pending`` with its best figure
+       ``signoff/pending`` with its best figure, its three attempts recorded in ``doc/records/attempts``;
+       ``make p1db-full`` places the first crossing of 1.6 V at 4.51 dBm at ff_cold and 7.61 dBm at tt

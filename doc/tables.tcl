@@ -19,7 +19,7 @@ if {![llength $configs]} { fail "no configuration given" }
 set sources {
     switch_width* schematic
     rppd_noise schematic
-    model_gain model
+    model_gain "model against extracted layout"
 }
 
 proc source_of {row} {
