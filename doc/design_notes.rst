@@ -232,6 +232,6 @@ Crossed trim bits
    (``signoff sim signoff/pemrx.toml model --corner tt`` on a patched copy of the project, extracted core).
 
 Attempt records
-   The first ``.ci/run`` with the row switch_device_voltage marked out of reach failed that row's check, as
+   The first ``.ci/run`` with the row switch_device_voltage marked out of reach reported an error on that row, as
    out_of_reach had been given the three attempts as sentences, and signoff takes it as the paths of their
    records. The attempts now stand as files in ``doc/records/attempts``, and the row names them.
