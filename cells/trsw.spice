@@ -42,11 +42,13 @@ xrgth rx_on gth sub rhigh w=0.5u l=7.5u b=0
 * and ff_cold while the gate follows the channel swing and the substrate follows less
 xrgtslow vss gts sub rhigh w=0.5u l=150u b=0
 xrgthlow vss gth sub rhigh w=0.5u l=150u b=0
-* channel bias, 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us
-xrats rx_on ats sub rhigh w=0.5u l=76u b=0
-xrptx rx_on ptx sub rhigh w=0.5u l=76u b=0
-* off shunt channel at half supply, not at vdd, as its drain carries the full port swing and its
-* source is quiet; two 400 kohm halves keep the 200 kohm of the other channel nodes
+* off series channel at half supply, so drain to body stays inside the kit's 1.6 V at 5 dBm and ff_cold;
+* two 400 kohm halves, 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us
+xrats rx_on ats sub rhigh w=0.5u l=152u b=0
+xratslow vss ats sub rhigh w=0.5u l=152u b=0
+xrptx rx_on ptx sub rhigh w=0.5u l=152u b=0
+xrptxlow vss ptx sub rhigh w=0.5u l=152u b=0
+* off shunt channel at half supply, as its drain carries the full port swing and its source is quiet
 xrdtx tx_on dtx sub rhigh w=0.5u l=152u b=0
 xrdtxlow vss dtx sub rhigh w=0.5u l=152u b=0
 xrstx tx_on stx sub rhigh w=0.5u l=152u b=0
@@ -89,8 +91,10 @@ xrgrs rx_on grs sub rhigh w=0.5u l=7.5u b=0
 xrgrh tx_on grh sub rhigh w=0.5u l=7.5u b=0
 xrgrslow vss grs sub rhigh w=0.5u l=150u b=0
 xrgrhlow vss grh sub rhigh w=0.5u l=150u b=0
-xrars tx_on ars sub rhigh w=0.5u l=76u b=0
-xrprx tx_on prx sub rhigh w=0.5u l=76u b=0
+xrars tx_on ars sub rhigh w=0.5u l=152u b=0
+xrarslow vss ars sub rhigh w=0.5u l=152u b=0
+xrprx tx_on prx sub rhigh w=0.5u l=152u b=0
+xrprxlow vss prx sub rhigh w=0.5u l=152u b=0
 xrdrx rx_on drx sub rhigh w=0.5u l=152u b=0
 xrdrxlow vss drx sub rhigh w=0.5u l=152u b=0
 xrsrx rx_on srx sub rhigh w=0.5u l=152u b=0
