@@ -182,8 +182,19 @@ Device voltages at 5 dBm
    supply (two 400 kohm halves) gave 1.6116 V, now limited by the on gates and the off series source to body.
    Second, a substrate MIM of 6 to 16 um gave 1.624 to 1.677 V, as the on series gate then moves against a
    quieter substrate. Third, on gates held at 0.95 vdd by a divider, with an 8 um substrate MIM, gave 1.5836 V.
-   The extracted core gives 1.6164 V at ff_cold, so the row switch_device_voltage stays in ``signoff/pending``
-   with that figure.
+   The extracted core then gave 1.6161 V at ff_cold, from drain to body of the off rx series device, whose
+   channel sat at vdd while its drain carried the antenna swing. Fourth, the off series channels went to half
+   supply too, through two 400 kohm halves as the shunt channels: 1.5598 V at ff_cold on the extracted core,
+   now set by gate to body of the on tx series device (``signoff sim studies/pemrx_studies.toml p1db_full
+   --corner ff_cold --at power_dbm=5`` on a copy of the project). The row switch_device_voltage is met at
+   every corner since.
+
+Start-up step at ss_bcs
+   With the off series channels at half supply, the no_startup fault's copy of the startup deck stopped at
+   76.5 us at ss_bcs with a time step too small on the trim node sel3, and signoff counts a crash as no catch.
+   The transient now takes 100 ns steps in place of 200 ns; the fault is then caught at every corner by the
+   zero-current start, and the design itself gives a current ratio of 1 at every corner (``signoff sim
+   signoff/pemrx.toml startup``, extracted core, both on a copy of the project).
 
 Start-up hold at a crossing
    ``make crossings`` found the startup deck stalled at 130.03 us at ss_bcs (ss transistors, bcs passives,
@@ -234,4 +245,4 @@ Crossed trim bits
 Attempt records
    The first ``.ci/run`` with the row switch_device_voltage marked out of reach reported an error on that row, as
    out_of_reach had been given the three attempts as sentences, and signoff takes it as the paths of their
-   records. The attempts now stand as files in ``doc/records/attempts``, and the row names them.
+   records. The fourth attempt above then met the row, and out_of_reach was removed with the records.
