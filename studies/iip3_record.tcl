@@ -6,6 +6,8 @@ set out build/signoff/iip3_record
 set output [file join $root doc records iip3.txt]
 set command [list signoff sim signoff/pemrx.toml iip3 --corner tt -j 1 --out $out]
 
+# the commit that the run starts from
+if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "unknown" }
 set start [clock seconds]
 set status [catch {exec {*}$command 2>@1} text]
 set minutes [expr {([clock seconds] - $start) / 60.0}]
@@ -35,7 +37,6 @@ set printed ""
 set row ""
 regexp -line {^iip3 tt: (.*)$} $text -> printed
 regexp -line {^row iip3, (.*)$} $text -> row
-if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "unknown" }
 set date [clock format $start -format %Y-%m-%d -gmt 1]
 
 file mkdir [file dirname $output]

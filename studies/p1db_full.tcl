@@ -17,6 +17,8 @@ set stress_power 5
 # two runs at once, each point in its own folder under $out
 set command [list signoff sim $config p1db_full --corner [join $corners ,] \
                  --at power_dbm=[join $powers ,] -j 2 --out $out]
+# the commit that the run starts from
+if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "unknown" }
 set start [clock seconds]
 catch {exec {*}$command 2>@1} text
 set minutes [expr {([clock seconds] - $start) / 60.0}]
@@ -122,7 +124,6 @@ foreach corner $corners {
     lappend summary [list $corner [format %.3f $reference] $compression $crossing $culprit $at_stress]
 }
 
-if {[catch {exec git -C $root describe --always --dirty} commit]} { set commit "unknown" }
 set date [clock format $start -format %Y-%m-%d -gmt 1]
 file mkdir [file dirname $output]
 set fd [open $output w]
