@@ -41,7 +41,7 @@ trim-cases:
 	$(TCLSH) trim/make_cases.tcl
 
 # the mismatch sigma comes from the named run's values
-YIELD_RUN ?= ci-215d289
+YIELD_RUN ?= ci-8061b04
 trim-yield: layout
 	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/pemrx/values.csv
 

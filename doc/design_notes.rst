@@ -226,7 +226,7 @@ Model against the extracted core
    The model bench fits, at each corner and channel, the receive switch loss (rxsw into 50 ohm with the LNA's
    input left open), the LNA's full-code gain and k from the whole front end at codes 0, 15 and 31, and the
    partition term from the noise figures at codes 0 and 15. At tt (``signoff sim signoff/pemrx.toml model
-   --corner tt``, extracted core) k fits to 0.0005 to 0.0010, the switch loses 1.22 to 1.24 dB in receive, and
+   --corner tt``, extracted core, before the fourth device-voltage attempt) k fits to 0.0005 to 0.0010, the switch loses 1.22 to 1.24 dB in receive, and
    the model lies within 0.1045 dB of the transistors over 32 codes and three channels. The model runs about
    0.1 dB high near mid code, and exact at code 31: with B = 19 drawn units the real curve bends a little less
    than the loaded fraction, and one k cannot meet codes 0 and 15 at once.

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
 R14. R15 to R23 come from a review of the first cut's schematic run at all four corners. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
-the figures given for R15 to R23 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
-otherwise. A
+the figures given for R15 to R22 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
+otherwise; those of R3, R5 and R23 name their own runs. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, and those of R15 to R23 come from
 the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935).
@@ -38,8 +38,8 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - The steered-off cascodes load the output, so the plain fraction (B + c)/(B + 31) is 1.0 dB off.
      - The model uses the loaded fraction with k fitted at each corner.
      - dac bench prints k (tested in ``tests/unit/dac.test``); model_gain row on the model bench at every corner,
-       0.1045 dB at tt (``signoff sim signoff/pemrx.toml model --corner tt``, model against the extracted core);
-       fault crossed_trim_bits moves it to 1.405 dB
+       0.1061 dB at tt and 0.129 dB at ff_cold, the worst corner (``.ci/run`` on 8061b04, model against the
+       extracted core); fault crossed_trim_bits moves it to 1.405 dB at tt
    * - R4
      - medium
      - Losses counted as noise at 290 K understate the noise figure at ss_hot by 0.65 dB.
@@ -51,7 +51,7 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - Noise figure judged at the picked code.
      - noise_figure row at the picked code at every corner; the model's noise figure carries the partition term,
        fitted from codes 0 and 15, and the model bench prints nf_error_db over 32 codes and three channels
-       (0.0162 dB at tt, same run as R3)
+       (0.0162 dB at tt and 0.0299 dB at ss_hot, ``make model-record`` on 2026-12-23)
    * - R6
      - medium
      - At the txen falling edge the RX series gate turns on while A holds vdd, and the rxsw MIM kicks the LNA
@@ -169,8 +169,9 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
      - medium
      - At 5 dBm and ff_cold the off switch devices reach 1.63 V gate to drain and drain to body against the
        kit's 1.6 V.
-     - Shunt channels at half supply, on gates at 0.95 vdd and a 96 fF substrate MIM; 1.5836 V on the
-       schematic, 1.6164 V on the extracted core after three recorded attempts.
-     - project row switch_device_voltage on the p1db bench at every corner, at most 1.6 V; unmet and listed in
-       ``signoff/pending`` with its best figure, its three attempts recorded in ``doc/records/attempts``;
-       ``make p1db-full`` places the first crossing of 1.6 V at 4.51 dBm at ff_cold and 7.61 dBm at tt
+     - Every off channel at half supply through two 400 kohm halves, on gates at 0.95 vdd and a 96 fF substrate
+       MIM, the fourth attempt; 1.5598 V on the extracted core at ff_cold, set by gate to body of the on tx
+       series device.
+     - project row switch_device_voltage on the p1db bench at every corner, at most 1.6 V (met, 1.5598 V at
+       ff_cold, ``.ci/run`` on 8061b04); ``make p1db-full`` places the first crossing of 1.6 V at 6.06 dBm at
+       ff_cold and 8.55 dBm at tt
