@@ -12,7 +12,6 @@ lassign $argv run configs
 set files [lrange $argv 2 end]
 if {![regexp {^[\w.-]+$} $run]} { fail "give the run's name as RUN=name, not '$run'" }
 set folder [file join doc records runs $run]
-if {![file isdirectory $folder]} { fail "no recorded run $folder" }
 if {![llength $configs]} { fail "no configuration given" }
 
 # rows that do not simulate the extracted core
@@ -44,6 +43,7 @@ foreach path $files {
     }
     dict set originals $path $text
 }
+if {![file isdirectory $folder]} { fail "no recorded run $folder" }
 
 set pending {}
 set channel [open [file join signoff pending]]

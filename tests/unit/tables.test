@@ -117,8 +117,9 @@ test render-rst {rst csv-table with quoted cells} -body {
     tables::render .rst {Row Limit} {{loss {at most 1.8 dB}}}
 } -result ".. csv-table::\n   :header: \"Row\", \"Limit\"\n\n   \"loss\", \"at most 1.8 dB\""
 
+# the markers are checked before the run is looked for, so no recorded run is needed here
 test script-unmarked {the script fails on a named file without markers and writes nothing} -body {
-    exec [info nameofexecutable] [file join $root doc tables.tcl] ci-215d289 signoff/pemrx.toml \
+    exec [info nameofexecutable] [file join $root doc tables.tcl] unrecorded signoff/pemrx.toml \
         [file join $cases tables_unmarked.md]
 } -returnCodes error -match glob -result {*tables_unmarked.md: expected one*}
 
@@ -142,5 +143,9 @@ test toml-array-lines {an array over several lines reads as one value} -setup {
 test toml-array-open {an array left open fails} -setup {
     set path [makeFile "\[\[spec\]\]\nout_of_reach = \[\n    \"first\",\n" open.toml]
 } -body { tables::read_toml $path } -cleanup { removeFile open.toml } -returnCodes error -match glob -result *not\ closed*
+
+test script-no-run {the script fails on a run that is not recorded} -body {
+    exec [info nameofexecutable] [file join $root doc tables.tcl] unrecorded signoff/pemrx.toml README.md
+} -returnCodes error -match glob -result {*no recorded run doc/records/runs/unrecorded*}
 
 cleanupTests
