@@ -5,7 +5,6 @@ KLAYOUT ?= klayout
 GNUPLOT ?= gnuplot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-GNUPLOT ?= gnuplot
 BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
 TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
@@ -42,7 +41,7 @@ trim-cases:
 
 # the mismatch sigma comes from the named run's values
 YIELD_RUN ?= ci-8061b04
-trim-yield: layout
+trim-yield:
 	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/pemrx/values.csv
 
 crossings:

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib band.tcl]
+source [file join $root lib spice.tcl]
 cd $root
 
 if {$argc < 1} {
@@ -18,7 +19,7 @@ if {[catch {exec {*}$command 2>@1} text]} {
     exit 1
 }
 puts $text
-if {![string match "*Not a sign-off. Configured netlists*" $text]} {
+if {![spice::ran_extracted $text]} {
     puts stderr "record_band: the run did not say that it simulated the configured (extracted) netlists"
     exit 1
 }

@@ -1,31 +1,12 @@
-package require csv
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib rf.tcl]
+source [file join $root lib spice.tcl]
 source [file join $root lib model.tcl]
 cd $root
 
 proc fail {message} {
     puts stderr "record_model: $message"
     exit 1
-}
-
-proc read_rows {path columns} {
-    if {![file readable $path]} { fail "no file $path" }
-    set fd [open $path]
-    set lines [split [string trim [read $fd]] \n]
-    close $fd
-    if {[lindex $lines 0] ne [join $columns ,]} { fail "$path has the header [lindex $lines 0]" }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set row [csv::split $line]
-        if {[llength $row] != [llength $columns]} { fail "$path: garbled row '$line'" }
-        foreach value $row {
-            if {[catch {rf::number $value}]} { fail "$path: garbled row '$line'" }
-        }
-        lappend rows $row
-    }
-    if {![llength $rows]} { fail "$path holds no rows" }
-    return $rows
 }
 
 if {$argc < 1} { fail "usage: tclsh doc/record_model.tcl CORNER..." }
@@ -38,7 +19,7 @@ set parameter_columns [concat channel_ghz $model::parameters]
 set command [list signoff sim signoff/pemrx.toml model --corner [join $corners ,] -j 2]
 catch {exec {*}$command 2>@1} text
 puts $text
-if {![string match "*Not a sign-off. Configured netlists*" $text]} {
+if {![spice::ran_extracted $text]} {
     fail "the run did not say that it simulated the configured (extracted) netlists"
 }
 set errors {}
@@ -59,10 +40,14 @@ set parameters [open [file join $root doc records model_params.csv].new w]
 puts $parameters $line
 puts $parameters [join [concat corner $parameter_columns gain_error_db] ,]
 foreach corner $corners {
-    foreach row [read_rows [file join $folder $corner model_codes.csv] $code_columns] {
+    if {[catch {rf::read_table [file join $folder $corner model_codes.csv] $code_columns} code_rows]} { fail $code_rows }
+    foreach row $code_rows {
         puts $codes [join [concat $corner $row] ,]
     }
-    foreach row [read_rows [file join $folder $corner model_params.csv] $parameter_columns] {
+    if {[catch {rf::read_table [file join $folder $corner model_params.csv] $parameter_columns} parameter_rows]} {
+        fail $parameter_rows
+    }
+    foreach row $parameter_rows {
         puts $parameters [join [concat $corner $row [dict get $errors $corner]] ,]
     }
 }

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib rf.tcl]
+source [file join $root lib spice.tcl]
 cd $root
 set output [file join $root doc records width.csv]
 set folder [file join $root build signoff pemrx.sim.width spec width tt]
@@ -15,7 +16,7 @@ if {[catch {exec {*}$command 2>@1} text]} {
     fail "[join $command] failed"
 }
 puts $text
-if {![string match "*Not a sign-off. Configured netlists*" $text]} {
+if {![spice::ran_extracted $text]} {
     fail "the run did not say that it read the drawn width from the configured (extracted) netlist"
 }
 

@@ -71,22 +71,6 @@ proc p1db::peak {values} {
     return $peak
 }
 
-# largest of vgs, vgd, vgb, vds, vdb and vsb over samples {vd vg vs vb}
-proc p1db::stress {rows} {
-    if {![llength $rows]} { error "no samples" }
-    set peak 0.0
-    foreach row $rows {
-        if {[llength $row] != 4} { error "sample '$row' is not {vd vg vs vb}" }
-        lassign $row vd vg vs vb
-        foreach x $row { rf::number $x voltage }
-        foreach x [list [expr {$vg - $vs}] [expr {$vg - $vd}] [expr {$vg - $vb}] \
-                       [expr {$vd - $vs}] [expr {$vd - $vb}] [expr {$vs - $vb}]] {
-            if {abs($x) > $peak} { set peak [expr {abs($x)}] }
-        }
-    }
-    return $peak
-}
-
 # peak magnitude of each terminal pair over samples {vd vg vs vb}, as a dict keyed vgs vgd vgb vds vdb vsb
 proc p1db::terminal_peaks {rows} {
     if {![llength $rows]} { error "no samples" }
@@ -138,4 +122,9 @@ proc p1db::largest {values} {
         if {$best eq "" || $x > [lindex $best 1]} { set best [list $name $x] }
     }
     return $best
+}
+
+# largest of vgs, vgd, vgb, vds, vdb and vsb over samples {vd vg vs vb}
+proc p1db::stress {rows} {
+    return [lindex [p1db::largest [p1db::terminal_peaks $rows]] 1]
 }

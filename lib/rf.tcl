@@ -28,6 +28,7 @@ proc rf::loss_db {mag} {
 # available power of a source of emf e into z0 over the power that v and i deliver at a port, in dB
 proc rf::isolation_db {vre vim ire iim emf z0} {
     foreach x [list $vre $vim $ire $iim $emf $z0] { rf::number $x }
+    if {$z0 <= 0} { error "source impedance $z0 is not positive" }
     set delivered [expr {0.5 * ($vre * $ire + $vim * $iim)}]
     if {$delivered <= 0} { error "no power reaches the port" }
     return [rf::db10 [expr {$emf * $emf / (8.0 * $z0) / $delivered}]]
@@ -54,6 +55,29 @@ proc rf::read_text {file} {
     set text [read $fd]
     close $fd
     return $text
+}
+
+# rows of a csv file whose first line that is no comment is the given header; the first words fields
+# of a row may be words, every other field must be a number
+proc rf::read_table {file columns {words 0}} {
+    set lines {}
+    foreach line [split [rf::read_text $file] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend lines $line }
+    }
+    if {[lindex $lines 0] ne [join $columns ,]} { error "$file has no header [join $columns ,]" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $columns]} { error "$file has a garbled row: $line" }
+        foreach field [lrange $fields 0 [expr {$words - 1}]] {
+            if {![regexp {^[\w.-]+$} $field]} { error "$file has a garbled row: $line" }
+        }
+        foreach field [lrange $fields $words end] { rf::number $field "field in $file" }
+        lappend rows $fields
+    }
+    if {![llength $rows]} { error "$file holds no rows" }
+    return $rows
 }
 
 proc rf::read_columns {file {ncols 0}} {

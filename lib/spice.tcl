@@ -38,3 +38,8 @@ proc spice::run {deck {program ngspice}} {
     }
     return [spice::check_log $log]
 }
+
+# whether signoff sim said that it simulated the configured netlists, the extracted core, and not the schematic
+proc spice::ran_extracted {text} {
+    return [string match "*Not a sign-off. Configured netlists*" $text]
+}

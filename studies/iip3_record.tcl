@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib rf.tcl]
+source [file join $root lib spice.tcl]
 cd $root
 
 set out build/signoff/iip3_record
@@ -16,7 +17,7 @@ puts $text
 set folder [file join $out spec iip3 tt]
 set failure ""
 if {[catch {
-    if {![regexp {Not a sign-off\.} $text] || [regexp {Not a sign-off\. Schematic of} $text]} {
+    if {![spice::ran_extracted $text]} {
         error "signoff sim did not run the extracted core"
     }
     set fd [open [file join $folder cells.spice]]

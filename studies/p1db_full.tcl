@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib rf.tcl]
+source [file join $root lib spice.tcl]
 source [file join $root lib p1db.tcl]
 cd $root
 
@@ -24,7 +25,7 @@ catch {exec {*}$command 2>@1} text
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 puts $text
 
-if {[regexp {Not a sign-off\. Schematic of} $text] || ![regexp {Not a sign-off\.} $text]} {
+if {![spice::ran_extracted $text]} {
     puts stderr "p1db_full: signoff sim did not run the extracted core"
     exit 1
 }

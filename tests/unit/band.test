@@ -7,22 +7,6 @@ set cases [file join $root tests cases]
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
 # 1 V emf behind 50 ohm makes 2.5 mW available, so 25 uW delivered is 20 dB
-test isolation-real {25 uW into the port is 20 dB} -body {
-    near [band::isolation_db 1.0 50.0 0.05 0 0.001 0] 20.0 1e-9
-} -result 1
-test isolation-quadrature {the imaginary parts add to the delivered power} -body {
-    near [band::isolation_db 1.0 50.0 0.03 0.04 0.0006 0.0008] 20.0 1e-9
-} -result 1
-test isolation-emf {a 2 V emf makes four times the available power} -body {
-    near [band::isolation_db 2.0 50.0 0.05 0 0.001 0] 26.0206 1e-4
-} -result 1
-test isolation-sign {power flowing out of the port fails} -body {
-    band::isolation_db 1.0 50.0 0.05 0 -0.001 0
-} -returnCodes error -match glob -result {no power reaches*}
-test isolation-garbled {a garbled current fails} -body {
-    band::isolation_db 1.0 50.0 0.05 0 abc 0
-} -returnCodes error -match glob -result {*not a number*}
-
 test transmit-half {half the emf at ant is a 6.02 dB loss} -body {
     lassign [lindex [band::transmit {{2.4e9 0.25 0 0.05 0 0.001 0}} 1.0 50.0] 0] frequency loss iso
     list [near $loss 6.0206 1e-4] [near $iso 20.0 1e-9]

@@ -67,4 +67,34 @@ test read-text-known {a file reads back whole} -setup {
 test read-text-missing {a missing file fails} -body { rf::read_text /nonexistent/none.txt } \
     -returnCodes error -match glob -result *no\ file*
 
+test isolation-real-part {25 uW into the port is 20 dB} -body {
+    near [rf::isolation_db 0.05 0 0.001 0 1.0 50.0] 20.0 1e-9
+} -result 1
+test isolation-both-parts {the imaginary parts add to the delivered power} -body {
+    near [rf::isolation_db 0.03 0.04 0.0006 0.0008 1.0 50.0] 20.0 1e-9
+} -result 1
+test isolation-emf {a 2 V emf makes four times the available power} -body {
+    near [rf::isolation_db 0.05 0 0.001 0 2.0 50.0] 26.0206 1e-4
+} -result 1
+
+test read-table-known {a header, comments and a word column} -setup {
+    set file [makeFile "# made by hand\ncorner,x,y\ntt,1.5,-2\nss_hot,2,3e-3\n" table.csv]
+} -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } -result {{tt 1.5 -2} {ss_hot 2 3e-3}}
+test read-table-header {another header fails} -setup {
+    set file [makeFile "corner,y,x\ntt,1,2\n" table.csv]
+} -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } \
+    -returnCodes error -match glob -result *no\ header*
+test read-table-garbled {a word where a number belongs fails} -setup {
+    set file [makeFile "corner,x,y\ntt,1,two\n" table.csv]
+} -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } \
+    -returnCodes error -match glob -result *not\ a\ number*
+test read-table-short {a row short of a field fails} -setup {
+    set file [makeFile "corner,x,y\ntt,1\n" table.csv]
+} -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } \
+    -returnCodes error -match glob -result *garbled*
+test read-table-empty {a header alone fails} -setup {
+    set file [makeFile "corner,x,y\n" table.csv]
+} -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } \
+    -returnCodes error -match glob -result *no\ rows*
+
 cleanupTests

@@ -52,4 +52,12 @@ test run-no-deck {a missing deck fails} -body {
     spice::run [file join $scratch no_such.sp]
 } -returnCodes error -match glob -result {no deck*}
 
+test ran-extracted-known {the line signoff sim prints for configured netlists} -body {
+    spice::ran_extracted "row x, met\nNot a sign-off. Configured netlists; runs in build/x"
+} -result 1
+test ran-extracted-schematic {a schematic run is not the extracted core} -body {
+    spice::ran_extracted "Not a sign-off. Schematic of pemrx_core; runs in build/x"
+} -result 0
+test ran-extracted-empty {no verdict line at all} -body { spice::ran_extracted "" } -result 0
+
 cleanupTests
