@@ -31,12 +31,7 @@ proc fail {message} {
 proc write_deck {name title txen code ports analyses} {
     global run header netlist pemrx
     set lines [list $title ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
-        "xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx" \
-        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k"]
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "high" : "vss"}]
-        lappend lines "rtrim$bit $level trim$bit 1k"
-    }
+        {*}[spice::pemrx_lines $txen $code]]
     lappend lines "" {*}$ports "" ".options method=gear reltol=1e-4" ".control" {*}$analyses ".endc" ".end"
     return [spice::write_deck [file join $run $name.sp] $lines]
 }

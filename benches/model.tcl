@@ -25,14 +25,7 @@ proc fail {message} {
 proc receive_deck {name codes} {
     global run header netlist pemrx
     set lines [list "pemrx receive, codes $codes" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
-        "xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx" \
-        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "rtxen vss txen 1k" ".param code=15"]
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set weight [expr {1 << $bit}]
-        lappend lines "vtrim$bit drive$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}" \
-            "rtrim$bit drive$bit trim$bit 1k"
-    }
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss param]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
         "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" "set wr_singlescale"

@@ -20,13 +20,7 @@ proc fail {message} {
 proc write_deck {name code analyses} {
     global run header netlist pemrx
     set lines [list "pemrx receive at code $code" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
-        "xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx" \
-        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen vss txen 1k"]
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "high" : "vss"}]
-        lappend lines "rtrim$bit $level trim$bit 1k"
-    }
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss $code]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
         "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" $analyses ".endc" ".end"

@@ -43,3 +43,25 @@ proc spice::run {deck {program ngspice}} {
 proc spice::ran_extracted {text} {
     return [string match "*Not a sign-off. Configured netlists*" $text]
 }
+
+# pemrx at the top of a deck with its supply, txen (vss or high) and the trim pins through 1 kohm; code is
+# a number, or "param" for pins driven from .param code so that alterparam can step it
+proc spice::pemrx_lines {txen code} {
+    if {$txen ni {vss high}} { error "txen must be vss or high, not '$txen'" }
+    if {$code ne "param" && (![string is integer -strict $code] || $code < 0 || $code > 31)} {
+        error "code '$code' is neither 0 to 31 nor param"
+    }
+    set lines [list "xdut ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss pemrx" \
+        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k"]
+    if {$code eq "param"} { lappend lines ".param code=15" }
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        if {$code eq "param"} {
+            set weight [expr {1 << $bit}]
+            lappend lines "vtrim$bit drive$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}" \
+                "rtrim$bit drive$bit trim$bit 1k"
+        } else {
+            lappend lines "rtrim$bit [expr {($code >> $bit) & 1 ? "high" : "vss"}] trim$bit 1k"
+        }
+    }
+    return $lines
+}

@@ -60,4 +60,19 @@ test ran-extracted-schematic {a schematic run is not the extracted core} -body {
 } -result 0
 test ran-extracted-empty {no verdict line at all} -body { spice::ran_extracted "" } -result 0
 
+test pemrx-lines-code {code 5 ties trim2 and trim0 high and the rest to vss} -body {
+    lsearch -all -inline [spice::pemrx_lines vss 5] rtrim*
+} -result {{rtrim4 vss trim4 1k} {rtrim3 vss trim3 1k} {rtrim2 high trim2 1k} {rtrim1 vss trim1 1k} {rtrim0 high trim0 1k}}
+test pemrx-lines-transmit {txen high in transmit} -body {
+    lsearch -inline [spice::pemrx_lines high 15] rtxen*
+} -result {rtxen high txen 1k}
+test pemrx-lines-param {param drives each pin from code, the msb by code/16} -body {
+    set lines [spice::pemrx_lines vss param]
+    list [lsearch -inline $lines .param*] [lsearch -inline $lines vtrim4*]
+} -result {{.param code=15} {vtrim4 drive4 0 {vdd*(floor(code/16)-2*floor(code/32))}}}
+test pemrx-lines-code-range {code 32 fails} -body { spice::pemrx_lines vss 32 } \
+    -returnCodes error -match glob -result *neither*
+test pemrx-lines-txen {a txen other than vss or high fails} -body { spice::pemrx_lines vdd 3 } \
+    -returnCodes error -match glob -result *txen*
+
 cleanupTests
