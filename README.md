@@ -140,7 +140,7 @@ Other targets:
 | `make tables RUN=name` | regenerates the results table of each file in TABLE_FILES (README.md and doc/datasheet.rst) from doc/records/runs/name |
 | `make model-record` | runs the model bench at five corners on the extracted core and writes doc/records/model.csv and model_params.csv |
 | `make plot-model` | draws doc/plots/trim_curve.png, gain against code at every corner, transistors and model |
-| `make trim-yield` | runs the trim procedure against the model for 1000 parts at five corners and writes doc/records/trim_yield.rst |
+| `make trim-yield` | runs the trim procedure against the model, with the parameters kept in doc/records/model_params.csv, for 1000 parts at five corners and writes doc/records/trim_yield.rst |
 
 ## Files
 
