@@ -35,19 +35,13 @@ xctp ptx tx sub cap_rfcmim w=70u l=70u
 xctd ptx dtx sub cap_rfcmim w=70u l=70u
 xcts stx vss sub cap_rfcmim w=70u l=70u
 
-* gate float, 20 kohm against about 330 ohm of gate reactance
+* gate float, 20 kohm against about 330 ohm of gate reactance; the on gate sits at the supply
 xrgts tx_on gts sub rhigh w=0.5u l=7.5u b=0
 xrgth rx_on gth sub rhigh w=0.5u l=7.5u b=0
-* on gate at 0.95 vdd through this divider, so gate to body stays inside the kit's 1.6 V at 5 dBm
-* and ff_cold while the gate follows the channel swing and the substrate follows less
-xrgtslow vss gts sub rhigh w=0.5u l=150u b=0
-xrgthlow vss gth sub rhigh w=0.5u l=150u b=0
-* off series channel at half supply, so drain to body stays inside the kit's 1.6 V at 5 dBm and ff_cold;
-* two 400 kohm halves, 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us
-xrats rx_on ats sub rhigh w=0.5u l=152u b=0
-xratslow vss ats sub rhigh w=0.5u l=152u b=0
-xrptx rx_on ptx sub rhigh w=0.5u l=152u b=0
-xrptxlow vss ptx sub rhigh w=0.5u l=152u b=0
+* series channel at the supply when off and at 0 V when on, from the other arm's driver;
+* 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us, so a mode change barely kicks the lna gate
+xrats rx_on ats sub rhigh w=0.5u l=76u b=0
+xrptx rx_on ptx sub rhigh w=0.5u l=76u b=0
 * off shunt channel at half supply, as its drain carries the full port swing and its source is quiet
 xrdtx tx_on dtx sub rhigh w=0.5u l=152u b=0
 xrdtxlow vss dtx sub rhigh w=0.5u l=152u b=0
@@ -89,18 +83,10 @@ xcrs srx vss sub cap_rfcmim w=70u l=70u
 
 xrgrs rx_on grs sub rhigh w=0.5u l=7.5u b=0
 xrgrh tx_on grh sub rhigh w=0.5u l=7.5u b=0
-xrgrslow vss grs sub rhigh w=0.5u l=150u b=0
-xrgrhlow vss grh sub rhigh w=0.5u l=150u b=0
-xrars tx_on ars sub rhigh w=0.5u l=152u b=0
-xrarslow vss ars sub rhigh w=0.5u l=152u b=0
-xrprx tx_on prx sub rhigh w=0.5u l=152u b=0
-xrprxlow vss prx sub rhigh w=0.5u l=152u b=0
+xrars tx_on ars sub rhigh w=0.5u l=76u b=0
+xrprx tx_on prx sub rhigh w=0.5u l=76u b=0
 xrdrx rx_on drx sub rhigh w=0.5u l=152u b=0
 xrdrxlow vss drx sub rhigh w=0.5u l=152u b=0
 xrsrx rx_on srx sub rhigh w=0.5u l=152u b=0
 xrsrxlow vss srx sub rhigh w=0.5u l=152u b=0
-
-* substrate ring to vss, 96 fF, sets the substrate swing near half the antenna swing; the off series
-* source and the on shunt gate want less, the on series gate, which follows the swing, wants more
-xcsub sub vss cap_cmim w=8u l=8u
 .ends trsw

@@ -18,33 +18,22 @@ SWITCH = [
 # resistors: name, kind, width, length, bottom, top
 SWITCH_RESISTORS = [
     ("rgts", "rhigh", 0.5, 7.5, "tx_on", "gts"),
-    ("rgtslow", "rhigh", 0.5, 150, "vss", "gts"),
     ("rgth", "rhigh", 0.5, 7.5, "rx_on", "gth"),
-    ("rgthlow", "rhigh", 0.5, 150, "vss", "gth"),
     ("rgrs", "rhigh", 0.5, 7.5, "rx_on", "grs"),
-    ("rgrslow", "rhigh", 0.5, 150, "vss", "grs"),
     ("rgrh", "rhigh", 0.5, 7.5, "tx_on", "grh"),
-    ("rgrhlow", "rhigh", 0.5, 150, "vss", "grh"),
-    ("rats", "rhigh", 0.5, 152, "rx_on", "ats"),
-    ("ratslow", "rhigh", 0.5, 152, "vss", "ats"),
-    ("rptx", "rhigh", 0.5, 152, "rx_on", "ptx"),
-    ("rptxlow", "rhigh", 0.5, 152, "vss", "ptx"),
+    ("rats", "rhigh", 0.5, 76, "rx_on", "ats"),
+    ("rptx", "rhigh", 0.5, 76, "rx_on", "ptx"),
     ("rdtx", "rhigh", 0.5, 152, "tx_on", "dtx"),
     ("rdtxlow", "rhigh", 0.5, 152, "vss", "dtx"),
     ("rstx", "rhigh", 0.5, 152, "tx_on", "stx"),
     ("rstxlow", "rhigh", 0.5, 152, "vss", "stx"),
-    ("rars", "rhigh", 0.5, 152, "tx_on", "ars"),
-    ("rarslow", "rhigh", 0.5, 152, "vss", "ars"),
-    ("rprx", "rhigh", 0.5, 152, "tx_on", "prx"),
-    ("rprxlow", "rhigh", 0.5, 152, "vss", "prx"),
+    ("rars", "rhigh", 0.5, 76, "tx_on", "ars"),
+    ("rprx", "rhigh", 0.5, 76, "tx_on", "prx"),
     ("rdrx", "rhigh", 0.5, 152, "rx_on", "drx"),
     ("rdrxlow", "rhigh", 0.5, 152, "vss", "drx"),
     ("rsrx", "rhigh", 0.5, 152, "rx_on", "srx"),
     ("rsrxlow", "rhigh", 0.5, 152, "vss", "srx"),
 ]
-
-# substrate mim: name, kind, side, top plate, bottom plate
-SUBSTRATE_MIM = ("csub", "cmim", 8, "sub", "vss")
 
 # mims: name, kind, side, top plate, bottom plate
 SWITCH_MIMS_TX = [
@@ -384,8 +373,6 @@ def mos_row(row, devices, tap_every=6):
 row = new_row("resistors", False)
 for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
     row.resistor(kind, width, length, bottom, top_net)
-name, kind, side, plus, minus = SUBSTRATE_MIM
-row.mim(kind, side, plus, minus)
 finish(row)
 
 # switch in its contact ring
