@@ -12,7 +12,7 @@ FROM ?= build/signoff
 .PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 iip3-record p1db-full \
 	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
 	$(SIGNOFF) sim signoff/pemrx.toml trim --corner tt
 

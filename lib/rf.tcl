@@ -5,6 +5,9 @@ proc rf::number {x {what value}} {
     if {![string is double -strict $x] || $x != $x} {
         error "$what is not a number: '$x'"
     }
+    if {abs($x) == Inf} {
+        error "$what is not finite: '$x'"
+    }
     return $x
 }
 

@@ -3,6 +3,7 @@ namespace eval trim {
     variable codes 32
     variable mid 15
     variable target 12.0
+    variable window 1.0
 }
 
 # gain-versus-code curve as a dict code -> gain_db
@@ -93,6 +94,14 @@ proc trim::pick {curve gain_mid {target ""}} {
     }
     set predicted [expr {[dict get $curve $best] + $offset}]
     return [list $best $predicted $clamp]
+}
+
+# a part whose predicted gain after trim lies outside target +/- window is rejected
+proc trim::accepted {predicted {target ""} {window ""}} {
+    if {$target eq ""} { set target $trim::target }
+    if {$window eq ""} { set window $trim::window }
+    rf::number $predicted "predicted gain"
+    return [expr {abs($predicted - $target) <= $window}]
 }
 
 # the 32-code curve that the dac bench's post printed as gain_code_NN = value

@@ -97,4 +97,10 @@ test read-table-empty {a header alone fails} -setup {
 } -body { rf::read_table $file {corner x y} 1 } -cleanup { removeFile table.csv } \
     -returnCodes error -match glob -result *no\ rows*
 
+test number-finite {a finite value passes unchanged} -body { rf::number -12.5 } -result -12.5
+test number-overflow {a value that overflows to infinity fails} -body { rf::number 1e400 } \
+    -returnCodes error -match glob -result *not\ finite*
+test number-infinity {minus infinity fails} -body { rf::number -Inf gain } -returnCodes error -result {gain is not finite: '-Inf'}
+test number-nan {nan fails} -body { rf::number NaN } -returnCodes error -match glob -result *not\ a\ number*
+
 cleanupTests
