@@ -10,7 +10,7 @@ TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
 .PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 iip3-record p1db-full \
-	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model
+	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model mim-removal
 
 sim: layout
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -68,6 +68,9 @@ clean:
 
 rfmode:
 	$(SIGNOFF) sim studies/pemrx_studies.toml rfmode --corner tt
+
+mim-removal: layout
+	$(SIGNOFF) sim studies/pemrx_studies.toml mim_removal --corner tt
 
 band:
 	$(TCLSH) doc/record_band.tcl $(BAND_CORNERS)
