@@ -34,3 +34,17 @@ proc body::board_ring {text} {
     }
     return $ring
 }
+
+# ring sides in metres from the line "trsw ring inner L x H um" that the draw of the switch prints
+proc body::drawn_ring {text} {
+    if {![regexp {\mtrsw ring inner (\S+) x (\S+) um\M} $text -> length height]} {
+        error "the draw printed no trsw ring line"
+    }
+    set ring {}
+    foreach {key value} [list length $length height $height] {
+        rf::number $value "ring $key"
+        if {$value <= 0} { error "ring $key is not positive: $value" }
+        dict set ring $key [expr {$value * 1e-6}]
+    }
+    return $ring
+}

@@ -237,6 +237,115 @@ proc width::netlist_lines {text} {
     return $lines
 }
 
+# ports, parameter defaults and element lines of one subcircuit
+proc width::subcircuit {text cell} {
+    set lines [width::netlist_lines $text]
+    set start [lsearch -regexp -nocase $lines "^\\.subckt\\s+${cell}(\\s|\$)"]
+    if {$start < 0} { error "no $cell subcircuit" }
+    set ports {}
+    set defaults {}
+    foreach field [lrange [lindex $lines $start] 2 end] {
+        if {[regexp {^(\w+)=(\S+)$} $field -> key value]} {
+            dict set defaults $key [width::spice_value $value]
+        } else {
+            lappend ports $field
+        }
+    }
+    set body {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[regexp -nocase {^\.ends} $line]} { return [list $ports $defaults $body] }
+        lappend body $line
+    }
+    error "the $cell subcircuit has no .ends"
+}
+
+# kind and nodes of one element line of the switch
+proc width::element {line} {
+    set name [string tolower [lindex $line 0]]
+    if {[string index $name 0] eq "c"} {
+        if {[llength $line] < 4} { error "capacitor without a value: '$line'" }
+        return [list capacitor [lrange $line 1 2]]
+    }
+    if {[string index $name 0] ne "x"} { error "not a capacitor or a kit device: '$line'" }
+    set kinds {sg13_lv_nmos mos cap_rfcmim mim cap_cmim mim rhigh resistor rppd resistor rsil resistor}
+    for {set i 2} {$i < [llength $line]} {incr i} {
+        set model [string tolower [lindex $line $i]]
+        if {[dict exists $kinds $model]} { return [list [dict get $kinds $model] [lrange $line 1 [expr {$i - 1}]]] }
+        if {[string match *=* $model]} break
+    }
+    error "a device that the width study does not model: '$line'"
+}
+
+# key of a mos finger: its sorted channel ends, its gate and its body, so that a finger drawn the other
+# way round belongs to the same device
+proc width::mos_key {nodes} {
+    if {[llength $nodes] != 4} { error "a mos finger needs four nodes, not '$nodes'" }
+    lassign $nodes drain gate source body
+    return [list [lsort [list $drain $source]] $gate $body]
+}
+
+# total width in um of mos fingers, each a netlist line with w= and perhaps m=
+proc width::finger_width {fingers} {
+    if {![llength $fingers]} { error "no fingers" }
+    set total 0.0
+    foreach line $fingers {
+        set w ""
+        set multiple 1.0
+        foreach field [lrange $line 5 end] {
+            if {[regexp -nocase {^w=(\S+)$} $field -> value]} { set w [width::spice_value $value] }
+            if {[regexp -nocase {^m=(\S+)$} $field -> value]} { set multiple [width::spice_value $value] }
+        }
+        if {$w eq ""} { error "finger without w: '$line'" }
+        set total [expr {$total + [width::positive $w "finger width"] * $multiple}]
+    }
+    return [expr {$total * 1e6}]
+}
+
+# capacitor lines summed by the sorted pair of nodes that they join, as {pairs dropped}: the pairs of
+# named nodes with their farads, and the farads of the capacitors that touch any other node
+proc width::node_capacitances {lines named} {
+    set pairs {}
+    set dropped 0.0
+    foreach line $lines {
+        lassign [width::element $line] kind nodes
+        if {$kind ne "capacitor"} continue
+        set value [width::spice_value [lindex $line 3]]
+        set pair [lsort $nodes]
+        if {[lindex $pair 0] eq [lindex $pair 1]} continue
+        if {[lindex $pair 0] ni $named || [lindex $pair 1] ni $named} {
+            set dropped [expr {$dropped + $value}]
+            continue
+        }
+        set sum [expr {[dict exists $pairs $pair] ? [dict get $pairs $pair] : 0.0}]
+        dict set pairs $pair [expr {$sum + $value}]
+    }
+    return [list $pairs $dropped]
+}
+
+# netlist text with the trsw default series width set to w um
+proc width::with_series_width {text w} {
+    set w [width::positive $w "series width"]
+    if {![regsub -line -nocase {^(\.subckt\s+trsw\s.*\mseries_width\s*=\s*)\S+} $text "\\1${w}u" text]} {
+        error "no trsw subcircuit with a series_width default"
+    }
+    return $text
+}
+
+# netlist text with one subcircuit renamed, its .ends line too
+proc width::rename_cell {text old new} {
+    set count [regsub -all -line -nocase "^(\\.subckt\\s+)${old}(?=\\s|\$)" $text "\\1$new" text]
+    if {$count != 1} { error "$count $old subcircuits, not one" }
+    regsub -all -line -nocase "^(\\.ends\\s+)${old}(?=\\s|\$)" $text "\\1$new" text
+    return $text
+}
+
+# widths from span below the narrower to span above the wider of two widths
+proc width::bracket {a b span} {
+    foreach name {a b span} { set $name [width::positive [set $name] $name] }
+    if {$span <= 1.0} { error "span $span is not above 1" }
+    return [list [expr {min($a, $b) / $span}] [expr {max($a, $b) * $span}]]
+}
+
 # series width of the switch in um: the default of the trsw subcircuit, or in a flat extracted core the sum
 # of the MOS fingers between x1_ats and x1_ptx
 proc width::series_width {text} {
@@ -248,23 +357,14 @@ proc width::series_width {text} {
         }
         return [expr {[width::positive [width::spice_value $value] series_width] * 1e6}]
     }
-    set total 0.0
-    set fingers 0
+    set fingers {}
     foreach line $lines {
         if {[llength $line] < 6 || ![string match -nocase {[xm]*} [lindex $line 0]]} continue
         lassign $line - drain - source -
         set channel [lsort [string tolower [list $drain $source]]]
         if {$channel ne {x1_ats x1_ptx} || ![string match -nocase *nmos* [lindex $line 5]]} continue
-        set w ""
-        set multiple 1.0
-        foreach field [lrange $line 6 end] {
-            if {[regexp -nocase {^w=(\S+)$} $field -> value]} { set w [width::spice_value $value] }
-            if {[regexp -nocase {^m=(\S+)$} $field -> value]} { set multiple [width::spice_value $value] }
-        }
-        if {$w eq ""} { error "series finger without w: '$line'" }
-        set total [expr {$total + [width::positive $w "finger width"] * $multiple}]
-        incr fingers
+        lappend fingers $line
     }
-    if {!$fingers} { error "netlist holds neither a trsw subcircuit nor series fingers between x1_ats and x1_ptx" }
-    return [expr {$total * 1e6}]
+    if {![llength $fingers]} { error "netlist holds neither a trsw subcircuit nor series fingers between x1_ats and x1_ptx" }
+    return [width::finger_width $fingers]
 }

@@ -30,6 +30,17 @@ test board-read {the board parameters read in metres and ohm metres} -body {
 test board-garbled {a garbled height fails} -body { body::board_ring ".param ring_length=50u ring_height=xu substrate_rho=0.2\n" } \
     -returnCodes error -match glob -result *ring_height*
 
+test drawn-read {the draw's ring line reads in metres, length first} -body {
+    set ring [body::drawn_ring "placing\ntrsw ring inner 72.40 x 18.00 um, taps 310.2 um2\n"]
+    list [near [dict get $ring length] 72.4e-6 1e-12] [near [dict get $ring height] 18e-6 1e-12]
+} -result {1 1}
+test drawn-missing {a draw log without the ring line fails} -body { body::drawn_ring "pemrx_core 442.1 x 849.7 um\n" } \
+    -returnCodes error -match glob -result *no\ trsw\ ring*
+test drawn-garbled {a garbled ring side fails} -body { body::drawn_ring "trsw ring inner 72.40 x 1o.0 um\n" } \
+    -returnCodes error -match glob -result *not\ a\ number*
+test drawn-zero {a ring of no height fails} -body { body::drawn_ring "trsw ring inner 72.40 x 0 um\n" } \
+    -returnCodes error -match glob -result *not\ positive*
+
 test drawn-ring {cells/pemrx.spice states the ring that layout/pemrx_core.py draws} -body {
     set drawn [body::layout_ring [slurp [file join $root layout pemrx_core.py]]]
     set stated [body::board_ring [slurp [file join $root cells pemrx.spice]]]

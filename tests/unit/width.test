@@ -161,4 +161,90 @@ test series-no-default {a trsw subcircuit without its default fails} -body {
     width::series_width ".subckt trsw ant tx rxsw tx_on rx_on vss sub\n.ends"
 } -returnCodes error -match glob -result {*no series_width default*}
 
+test series-extracted {series width of a switch extracted alone, fingers drawn either way} -body {
+    lassign [width::subcircuit [case trsw_extracted.spice] trsw] ports defaults lines
+    set fingers [lmap line $lines { expr {[lindex [width::element $line] 0] eq "mos"
+        && [width::mos_key [lrange $line 1 4]] eq {{ats ptx} gts sub} ? $line : [continue]} }]
+    list [llength $fingers] [near [width::finger_width $fingers] 36.0 1e-9]
+} -result {3 1}
+test finger-without-width {a finger without w fails} -body {
+    width::finger_width {{X0 ats gts ptx sub sg13_lv_nmos l=0.13u}}
+} -returnCodes error -match glob -result {finger without w*}
+
+test subcircuit-ports {ports and defaults of the cell, parameters apart} -body {
+    lassign [width::subcircuit [case trsw_hierarchical.spice] trsw] ports defaults lines
+    list $ports [near [dict get $defaults series_width] 240e-6 1e-15] [near [dict get $defaults shunt_width] 60e-6 1e-15] [llength $lines]
+} -result {{ant tx rxsw tx_on rx_on vss sub} 1 1 2}
+test subcircuit-prefix {a subcircuit whose name begins with the cell's is another cell} -body {
+    lassign [width::subcircuit ".subckt trsw_model a b w=240\n.ends\n.subckt trsw c d\nCw1 c d 1f\n.ends\n" trsw] ports defaults lines
+    list $ports $defaults $lines
+} -result {{c d} {} {{Cw1 c d 1f}}}
+test subcircuit-missing {a netlist without the cell fails} -body {
+    width::subcircuit [case core_flat.spice] trsw
+} -returnCodes error -match glob -result {no trsw subcircuit}
+test subcircuit-unended {a cell without .ends fails} -body {
+    width::subcircuit ".subckt trsw a b\nX0 a b sub rhigh w=0.5u l=7.5u b=0\n" trsw
+} -returnCodes error -match glob -result {*no .ends}
+
+test element-kinds {kind and nodes of each element} -body {
+    lmap line {{X3 dtx gth stx sub sg13_lv_nmos w=10u} {X4 ant ats sub cap_rfcmim l=70u} {X5 gts tx_on sub rhigh l=7.5u}
+        {Cw1 ant ats 5.5e-15}} { width::element $line }
+} -result {{mos {dtx gth stx sub}} {mim {ant ats sub}} {resistor {gts tx_on sub}} {capacitor {ant ats}}}
+test element-unknown {a device of another model fails} -body {
+    width::element {X9 a b dantenna l=0.78u w=0.78u}
+} -returnCodes error -match glob -result {*does not model*}
+test element-source {a source fails} -body {
+    width::element {V1 a 0 dc 1}
+} -returnCodes error -match glob -result {not a capacitor*}
+
+test node-capacitances {capacitors summed by pair in either order, others dropped} -body {
+    lassign [width::subcircuit [case trsw_extracted.spice] trsw] ports defaults lines
+    lassign [width::node_capacitances $lines {ant ats ptx sub}] pairs dropped
+    list [lsort [dict keys $pairs]] [near [dict get $pairs {ant ats}] 7.0e-15 1e-21] \
+        [near [dict get $pairs {ats sub}] 6.4e-14 1e-20] [near $dropped 2.5e-17 1e-24]
+} -result {{{ant ats} {ats sub}} 1 1 1}
+test node-capacitances-garbled {a garbled capacitance fails} -body {
+    width::node_capacitances {{Cw1 ant ats 5.5q-15}} {ant ats}
+} -returnCodes error -match glob -result {not a spice number*}
+test node-capacitances-empty {a capacitor without a value fails} -body {
+    width::node_capacitances {{Cw1 ant ats}} {ant ats}
+} -returnCodes error -match glob -result {capacitor without a value*}
+
+test mos-key {a finger drawn either way gives the same key} -body {
+    list [width::mos_key {ptx gts ats sub}] [width::mos_key {ats gts ptx sub}]
+} -result {{{ats ptx} gts sub} {{ats ptx} gts sub}}
+test mos-key-short {a finger with three nodes fails} -body {
+    width::mos_key {ats gts ptx}
+} -returnCodes error -match glob -result {*four nodes*}
+
+test with-series-width {the default series width is set on the cell's first line alone} -body {
+    set text [width::with_series_width [case trsw_hierarchical.spice] 163.4]
+    list [near [width::series_width $text] 163.4 1e-9] [string match "*series_width/20*" $text] [string match "*shunt_width=60u*" $text]
+} -result {1 1 1}
+test with-series-width-missing {a netlist without the default fails} -body {
+    width::with_series_width [case core_flat.spice] 240
+} -returnCodes error -match glob -result {no trsw subcircuit*}
+test with-series-width-garbled {a garbled width fails} -body {
+    width::with_series_width [case trsw_hierarchical.spice] 24o
+} -returnCodes error -match glob -result {*not a number*}
+
+test rename-cell {the cell and its .ends are renamed, a cell with a longer name is not} -body {
+    set text [width::rename_cell [case trsw_extracted.spice] trsw trsw_w240]
+    list [llength [lindex [width::subcircuit $text trsw_w240] 2]] [regexp -line {^\.ends trsw_w240$} $text] \
+        [regexp -line {^\.subckt trsw_model } $text] [catch {width::subcircuit $text trsw}]
+} -result {12 1 1 1}
+test rename-cell-missing {a netlist without the cell fails} -body {
+    width::rename_cell [case core_flat.spice] trsw trsw_w240
+} -returnCodes error -match glob -result {0 trsw subcircuits*}
+
+test bracket-orders {the range is the same with the widths in either order} -body {
+    list [lmap x [width::bracket 240 180 1.6] { format %.1f $x }] [lmap x [width::bracket 180 240 1.6] { format %.1f $x }]
+} -result {{112.5 384.0} {112.5 384.0}}
+test bracket-narrow {a span of 1 fails} -body {
+    width::bracket 240 180 1.0
+} -returnCodes error -match glob -result {span*}
+test bracket-garbled {a garbled width fails} -body {
+    width::bracket 240 x 1.6
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
