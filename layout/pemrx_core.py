@@ -1,17 +1,23 @@
+import math
 import os
 import pya
 
-# switch contact ring, inner sides and width in um, tap area in um2
+# -rd cell=trsw draws the switch alone, at -rd series_width in um, into -rd out
+CELL = globals().get("cell", "pemrx_core")
+SERIES_WIDTH = float(globals().get("series_width", 240))
+OUT = globals().get("out", "build/layout/%s.gds" % CELL)
+assert CELL in ("pemrx_core", "trsw"), "no drawing for cell %s" % CELL
+
+# switch contact ring at 240 um of series width, inner sides and width in um, tap area in um2
 RING_LENGTH = 50.0
 RING_HEIGHT = 15.0
 RING_WIDTH = 2.0
-RING_TAP_AREA = 2 * RING_WIDTH * (RING_LENGTH + RING_HEIGHT + 2 * RING_WIDTH)
 
 # mos: name, model, total width, length, fingers, drain, gate, source
 SWITCH = [
-    ("mts", "nmos", 240, 0.13, 20, "ats", "gts", "ptx"),
+    ("mts", "nmos", SERIES_WIDTH, 0.13, 20, "ats", "gts", "ptx"),
     ("mth", "nmos", 60, 0.13, 6, "dtx", "gth", "stx"),
-    ("mrs", "nmos", 240, 0.13, 20, "ars", "grs", "prx"),
+    ("mrs", "nmos", SERIES_WIDTH, 0.13, 20, "ars", "grs", "prx"),
     ("mrh", "nmos", 60, 0.13, 6, "drx", "grh", "srx"),
 ]
 
@@ -100,7 +106,10 @@ BIAS_RESISTORS = [
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
-PORTS = "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub".split()
+PORTS = {
+    "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub",
+    "trsw": "ant tx rxsw tx_on rx_on vss sub",
+}[CELL].split()
 
 # wide nets, um
 WIDE = {"ant": 1, "tx": 1, "rxsw": 1, "ats": 1, "ptx": 1, "ars": 1, "prx": 1,
@@ -129,7 +138,7 @@ LAYERS = {
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-top = layout.create_cell("pemrx_core")
+top = layout.create_cell(CELL)
 layer = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
 
 
@@ -213,7 +222,9 @@ class Row:
         finger = width / fingers
         wide = max(width_of(drain), width_of(source)) if fingers > 1 else 0.39
         gate_width = 0.39
-        x = self.x + gate_width + 0.4 + wide + 0.4
+        # strips over 6 um wide need 0.6 um to their neighbours (M2.f)
+        wide_strips = fingers > 1 and finger / 2 > 6.105
+        x = self.x + gate_width + (0.6 if wide_strips else 0.4) + wide + 0.4
         y = self.y
         model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
         cell = place(kind, x, y, {"model": model, "w": "%gu" % width, "l": "%gu" % length,
@@ -245,17 +256,18 @@ class Row:
             end = x + right + 0.4
         else:
             split = finger / 2
+            half_gap = 0.3 if wide_strips else 0.105
             source_x = x - 0.4 - wide / 2
             drain_x = x + right + 0.4 + wide / 2
             box("metal2", source_x - wide / 2, y, x + strips[-1].right if fingers % 2 == 0
-                else x + strips[-2].right, y + split - 0.105)
-            box("metal2", x + strips[1].left, y + split + 0.105, drain_x + wide / 2, y + finger)
+                else x + strips[-2].right, y + split - half_gap)
+            box("metal2", x + strips[1].left, y + split + half_gap, drain_x + wide / 2, y + finger)
             for k, strip in enumerate(strips):
                 centre = x + strip.center().x
                 if k % 2 == 0:
-                    low, high = y, y + split - 0.105
+                    low, high = y, y + split - half_gap
                 else:
-                    low, high = y + split + 0.105, y + finger
+                    low, high = y + split + half_gap, y + finger
                 box("metal1", centre - 0.145, low, centre + 0.145, high)
                 cuts("via1", "metal1", "metal2", centre - 0.145, low, centre + 0.145, high,
                      0.19, 0.41, 0.05, 0.05)
@@ -383,13 +395,17 @@ for name, kind, width, length, fingers, drain, gate, source in SWITCH:
     row.mos(kind, width, length, fingers, drain, gate, source)
     row.gap(1.0)
 ring_x, ring_y = 0.0, row.y - RING_WIDTH - 1.5
-assert row.x + 0.5 <= RING_WIDTH + RING_LENGTH and row.top + 1.0 <= ring_y + RING_WIDTH + RING_HEIGHT
-outer_x, outer_y = RING_LENGTH + 2 * RING_WIDTH, RING_HEIGHT + 2 * RING_WIDTH
+
+# wider series fingers than 12 um grow the ring
+ring_length = max(RING_LENGTH, math.ceil(row.x + 0.5 - RING_WIDTH))
+ring_height = max(RING_HEIGHT, math.ceil(row.top + 1.0 - ring_y - RING_WIDTH))
+ring_tap_area = 2 * RING_WIDTH * (ring_length + ring_height + 2 * RING_WIDTH)
+outer_x, outer_y = ring_length + 2 * RING_WIDTH, ring_height + 2 * RING_WIDTH
 place("ptap1", ring_x, ring_y, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
 place("ptap1", ring_x, ring_y + outer_y - RING_WIDTH, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
-place("ptap1", ring_x, ring_y + RING_WIDTH, {"w": "%gu" % RING_WIDTH, "l": "%gu" % RING_HEIGHT})
+place("ptap1", ring_x, ring_y + RING_WIDTH, {"w": "%gu" % RING_WIDTH, "l": "%gu" % ring_height})
 place("ptap1", ring_x + outer_x - RING_WIDTH, ring_y + RING_WIDTH,
-      {"w": "%gu" % RING_WIDTH, "l": "%gu" % RING_HEIGHT})
+      {"w": "%gu" % RING_WIDTH, "l": "%gu" % ring_height})
 via("metal1", "metal2", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.stub("sub", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
 row.extent(0, outer_x, ring_y + outer_y)
@@ -402,66 +418,67 @@ for arm in (SWITCH_MIMS_TX, SWITCH_MIMS_RX):
         row.mim(kind, side, plus, minus)
     finish(row)
 
-digital_bottom = rows[-1].channel_top + 2.0
+if CELL == "pemrx_core":
+    digital_bottom = rows[-1].channel_top + 2.0
 
-# drivers and trim buffers
-buffers = []
-for bit in range(4, -1, -1):
-    buffers += [
-        ("pb%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vdd"),
-        ("nb%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vss"),
-        ("ps%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vdd"),
-        ("ns%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vss"),
-    ]
-mos_row(new_row("logic", True), DRIVERS + buffers)
+    # drivers and trim buffers
+    buffers = []
+    for bit in range(4, -1, -1):
+        buffers += [
+            ("pb%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vdd"),
+            ("nb%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vss"),
+            ("ps%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vdd"),
+            ("ns%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vss"),
+        ]
+    mos_row(new_row("logic", True), DRIVERS + buffers)
 
-# trim bypass mims
-for bits in ((4, 3), (2, 1, 0)):
-    row = new_row("dac mims", True)
-    for bit in bits:
-        row.mim("cmim", DAC_MIM_SIDES[bit], "selb%d" % bit, "vss")
-        row.mim("cmim", DAC_MIM_SIDES[bit], "sel%d" % bit, "vss")
-    if bit == 0:
-        for name, kind, side, plus, minus in BIAS_MIMS:
-            row.mim(kind, side, plus, minus)
+    # trim bypass mims
+    for bits in ((4, 3), (2, 1, 0)):
+        row = new_row("dac mims", True)
+        for bit in bits:
+            row.mim("cmim", DAC_MIM_SIDES[bit], "selb%d" % bit, "vss")
+            row.mim("cmim", DAC_MIM_SIDES[bit], "sel%d" % bit, "vss")
+        if bit == 0:
+            for name, kind, side, plus, minus in BIAS_MIMS:
+                row.mim(kind, side, plus, minus)
+        finish(row)
+
+    # bias mirror
+    units = []
+    for unit in BIAS_PMOS_MAP.split():
+        drain, gate = BIAS_PMOS_NETS.get(unit, ("vdd", "vdd"))
+        units.append((unit, "pmos", BIAS_PMOS_UNIT[0], BIAS_PMOS_UNIT[1], 1, drain, gate, "vdd"))
+    mos_row(new_row("bias pmos", True), units, tap_every=8)
+
+    units = []
+    for unit in BIAS_NMOS_MAP.split():
+        drain, gate, source = BIAS_NMOS_NETS.get(unit, ("vss", "vss", "vss"))
+        units.append((unit, "nmos", BIAS_NMOS_UNIT[0], BIAS_NMOS_UNIT[1], 1, drain, gate, source))
+    mos_row(new_row("bias nmos", True), units + BIAS_OTHERS, tap_every=8)
+
+    row = new_row("bias resistors", True)
+    for name, kind, width, length, bottom, top_net in BIAS_RESISTORS:
+        row.resistor(kind, width, length, bottom, top_net)
+    row.tap("ptap1", "vss")
     finish(row)
 
-# bias mirror
-units = []
-for unit in BIAS_PMOS_MAP.split():
-    drain, gate = BIAS_PMOS_NETS.get(unit, ("vdd", "vdd"))
-    units.append((unit, "pmos", BIAS_PMOS_UNIT[0], BIAS_PMOS_UNIT[1], 1, drain, gate, "vdd"))
-mos_row(new_row("bias pmos", True), units, tap_every=8)
+    # lna input device
+    mos_row(new_row("input", True), INPUT, tap_every=1)
 
-units = []
-for unit in BIAS_NMOS_MAP.split():
-    drain, gate, source = BIAS_NMOS_NETS.get(unit, ("vss", "vss", "vss"))
-    units.append((unit, "nmos", BIAS_NMOS_UNIT[0], BIAS_NMOS_UNIT[1], 1, drain, gate, source))
-mos_row(new_row("bias nmos", True), units + BIAS_OTHERS, tap_every=8)
+    # cascode array
+    unit_nets = {"b": ("lna_d", "vdd"), "x": ("vss", "vss")}
+    for bit in range(5):
+        unit_nets["s%d" % bit] = ("lna_d", "sel%d" % bit)
+        unit_nets["d%d" % bit] = ("vdd", "selb%d" % bit)
+    for line in CASCODE_MAP:
+        devices = []
+        for unit in line.split():
+            drain, gate = unit_nets[unit]
+            source = "vss" if unit == "x" else "casc"
+            devices.append((unit, "nmos", UNIT_WIDTH, UNIT_LENGTH, 1, drain, gate, source))
+        mos_row(new_row("cascodes", True), devices, tap_every=8)
 
-row = new_row("bias resistors", True)
-for name, kind, width, length, bottom, top_net in BIAS_RESISTORS:
-    row.resistor(kind, width, length, bottom, top_net)
-row.tap("ptap1", "vss")
-finish(row)
-
-# lna input device
-mos_row(new_row("input", True), INPUT, tap_every=1)
-
-# cascode array
-unit_nets = {"b": ("lna_d", "vdd"), "x": ("vss", "vss")}
-for bit in range(5):
-    unit_nets["s%d" % bit] = ("lna_d", "sel%d" % bit)
-    unit_nets["d%d" % bit] = ("vdd", "selb%d" % bit)
-for line in CASCODE_MAP:
-    devices = []
-    for unit in line.split():
-        drain, gate = unit_nets[unit]
-        source = "vss" if unit == "x" else "casc"
-        devices.append((unit, "nmos", UNIT_WIDTH, UNIT_LENGTH, 1, drain, gate, source))
-    mos_row(new_row("cascodes", True), devices, tap_every=8)
-
-box("digital", -3.0, digital_bottom, max(r.x for r in rows) + 3.0, rows[-1].channel_top + 1.0)
+    box("digital", -3.0, digital_bottom, max(r.x for r in rows) + 3.0, rows[-1].channel_top + 1.0)
 
 # spines
 rows_of = {}
@@ -493,9 +510,12 @@ for net, x in spines.items():
     if net in PORTS:
         top.shapes(layer["metal4"]).insert(pya.DText(net, x, max(ys) + half + 1.5))
 
-os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/pemrx_core.gds")
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+layout.write(OUT)
 bounds = top.dbbox()
-print("pemrx_core %.1f x %.1f um, %.0f um2, ring inner %.2f x %.2f um, width %.2f um, taps %.1f um2"
-      % (bounds.width(), bounds.height(), bounds.area(), RING_LENGTH, RING_HEIGHT, RING_WIDTH,
-         RING_TAP_AREA))
+if CELL == "trsw":
+    print("trsw ring inner %.2f x %.2f um" % (ring_length, ring_height))
+else:
+    print("pemrx_core %.1f x %.1f um, %.0f um2, ring inner %.2f x %.2f um, width %.2f um, taps %.1f um2"
+          % (bounds.width(), bounds.height(), bounds.area(), ring_length, ring_height, RING_WIDTH,
+             ring_tap_area))
