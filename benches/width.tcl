@@ -52,6 +52,13 @@ set draw_script {
 }
 set drawn {}
 
+proc any_named {nodes} {
+    foreach node $nodes {
+        if {$node in $::named} { return 1 }
+    }
+    return 0
+}
+
 # draw and extract the widths not drawn yet, three at a time, and read each extracted switch
 proc draw {widths} {
     global run drawn draw_script cell_text ports series named rho
@@ -81,15 +88,16 @@ proc draw {widths} {
         lassign [width::subcircuit $text trsw] extracted_ports - lines
         if {$extracted_ports ne $ports} { error "the switch extracted at $w um has ports $extracted_ports" }
 
-        # series fingers by device, capacitors by node pair, every other element as extracted
+        # series fingers by device, capacitors by node pair, every other element as extracted but for the
+        # ties that hold floating metal, whose names follow its place
         set fingers {}
         set others {}
         foreach line $lines {
             lassign [width::element $line] kind nodes
             if {$kind eq "mos" && [dict exists $series [width::mos_key $nodes]]} {
                 dict lappend fingers [lindex [dict get $series [width::mos_key $nodes]] 0] $line
-            } elseif {$kind ne "capacitor"} {
-                lappend others $line
+            } elseif {$kind ne "capacitor" && [any_named $nodes]} {
+                lappend others "[string index [lindex $line 0] 0] [lrange $line 1 end]"
             }
         }
         dict for {- entry} $series {
@@ -103,7 +111,7 @@ proc draw {widths} {
         spice::write_deck $copy [list [width::rename_cell $text trsw trsw_[tag $w]]]
         dict set drawn $w [dict create ring $ring body [body::ring_resistance $rho [dict get $ring length] \
             [dict get $ring height]] fingers $fingers capacitances $capacitances dropped $dropped \
-            others [lsort [lmap line $others { lrange $line 1 end }]] netlist $copy]
+            others [lsort $others] netlist $copy]
     }
 }
 
@@ -303,7 +311,7 @@ dict for {pair line} $node_fit {
     lappend model "cnode[incr index] [join $pair] {$cs*w + $ci}"
 }
 set index 0
-foreach line $reference { lappend model "xextracted[incr index] $line" }
+foreach line $reference { lappend model "[lindex $line 0]extracted[incr index] [lrange $line 1 end]" }
 lappend model ".ends trsw_model"
 spice::write_deck [file join $run trsw_model.spice] $model
 

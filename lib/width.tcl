@@ -266,7 +266,11 @@ proc width::element {line} {
         if {[llength $line] < 4} { error "capacitor without a value: '$line'" }
         return [list capacitor [lrange $line 1 2]]
     }
-    if {[string index $name 0] ne "x"} { error "not a capacitor or a kit device: '$line'" }
+    if {[string index $name 0] eq "r"} {
+        if {[llength $line] < 4} { error "resistor without a value: '$line'" }
+        return [list resistor [lrange $line 1 2]]
+    }
+    if {[string index $name 0] ne "x"} { error "not a capacitor, a resistor or a kit device: '$line'" }
     set kinds {sg13_lv_nmos mos cap_rfcmim mim cap_cmim mim rhigh resistor rppd resistor rsil resistor}
     for {set i 2} {$i < [llength $line]} {incr i} {
         set model [string tolower [lindex $line $i]]

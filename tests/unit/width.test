@@ -188,14 +188,14 @@ test subcircuit-unended {a cell without .ends fails} -body {
 
 test element-kinds {kind and nodes of each element} -body {
     lmap line {{X3 dtx gth stx sub sg13_lv_nmos w=10u} {X4 ant ats sub cap_rfcmim l=70u} {X5 gts tx_on sub rhigh l=7.5u}
-        {Cw1 ant ats 5.5e-15}} { width::element $line }
-} -result {{mos {dtx gth stx sub}} {mim {ant ats sub}} {resistor {gts tx_on sub}} {capacitor {ant ats}}}
+        {Cw1 ant ats 5.5e-15} {Rfloat0 net_10_2_0_6 0 1e15}} { width::element $line }
+} -result {{mos {dtx gth stx sub}} {mim {ant ats sub}} {resistor {gts tx_on sub}} {capacitor {ant ats}} {resistor {net_10_2_0_6 0}}}
 test element-unknown {a device of another model fails} -body {
     width::element {X9 a b dantenna l=0.78u w=0.78u}
 } -returnCodes error -match glob -result {*does not model*}
 test element-source {a source fails} -body {
     width::element {V1 a 0 dc 1}
-} -returnCodes error -match glob -result {not a capacitor*}
+} -returnCodes error -match glob -result {not a capacitor, a resistor*}
 
 test node-capacitances {capacitors summed by pair in either order, others dropped} -body {
     lassign [width::subcircuit [case trsw_extracted.spice] trsw] ports defaults lines
