@@ -10,9 +10,6 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
 set run $env(SIGNOFF_DIR)
 file mkdir $run
 
-# ngspice otherwise starts a thread per core for each deck
-set env(OMP_NUM_THREADS) 1
-
 # worst of the channels in each data row: 20 log10 of 2 v, so a 1 V emf gives the loss and the isolation
 proc worst_loss {file} {
     set worst ""

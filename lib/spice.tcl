@@ -28,12 +28,13 @@ proc spice::write_deck {path lines} {
     return $path
 }
 
-# ngspice is started inside the deck's folder, so that wrdata files land beside the deck
+# ngspice is started inside the deck's folder, so that wrdata files land beside the deck, and on one thread,
+# since its OpenMP build otherwise starts one for each core
 proc spice::run {deck {program ngspice}} {
     if {![file readable $deck]} { error "no deck $deck" }
     set deck [file normalize $deck]
     set log [file rootname $deck].log
-    if {[catch {exec sh -c {cd "$1" && exec "$2" -b "$3"} sh [file dirname $deck] $program $deck >& $log} message]} {
+    if {[catch {exec env OMP_NUM_THREADS=1 sh -c {cd "$1" && exec "$2" -b "$3"} sh [file dirname $deck] $program $deck >& $log} message]} {
         error "ngspice failed on $deck, see $log: $message"
     }
     return [spice::check_log $log]
