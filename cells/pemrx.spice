@@ -23,9 +23,10 @@ xrout out vss vss rppd w=1u l=7.7u b=0
 xcsn out snub cap_cmim w=8u l=8u
 xrsn snub vss vss rppd w=2u l=0.8u b=0
 
-* body network of the switch, from the drawn contact ring (ring_length and ring_height in
-* layout/pemrx_core.py) on a 20 ohm cm substrate, through the ring's inner perimeter:
-* r_body = rho / (2 (ring_length + ring_height)) = 0.2 / (2 (50e-6 + 15e-6)) = 1538 ohm
-.param ring_length=50u ring_height=15u substrate_rho=0.2
+* body network of the switch, from the drawn contact rings around its four devices (ring_length and
+* ring_height in layout/pemrx_core.py, each summed over the rings) on a 20 ohm cm substrate, through
+* the rings' inner perimeter:
+* r_body = rho / (2 (ring_length + ring_height)) = 0.2 / (2 (69.92e-6 + 38.14e-6)) = 925 ohm
+.param ring_length=69.92u ring_height=38.14u substrate_rho=0.2
 rbody sub vss {substrate_rho / (2 * (ring_length + ring_height))}
 .ends pemrx_board

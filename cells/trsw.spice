@@ -31,22 +31,22 @@ xmth4 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth5 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth6 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcta ant ats sub cap_rfcmim w=70u l=70u
-xctp ptx tx sub cap_rfcmim w=70u l=70u
+xctp tx ptx sub cap_rfcmim w=70u l=70u
 xctd ptx dtx sub cap_rfcmim w=70u l=70u
 xcts stx vss sub cap_rfcmim w=70u l=70u
 
 * gate float, 20 kohm against about 330 ohm of gate reactance; the on gate sits at the supply
-xrgts tx_on gts sub rhigh w=0.5u l=7.5u b=0
-xrgth rx_on gth sub rhigh w=0.5u l=7.5u b=0
+xrgts tx_on gts vss rhigh w=0.5u l=7.5u b=0
+xrgth rx_on gth vss rhigh w=0.5u l=7.5u b=0
 * series channel at the supply when off and at 0 V when on, from the other arm's driver;
 * 200 kohm on 7 to 14 pF gives 1.4 to 2.8 us, so a mode change barely kicks the lna gate
-xrats rx_on ats sub rhigh w=0.5u l=76u b=0
-xrptx rx_on ptx sub rhigh w=0.5u l=76u b=0
+xrats rx_on ats vss rhigh w=0.5u l=76u b=0
+xrptx rx_on ptx vss rhigh w=0.5u l=76u b=0
 * off shunt channel at half supply, as its drain carries the full port swing and its source is quiet
-xrdtx tx_on dtx sub rhigh w=0.5u l=152u b=0
-xrdtxlow vss dtx sub rhigh w=0.5u l=152u b=0
-xrstx tx_on stx sub rhigh w=0.5u l=152u b=0
-xrstxlow vss stx sub rhigh w=0.5u l=152u b=0
+xrdtx tx_on dtx vss rhigh w=0.5u l=152u b=0
+xrdtxlow vss dtx vss rhigh w=0.5u l=152u b=0
+xrstx tx_on stx vss rhigh w=0.5u l=152u b=0
+xrstxlow vss stx vss rhigh w=0.5u l=152u b=0
 
 * rx arm
 xmrs1 ars grs prx sub sg13_lv_nmos w={series_width/20} l=0.13u
@@ -77,16 +77,16 @@ xmrh4 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmrh5 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmrh6 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xcra ant ars sub cap_rfcmim w=70u l=70u
-xcrp prx rxsw sub cap_rfcmim w=70u l=70u
+xcrp rxsw prx sub cap_rfcmim w=70u l=70u
 xcrd prx drx sub cap_rfcmim w=70u l=70u
 xcrs srx vss sub cap_rfcmim w=70u l=70u
 
-xrgrs rx_on grs sub rhigh w=0.5u l=7.5u b=0
-xrgrh tx_on grh sub rhigh w=0.5u l=7.5u b=0
-xrars tx_on ars sub rhigh w=0.5u l=76u b=0
-xrprx tx_on prx sub rhigh w=0.5u l=76u b=0
-xrdrx rx_on drx sub rhigh w=0.5u l=152u b=0
-xrdrxlow vss drx sub rhigh w=0.5u l=152u b=0
-xrsrx rx_on srx sub rhigh w=0.5u l=152u b=0
-xrsrxlow vss srx sub rhigh w=0.5u l=152u b=0
+xrgrs rx_on grs vss rhigh w=0.5u l=7.5u b=0
+xrgrh tx_on grh vss rhigh w=0.5u l=7.5u b=0
+xrars tx_on ars vss rhigh w=0.5u l=76u b=0
+xrprx tx_on prx vss rhigh w=0.5u l=76u b=0
+xrdrx rx_on drx vss rhigh w=0.5u l=152u b=0
+xrdrxlow vss drx vss rhigh w=0.5u l=152u b=0
+xrsrx rx_on srx vss rhigh w=0.5u l=152u b=0
+xrsrxlow vss srx vss rhigh w=0.5u l=152u b=0
 .ends trsw

@@ -8,52 +8,36 @@ SERIES_WIDTH = float(globals().get("series_width", 240))
 OUT = globals().get("out", "build/layout/%s.gds" % CELL)
 assert CELL in ("pemrx_core", "trsw"), "no drawing for cell %s" % CELL
 
-# switch contact ring at 240 um of series width, inner sides and width in um, tap area in um2
-RING_LENGTH = 50.0
-RING_HEIGHT = 15.0
+# switch device contact rings at 240 um of series width, inner sides summed over the four rings
+# (the body resistance goes as their inner perimeter), and ring width, in um
+RING_LENGTH = 69.92
+RING_HEIGHT = 38.14
 RING_WIDTH = 2.0
+RING_MARGIN = 1.0
+SOURCE_BUS = 2.6
+DRAIN_BUS = 1.2
 
-# mos: name, model, total width, length, fingers, drain, gate, source
-SWITCH = [
-    ("mts", "nmos", SERIES_WIDTH, 0.13, 20, "ats", "gts", "ptx"),
-    ("mth", "nmos", 60, 0.13, 6, "dtx", "gth", "stx"),
-    ("mrs", "nmos", SERIES_WIDTH, 0.13, 20, "ars", "grs", "prx"),
-    ("mrh", "nmos", 60, 0.13, 6, "drx", "grh", "srx"),
-]
+SHUNT_WIDTH = 60
+MIM_SIDE = 70
+# the rfcmim's own guard ring reaches this far beyond its plate
+MIM_MARGIN = 5.63
+EDGE = 2.0
+ROW_GAP = 6.0
+CENTRE_GAP = 2.0
 
-# resistors: name, kind, width, length, bottom, top
-SWITCH_RESISTORS = [
-    ("rgts", "rhigh", 0.5, 7.5, "tx_on", "gts"),
-    ("rgth", "rhigh", 0.5, 7.5, "rx_on", "gth"),
-    ("rgrs", "rhigh", 0.5, 7.5, "rx_on", "grs"),
-    ("rgrh", "rhigh", 0.5, 7.5, "tx_on", "grh"),
-    ("rats", "rhigh", 0.5, 76, "rx_on", "ats"),
-    ("rptx", "rhigh", 0.5, 76, "rx_on", "ptx"),
-    ("rdtx", "rhigh", 0.5, 152, "tx_on", "dtx"),
-    ("rdtxlow", "rhigh", 0.5, 152, "vss", "dtx"),
-    ("rstx", "rhigh", 0.5, 152, "tx_on", "stx"),
-    ("rstxlow", "rhigh", 0.5, 152, "vss", "stx"),
-    ("rars", "rhigh", 0.5, 76, "tx_on", "ars"),
-    ("rprx", "rhigh", 0.5, 76, "tx_on", "prx"),
-    ("rdrx", "rhigh", 0.5, 152, "rx_on", "drx"),
-    ("rdrxlow", "rhigh", 0.5, 152, "vss", "drx"),
-    ("rsrx", "rhigh", 0.5, 152, "rx_on", "srx"),
-    ("rsrxlow", "rhigh", 0.5, 152, "vss", "srx"),
+# tx arm resistors left to right: name, length, node, quiet end (own driver, other driver or vss);
+# the rx arm is drawn as its mirror image, where own and other are the other way round
+ARM_RESISTORS = [
+    ("rats", 76, "ats", "other"),
+    ("rptx", 76, "ptx", "other"),
+    ("rgts", 7.5, "gts", "own"),
+    ("rgth", 7.5, "gth", "other"),
+    ("rdtx", 152, "dtx", "own"),
+    ("rdtxlow", 152, "dtx", "vss"),
+    ("rstx", 152, "stx", "own"),
+    ("rstxlow", 152, "stx", "vss"),
 ]
-
-# mims: name, kind, side, top plate, bottom plate
-SWITCH_MIMS_TX = [
-    ("cta", "rfcmim", 70, "ant", "ats"),
-    ("ctp", "rfcmim", 70, "ptx", "tx"),
-    ("ctd", "rfcmim", 70, "ptx", "dtx"),
-    ("cts", "rfcmim", 70, "stx", "vss"),
-]
-SWITCH_MIMS_RX = [
-    ("cra", "rfcmim", 70, "ant", "ars"),
-    ("crp", "rfcmim", 70, "prx", "rxsw"),
-    ("crd", "rfcmim", 70, "prx", "drx"),
-    ("crs", "rfcmim", 70, "srx", "vss"),
-]
+RESISTOR_PITCH = 2.3
 
 DRIVERS = [
     ("mp1", "pmos", 4, 0.13, 2, "rx_on", "txen", "vdd"),
@@ -112,14 +96,11 @@ PORTS = {
 }[CELL].split()
 
 # wide nets, um
-WIDE = {"ant": 1, "tx": 1, "rxsw": 1, "ats": 1, "ptx": 1, "ars": 1, "prx": 1,
-        "dtx": 1, "stx": 1, "drx": 1, "srx": 1, "lna_g": 1, "lna_s": 2, "casc": 2,
-        "lna_d": 2, "vdd": 2, "vss": 2, "sub": 2}
-RF = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx", "lna_g"}
+WIDE = {"lna_g": 1, "lna_s": 2, "casc": 2, "lna_d": 2, "vdd": 2, "vss": 2, "sub": 2}
+RF = {"lna_g"}
 
-# spines at the left, the switch's nearest, so its tracks stay short
-SWITCH_NETS = {"ant", "tx", "rxsw", "ats", "ptx", "ars", "prx", "dtx", "stx", "drx", "srx",
-             "gts", "gth", "grs", "grh", "tx_on", "rx_on", "sub"}
+# spines at the left, the switch's nearest
+SWITCH_NETS = {"tx_on", "rx_on", "sub"}
 TRACK = 0.5
 SPACE = 0.6
 
@@ -138,21 +119,21 @@ LAYERS = {
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-top = layout.create_cell(CELL)
+top = canvas = layout.create_cell(CELL)
 layer = {name: layout.layer(*gds) for name, gds in LAYERS.items()}
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    canvas.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def place(pcell, x, y, params, rotation=0):
+def place(pcell, x, y, params, rotation=0, mirror=False):
     cell = layout.create_cell(pcell, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
+    canvas.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, mirror, x, y)))
     return cell
 
 
@@ -222,9 +203,7 @@ class Row:
         finger = width / fingers
         wide = max(width_of(drain), width_of(source)) if fingers > 1 else 0.39
         gate_width = 0.39
-        # strips over 6 um wide need 0.6 um to their neighbours (M2.f)
-        wide_strips = fingers > 1 and finger / 2 > 6.105
-        x = self.x + gate_width + (0.6 if wide_strips else 0.4) + wide + 0.4
+        x = self.x + gate_width + 0.4 + wide + 0.4
         y = self.y
         model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
         cell = place(kind, x, y, {"model": model, "w": "%gu" % width, "l": "%gu" % length,
@@ -256,18 +235,17 @@ class Row:
             end = x + right + 0.4
         else:
             split = finger / 2
-            half_gap = 0.3 if wide_strips else 0.105
             source_x = x - 0.4 - wide / 2
             drain_x = x + right + 0.4 + wide / 2
             box("metal2", source_x - wide / 2, y, x + strips[-1].right if fingers % 2 == 0
-                else x + strips[-2].right, y + split - half_gap)
-            box("metal2", x + strips[1].left, y + split + half_gap, drain_x + wide / 2, y + finger)
+                else x + strips[-2].right, y + split - 0.105)
+            box("metal2", x + strips[1].left, y + split + 0.105, drain_x + wide / 2, y + finger)
             for k, strip in enumerate(strips):
                 centre = x + strip.center().x
                 if k % 2 == 0:
-                    low, high = y, y + split - half_gap
+                    low, high = y, y + split - 0.105
                 else:
-                    low, high = y + split + half_gap, y + finger
+                    low, high = y + split + 0.105, y + finger
                 box("metal1", centre - 0.145, low, centre + 0.145, high)
                 cuts("via1", "metal1", "metal2", centre - 0.145, low, centre + 0.145, high,
                      0.19, 0.41, 0.05, 0.05)
@@ -381,42 +359,231 @@ def mos_row(row, devices, tap_every=6):
     finish(row)
 
 
-# switch resistors, below the switch so that its spines to the mims stay short
-row = new_row("resistors", False)
-for name, kind, width, length, bottom, top_net in SWITCH_RESISTORS:
-    row.resistor(kind, width, length, bottom, top_net)
-finish(row)
+def ring(x1, y1, x2, y2):
+    w = RING_WIDTH
+    across, side = "%gu" % snap(x2 - x1 + 2 * w), "%gu" % snap(y2 - y1)
+    place("ptap1", x1 - w, y1 - w, {"w": across, "l": "%gu" % w})
+    place("ptap1", x1 - w, y2, {"w": across, "l": "%gu" % w})
+    place("ptap1", x1 - w, y1, {"w": "%gu" % w, "l": side})
+    place("ptap1", x2, y1, {"w": "%gu" % w, "l": side})
 
-# switch in its contact ring
-row = new_row("switch", False)
-row.gap(RING_WIDTH + 1.0)
-row.y += RING_WIDTH + 1.5
-for name, kind, width, length, fingers, drain, gate, source in SWITCH:
-    row.mos(kind, width, length, fingers, drain, gate, source)
-    row.gap(1.0)
-ring_x, ring_y = 0.0, row.y - RING_WIDTH - 1.5
 
-# wider series fingers than 12 um grow the ring
-ring_length = max(RING_LENGTH, math.ceil(row.x + 0.5 - RING_WIDTH))
-ring_height = max(RING_HEIGHT, math.ceil(row.top + 1.0 - ring_y - RING_WIDTH))
-ring_tap_area = 2 * RING_WIDTH * (ring_length + ring_height + 2 * RING_WIDTH)
-outer_x, outer_y = ring_length + 2 * RING_WIDTH, ring_height + 2 * RING_WIDTH
-place("ptap1", ring_x, ring_y, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
-place("ptap1", ring_x, ring_y + outer_y - RING_WIDTH, {"w": "%gu" % outer_x, "l": "%gu" % RING_WIDTH})
-place("ptap1", ring_x, ring_y + RING_WIDTH, {"w": "%gu" % RING_WIDTH, "l": "%gu" % ring_height})
-place("ptap1", ring_x + outer_x - RING_WIDTH, ring_y + RING_WIDTH,
-      {"w": "%gu" % RING_WIDTH, "l": "%gu" % ring_height})
-via("metal1", "metal2", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
-row.stub("sub", outer_x - RING_WIDTH / 2, ring_y + outer_y - RING_WIDTH / 2)
-row.extent(0, outer_x, ring_y + outer_y)
-finish(row)
+def switch_device(name, width, fingers, source_metal, source_bus, end_strips):
+    global canvas
+    outer = canvas
+    cell = canvas = layout.create_cell(name)
+    finger = width / fingers
+    device = place("nmos", 0, 0, {"model": "sg13_lv_nmos", "w": "%gu" % width, "l": "0.13u",
+                                  "ng": fingers})
+    strips = pcell_shapes(device, "metal1")
+    polys = pcell_shapes(device, "gatpoly")
+    left, right = strips[0].left, strips[-1].right
 
-# switch mims
-for arm in (SWITCH_MIMS_TX, SWITCH_MIMS_RX):
-    row = new_row("mims", False)
-    for name, kind, side, plus, minus in arm:
-        row.mim(kind, side, plus, minus)
+    # gate bar, contacted at its left end alone so that the source strips can cross it
+    gate_x = left - 0.6
+    for p in polys:
+        box("gatpoly", p.left, -0.28, p.right, -0.17)
+    box("gatpoly", gate_x - 0.15, -0.58, polys[-1].right, -0.28)
+    box("cont", gate_x - 0.08, -0.51, gate_x + 0.08, -0.35)
+    box("metal1", gate_x - 0.145, -0.63, gate_x + 0.145, -0.23)
+    via("metal1", "metal2", gate_x, -0.43)
+
+    # source strips down to their bus and drain strips up to theirs, so that the two never overlap;
+    # the two end strips carry more junction, so they go to the side named by end_strips
+    source = (left, -0.88 - source_bus, right, -0.88)
+    drain = (left, finger + 0.5, right, finger + 0.5 + DRAIN_BUS)
+    for k, strip in enumerate(strips):
+        if (k % 2 == 0) == (end_strips == "source"):
+            box("metal1", strip.left, source[3], strip.right, 0)
+        else:
+            box("metal1", strip.left, finger, strip.right, drain[1])
+    box("metal1", *source)
+    box("metal1", *drain)
+    via("metal1", source_metal, (left + right) / 2, (source[1] + source[3]) / 2, right - left, source_bus)
+    via("metal1", "metal5", (left + right) / 2, (drain[1] + drain[3]) / 2, right - left, DRAIN_BUS)
+
+    inner = (gate_x - 0.145 - RING_MARGIN, source[1] - RING_MARGIN, right + RING_MARGIN,
+             drain[3] + RING_MARGIN)
+    ring(*inner)
+
+    # bias and gate taps, led out across the ring
+    reach = RING_WIDTH + 1.0
+    taps = {"source": (inner[2] + reach, (source[1] + source[3]) / 2),
+            "drain": (inner[2] + reach, (drain[1] + drain[3]) / 2),
+            "gate": (inner[0] - reach, -0.43)}
+    for net in ("source", "drain"):
+        box("metal2", right - 0.5, taps[net][1] - 0.25, taps[net][0], taps[net][1] + 0.25)
+    box("metal2", taps["gate"][0], -0.43 - 0.145, gate_x, -0.43 + 0.145)
+
+    canvas = outer
+    return {"cell": cell, "inner": inner, "source": source, "drain": drain, "taps": taps,
+            "length": right - left}
+
+
+def moved(trans, x1, y1, x2=None, y2=None):
+    if x2 is None:
+        p = trans * pya.DPoint(x1, y1)
+        return p.x, p.y
+    b = trans * pya.DBox(x1, y1, x2, y2)
+    return b.left, b.bottom, b.right, b.top
+
+
+def draw_arm(series_width):
+    global canvas
+    outer = canvas
+    canvas = layout.create_cell("trsw_arm")
+    series = switch_device("trsw_series", series_width, 20, "metal5", DRAIN_BUS, "drain")
+    shunt = switch_device("trsw_shunt", SHUNT_WIDTH, 6, "topmetal1", SOURCE_BUS, "source")
+
+    # port and shunt mims in the outer column, antenna and return mims in the inner one, and
+    # between them the bias channel and the two devices
+    x_outer = MIM_MARGIN
+    y_low = MIM_MARGIN + EDGE
+    y_high = y_low + MIM_SIDE + 2 * MIM_MARGIN + ROW_GAP
+    channel = x_outer + MIM_SIDE + MIM_MARGIN + 1.0
+    columns = [channel + 0.9 + (k + 1) * RESISTOR_PITCH for k in range(len(ARM_RESISTORS))]
+    device_left = columns[-1] + RESISTOR_PITCH + 0.5
+
+    # series device turned so that its source faces the port mim and its drain the antenna mim
+    inner = series["inner"]
+    series_at = pya.DCplxTrans(1, 270, False, device_left + RING_WIDTH - inner[1],
+                               y_low + MIM_SIDE / 2 + series["length"] / 2)
+    shunt_inner = shunt["inner"]
+    shunt_at = pya.DCplxTrans(1, 90, False, device_left + RING_WIDTH + shunt_inner[3],
+                              y_high + MIM_SIDE / 2 - shunt["length"] / 2)
+    rings = [moved(series_at, *inner), moved(shunt_at, *shunt_inner)]
+    x_inner = max(r[2] for r in rings) + RING_WIDTH + 1.0 + MIM_MARGIN
+    for device, at in ((series, series_at), (shunt, shunt_at)):
+        canvas.insert(pya.DCellInstArray(device["cell"].cell_index(), at))
+
+    params = {"w": "%gu" % MIM_SIDE, "l": "%gu" % MIM_SIDE}
+    place("rfcmim", x_outer + MIM_SIDE, y_low, params, rotation=90)
+    place("rfcmim", x_inner + MIM_SIDE, y_low, params, rotation=180, mirror=True)
+    place("rfcmim", x_outer, y_high, params)
+    place("rfcmim", x_inner, y_high, params)
+
+    # port, from the port mim's top plate to the edge
+    middle = x_outer + MIM_SIDE / 2
+    box("topmetal1", middle - 10, 0, middle + 10, y_low - 4.0)
+
+    # port node: the port mim's bottom plate, the shunt mim's top plate and the series source
+    source = moved(series_at, *series["source"])
+    box("metal5", x_outer + MIM_SIDE, source[1], source[2], source[3])
+    box("metal5", middle - 10, y_low + MIM_SIDE, middle + 10, y_high - 4.0)
+    box("topmetal1", middle - 10, y_high - 6.0, middle + 10, y_high + 2.0)
+    via("metal5", "topmetal1", middle, y_high - 5.0, 20, 2)
+
+    # antenna side node: series drain to the antenna mim's bottom plate
+    drain = moved(series_at, *series["drain"])
+    box("metal5", drain[0], drain[1], x_inner - 3.0, drain[3])
+
+    # shunt drain to the shunt mim's bottom plate, shunt source to the return mim's top plate
+    drain = moved(shunt_at, *shunt["drain"])
+    box("metal5", x_outer + MIM_SIDE + 3.0, drain[1], drain[2], drain[3])
+    source = moved(shunt_at, *shunt["source"])
+    box("topmetal1", source[0], source[1], x_inner - 3.0, source[3])
+
+    # bias and gate resistors in the channel, their node ends beside the device taps; a jog that
+    # runs farther out turns lower, so that it passes under no nearer resistor
+    steps = {"ats": -2.0, "ptx": -1.0, "gts": 1.0, "gth": -1.0, "dtx": 1.0, "stx": 2.0}
+    taps = {"ats": (series_at, series["taps"]["drain"]), "ptx": (series_at, series["taps"]["source"]),
+            "gts": (series_at, series["taps"]["gate"]), "gth": (shunt_at, shunt["taps"]["gate"]),
+            "dtx": (shunt_at, shunt["taps"]["drain"]), "stx": (shunt_at, shunt["taps"]["source"])}
+    stubs = []
+    tops = []
+    lows = []
+    for k, (name, length, net, quiet) in enumerate(ARM_RESISTORS):
+        at, tap = taps[net]
+        x, y = moved(at, *tap)
+        turn = y + steps[net]
+        pin_x = columns[k] + 0.25
+        box("metal2", x - 0.25, min(y, turn) - 0.15, x + 0.25, max(y, turn) + 0.15)
+        via("metal2", "metal3", x, turn)
+        box("metal3", pin_x - 0.15, turn - 0.15, x, turn + 0.15)
+        cell = place("rhigh", columns[k], turn + 0.28, {"w": "0.5u", "l": "%gu" % length, "b": 0})
+        pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
+        via("metal1", "metal3", pin_x, turn)
+        box("metal2", pin_x - 0.145, turn - 0.3, pin_x + 0.145, turn + 0.3)
+        y = turn + 0.28 + pins[-1].center().y
+        via("metal1", "metal2", pin_x, y)
+        stubs.append((quiet, pin_x, y))
+        tops.append(turn + 0.28 + pins[-1].top)
+        lows.append(turn - 0.5)
+
+    # the channel's resistors sit on vss's substrate, so that their bodies do not load sub
+    tap_y = max(tops) - 2.0
+    place("ptap1", channel + 0.9, tap_y, {"w": "1u", "l": "2u"})
+    via("metal1", "metal2", channel + 1.4, tap_y + 1.0)
+    stubs.append(("vss", channel + 1.4, tap_y + 1.0))
+    box("digital", channel, min(lows), columns[-1] + 1.0, max(tops) + 1.0)
+
+    arm = {"cell": canvas, "stubs": stubs, "top": max(tops) + 1.0,
+           "centre": x_inner + MIM_SIDE + MIM_MARGIN + CENTRE_GAP / 2, "port": middle,
+           "y_low": y_low, "y_high": y_high, "x_inner": x_inner,
+           "rings": [(r[2] - r[0], r[3] - r[1]) for r in rings]}
+    canvas = outer
+    return arm
+
+
+def draw_switch(series_width):
+    global canvas
+    outer = canvas
+    cell = canvas = top if CELL == "trsw" else layout.create_cell("trsw")
+    arm = draw_arm(series_width)
+    centre = arm["centre"]
+    arms = {"tx": pya.DCplxTrans(1, 0, False, 0, 0), "rx": pya.DCplxTrans(1, 180, True, 2 * centre, 0)}
+    for at in arms.values():
+        canvas.insert(pya.DCellInstArray(arm["cell"].cell_index(), at))
+
+    # antenna between the two antenna mims' top plates, and the shunt return plates joined to vss
+    x_inner, y_low, y_high = arm["x_inner"], arm["y_low"], arm["y_high"]
+    gap = x_inner + MIM_SIDE + 1.3
+    box("topmetal1", gap, 0, 2 * centre - gap, y_low + MIM_SIDE / 2)
+    vss_top = y_high + MIM_SIDE + MIM_MARGIN + 2.0
+    box("metal5", gap, y_high + 10.0, 2 * centre - gap, vss_top + 1.0)
+    via("metal2", "metal5", centre, vss_top, 1.0, 1.0)
+
+    # pins
+    pins = {"ant": ("topmetal1", centre), "tx": ("topmetal1", arm["port"]),
+            "rxsw": ("topmetal1", 2 * centre - arm["port"])}
+    for net, (name, x) in pins.items():
+        canvas.shapes(layer[name]).insert(pya.DText(net, x, 1.0))
+
+    # quiet ends up to the tracks
+    row = Row("switch", 0.0, False)
+    row.top = arm["top"]
+    drivers = {"tx": {"own": "tx_on", "other": "rx_on", "vss": "vss"},
+               "rx": {"own": "rx_on", "other": "tx_on", "vss": "vss"}}
+    for side, at in arms.items():
+        for quiet, x, y in arm["stubs"]:
+            x, y = moved(at, x, y)
+            row.stub(drivers[side][quiet], x, y)
+    row.stub("vss", centre, vss_top)
+    place("ptap1", centre + 4.0, vss_top, {"w": "1u", "l": "2u"})
+    via("metal1", "metal2", centre + 4.5, vss_top + 1.0)
+    row.stub("sub", centre + 4.5, vss_top + 1.0)
     finish(row)
+    for net, centre_y in row.tracks.items():
+        xs = [x for n, x, y, m in row.stubs if n == net]
+        box("metal3", 0, centre_y - width_of(net) / 2, max(xs) + 0.5, centre_y + width_of(net) / 2)
+
+    canvas = outer
+    return {"cell": cell, "row": row, "pins": pins,
+            "ring_length": 2 * sum(r[0] for r in arm["rings"]),
+            "ring_height": 2 * sum(r[1] for r in arm["rings"])}
+
+
+switch = draw_switch(SERIES_WIDTH)
+ring_length, ring_height = switch["ring_length"], switch["ring_height"]
+if SERIES_WIDTH == 240:
+    assert abs(ring_length - RING_LENGTH) < 0.01 and abs(ring_height - RING_HEIGHT) < 0.01, \
+        "rings drawn %.3f x %.3f um" % (ring_length, ring_height)
+ring_tap_area = 2 * RING_WIDTH * (ring_length + ring_height + 8 * RING_WIDTH)
+rows.append(switch["row"])
+if CELL == "pemrx_core":
+    top.insert(pya.DCellInstArray(switch["cell"].cell_index(), pya.DTrans()))
+    for net, (name, x) in switch["pins"].items():
+        top.shapes(layer[name]).insert(pya.DText(net, x, 1.0))
 
 if CELL == "pemrx_core":
     digital_bottom = rows[-1].channel_top + 2.0
