@@ -30,11 +30,14 @@ xmth3 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth4 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth5 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth6 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+* a mim's bottom plate (second pin) carries its substrate path; the port mim's is on the inner
+* node, where the shunt holds the substrate pickup of the off arm away from its port
 xcta ant ats sub cap_rfcmim w=70u l=70u
 xctp tx ptx sub cap_rfcmim w=70u l=70u
 xctd ptx dtx sub cap_rfcmim w=70u l=70u
 xcts stx vss sub cap_rfcmim w=70u l=70u
 
+* the bias and gate resistors lie under the digital marker, on vss's substrate
 * gate float, 20 kohm against about 330 ohm of gate reactance; the on gate sits at the supply
 xrgts tx_on gts vss rhigh w=0.5u l=7.5u b=0
 xrgth rx_on gth vss rhigh w=0.5u l=7.5u b=0

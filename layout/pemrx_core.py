@@ -1,4 +1,3 @@
-import math
 import os
 import pya
 
@@ -38,6 +37,7 @@ ARM_RESISTORS = [
     ("rstxlow", 152, "stx", "vss"),
 ]
 RESISTOR_PITCH = 2.3
+PLATE_HEIGHT = 61.0
 
 DRIVERS = [
     ("mp1", "pmos", 4, 0.13, 2, "rx_on", "txen", "vdd"),
@@ -517,6 +517,17 @@ def draw_arm(series_width):
     stubs.append(("vss", channel + 1.4, tap_y + 1.0))
     box("digital", channel, min(lows), columns[-1] + 1.0, max(tops) + 1.0)
 
+    # vss plate over sub above the outer column, in three fingers since metal1 over 30 um wide
+    # needs slits: it holds sub, the bodies' node, against the tx swing, so that less of the swing
+    # reaches the rx port side
+    plate_bottom = y_high + MIM_SIDE + MIM_MARGIN + 2.0
+    plate_top = plate_bottom + PLATE_HEIGHT
+    for k in range(3):
+        box("metal1", x_outer + k * 24.0, plate_bottom, x_outer + k * 24.0 + 22.0, plate_top - 3.0)
+    box("metal1", x_outer, plate_top - 3.0, x_outer + MIM_SIDE, plate_top)
+    via("metal1", "metal2", middle, plate_top - 0.5)
+    stubs.append(("vss", middle, plate_top - 0.5))
+
     arm = {"cell": canvas, "stubs": stubs, "top": max(tops) + 1.0,
            "centre": x_inner + MIM_SIDE + MIM_MARGIN + CENTRE_GAP / 2, "port": middle,
            "y_low": y_low, "y_high": y_high, "x_inner": x_inner,
@@ -580,12 +591,11 @@ if SERIES_WIDTH == 240:
         "rings drawn %.3f x %.3f um" % (ring_length, ring_height)
 ring_tap_area = 2 * RING_WIDTH * (ring_length + ring_height + 8 * RING_WIDTH)
 rows.append(switch["row"])
+
 if CELL == "pemrx_core":
     top.insert(pya.DCellInstArray(switch["cell"].cell_index(), pya.DTrans()))
     for net, (name, x) in switch["pins"].items():
         top.shapes(layer[name]).insert(pya.DText(net, x, 1.0))
-
-if CELL == "pemrx_core":
     digital_bottom = rows[-1].channel_top + 2.0
 
     # drivers and trim buffers
