@@ -19,7 +19,7 @@ rtrim0 vdd trim0 1k
 xlg rxsw lna_g coil l=9n
 xls lna_s vss coil l=0.4n
 xld vdd lna_d coil l=3.1n
-rbody sub vss 1538
+rbody sub vss 925
 
 * tx source emf 1 V, ant loaded by 50 ohm
 vtx source 0 dc 0 ac 1
