@@ -128,3 +128,65 @@ proc p1db::largest {values} {
 proc p1db::stress {rows} {
     return [lindex [p1db::largest [p1db::terminal_peaks $rows]] 1]
 }
+
+# part of a node's swing that the substrate follows: fundamental of sub over that of node, same window;
+# under 1 uV on the node counts as no swing, as the ratio would be noise
+proc p1db::follow {substrate node frequency t0 t1} {
+    set swing [p1db::fundamental $node $frequency $t0 $t1]
+    if {$swing < 1e-6} { error "the node has no swing at $frequency Hz" }
+    return [expr {[p1db::fundamental $substrate $frequency $t0 $t1] / $swing}]
+}
+
+# value of a .param line that sets name alone, in deck text
+proc p1db::deck_param {text name} {
+    set values [regexp -all -inline -line -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text]
+    if {[llength $values] == 0} { error "no .param $name line" }
+    if {[llength $values] > 2} { error "more than one .param $name line" }
+    return [rf::number [lindex $values 1] $name]
+}
+
+# highest whole dBm in a p1db-full record at which it and every lower swept power keep largest_v within
+# limit at every corner; a point missing at a corner does not hold
+proc p1db::rated_power {file corners limit} {
+    set limit [rf::number $limit limit]
+    if {![llength $corners]} { error "no corners" }
+    set lines {}
+    foreach line [split [rf::read_text $file] \n] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match #* $line]} { lappend lines $line }
+    }
+    set header [split [lindex $lines 0] ,]
+    foreach name {corner input_dbm largest_v} {
+        set column($name) [lsearch -exact $header $name]
+        if {$column($name) < 0} { error "$file has no column $name" }
+    }
+
+    set largest [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} { error "$file has a garbled row: $line" }
+        set corner [lindex $fields $column(corner)]
+        if {![regexp {^\w+$} $corner]} { error "$file has a garbled row: $line" }
+        foreach field [lreplace $fields $column(corner) $column(corner)] { rf::number $field "field in $file" }
+        set power [expr {double([lindex $fields $column(input_dbm)])}]
+        if {[dict exists $largest $corner $power]} { error "$file holds $corner at $power dBm twice" }
+        dict set largest $corner $power [lindex $fields $column(largest_v)]
+    }
+
+    set powers {}
+    foreach corner $corners {
+        if {![dict exists $largest $corner]} { error "$file has no rows at $corner" }
+        lappend powers {*}[dict keys [dict get $largest $corner]]
+    }
+    set rated ""
+    foreach power [lsort -real -unique $powers] {
+        set holds 1
+        foreach corner $corners {
+            if {![dict exists $largest $corner $power] || [dict get $largest $corner $power] > $limit} { set holds 0 }
+        }
+        if {!$holds} break
+        if {$power == floor($power)} { set rated [expr {int($power)}] }
+    }
+    if {$rated eq ""} { error "no whole dBm in $file holds within $limit V at every corner from the lowest power up" }
+    return $rated
+}

@@ -1,15 +1,19 @@
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] lib p1db.tcl]
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root lib p1db.tcl]
+set cases [file join $root tests cases]
+set scratch [file join [pwd] build unit p1db]
+file mkdir $scratch
 
 proc near {a b tol} { expr {abs($a - $b) <= $tol} }
 
-proc tone {amplitude frequency phase steps periods} {
+proc tone {amplitude frequency phase steps periods {offset 0.3}} {
     set rows {}
     set period [expr {1.0 / $frequency}]
     for {set i 0} {$i <= $steps * $periods} {incr i} {
         set t [expr {$i * $period / $steps}]
-        lappend rows [list $t [expr {0.3 + $amplitude * sin(2 * acos(-1) * $frequency * $t + $phase)
+        lappend rows [list $t [expr {$offset + $amplitude * sin(2 * acos(-1) * $frequency * $t + $phase)
                                        + 0.2 * $amplitude * sin(6 * acos(-1) * $frequency * $t)}]]
     }
     return $rows
@@ -137,5 +141,106 @@ test largest-garbled {a garbled value fails} -body {
     p1db::largest {a 1.2 b NaN}
 } -returnCodes error -match glob -result *not\ a\ number*
 test largest-empty {no values fail} -body { p1db::largest {} } -returnCodes error -result {no values}
+
+test follow-known {sub at 0.2044 V against 0.56 V on the node, each with its own phase and offset, follows 0.365} -body {
+    set window [expr {20 / 2.441e9}]
+    format %.4f [p1db::follow [tone 0.2044 2.441e9 0.3 64 20 0.0] [tone 0.56 2.441e9 1.1 64 20 1.32] 2.441e9 0 $window]
+} -result 0.3650
+test follow-window {only the window counts: sub doubles its swing before it} -body {
+    set rows [tone 0.2044 2.441e9 0.3 64 20 0.0]
+    set early [expr {10 / 2.441e9}]
+    set substrate {}
+    foreach row $rows {
+        lassign $row t v
+        lappend substrate [list $t [expr {$t < $early ? 2 * $v : $v}]]
+    }
+    format %.4f [p1db::follow $substrate [tone 0.56 2.441e9 1.1 64 20 1.32] 2.441e9 $early [expr {20 / 2.441e9}]]
+} -result 0.3650
+test follow-still {a node without swing fails} -body {
+    p1db::follow [tone 0.2 2.441e9 0 64 4] [tone 0.0 2.441e9 0 64 4] 2.441e9 0 [expr {4 / 2.441e9}]
+} -returnCodes error -match glob -result *no\ swing*
+test follow-missing {a substrate wave that does not reach the window fails} -body {
+    p1db::follow [tone 0.2 2.441e9 0 64 2] [tone 0.56 2.441e9 0 64 4] 2.441e9 0 [expr {4 / 2.441e9}]
+} -returnCodes error -match glob -result *do\ not\ cover*
+test follow-garbled {a garbled substrate sample fails} -body {
+    set substrate [lreplace [tone 0.2 2.441e9 0 64 4] 10 10 {4.1e-11 x}]
+    p1db::follow $substrate [tone 0.56 2.441e9 0 64 4] 2.441e9 0 [expr {4 / 2.441e9}]
+} -returnCodes error -match glob -result *not\ a\ number*
+
+test deck-param-known {the value of a .param line, whatever its spacing} -body {
+    list [p1db::deck_param "title\n.param power_dbm=0\n.param rated_dbm=4\n.end\n" rated_dbm] \
+         [p1db::deck_param "title\n.param  rated_dbm = -3\n" rated_dbm]
+} -result {4 -3}
+test deck-param-other {a longer name or a comment is not the line} -body {
+    p1db::deck_param "title\n.param rated_dbm_low=2\n* .param rated_dbm=3\n" rated_dbm
+} -returnCodes error -result {no .param rated_dbm line}
+test deck-param-twice {two lines for one name fail} -body {
+    p1db::deck_param "title\n.param rated_dbm=4\n.param rated_dbm=5\n" rated_dbm
+} -returnCodes error -result {more than one .param rated_dbm line}
+test deck-param-garbled {an expression is no value} -body {
+    p1db::deck_param "title\n.param rated_dbm={power_dbm}\n" rated_dbm
+} -returnCodes error -match glob -result *not\ a\ number*
+
+proc record {name lines} {
+    set path [file join $::scratch $name]
+    set fd [open $path w]
+    puts $fd "corner,input_dbm,gain_db,largest_v,substrate_follow,substrate_follow_off_arm"
+    puts $fd [join $lines \n]
+    close $fd
+    return $path
+}
+
+test rated-known {ff_cold reaches 1.600 V at 5 dBm and 1.630 V at 6, tt crosses at 8} -body {
+    p1db::rated_power [file join $cases p1db_record.csv] {tt ff_cold} 1.6
+} -result 5
+test rated-orders {the same power with corners and rows in either order} -body {
+    list [p1db::rated_power [file join $cases p1db_record.csv] {ff_cold tt} 1.6] \
+         [p1db::rated_power [file join $cases p1db_record_reversed.csv] {tt ff_cold} 1.6] \
+         [p1db::rated_power [file join $cases p1db_record_reversed.csv] {ff_cold tt} 1.6]
+} -result {5 5 5}
+test rated-corner {each corner alone} -body {
+    list [p1db::rated_power [file join $cases p1db_record.csv] tt 1.6] \
+         [p1db::rated_power [file join $cases p1db_record.csv] ff_cold 1.6]
+} -result {7 5}
+test rated-limit {a lower limit lowers the power} -body {
+    p1db::rated_power [file join $cases p1db_record.csv] {tt ff_cold} 1.5
+} -result 2
+test rated-first {a power past the limit caps every power above it, though they fall back} -body {
+    p1db::rated_power [record first.csv {tt,0,-1.2,1.40,0.37,0.36 tt,1,-1.2,1.62,0.37,0.36
+        tt,2,-1.2,1.50,0.37,0.36 tt,3,-1.2,1.55,0.37,0.36}] tt 1.6
+} -result 0
+test rated-whole {a half dBm that holds is no rated power} -body {
+    p1db::rated_power [record whole.csv {tt,4,-1.2,1.50,0.37,0.36 tt,4.5,-1.2,1.58,0.37,0.36
+        tt,5,-1.2,1.62,0.37,0.36}] tt 1.6
+} -result 4
+test rated-gap {a point missing at one corner does not hold} -body {
+    p1db::rated_power [record gap.csv {tt,0,-1.2,1.40,0.37,0.36 tt,1,-1.2,1.45,0.37,0.36
+        tt,2,-1.2,1.50,0.37,0.36 ff_cold,0,-1.2,1.40,0.37,0.36 ff_cold,2,-1.2,1.50,0.37,0.36}] {tt ff_cold} 1.6
+} -result 0
+test rated-lowest {a record past the limit at its lowest power fails} -body {
+    p1db::rated_power [record lowest.csv {tt,0,-1.2,1.61,0.37,0.36 tt,1,-1.2,1.50,0.37,0.36}] tt 1.6
+} -returnCodes error -match glob -result *no\ whole\ dBm*
+test rated-no-corner {a corner without rows fails} -body {
+    p1db::rated_power [file join $cases p1db_record.csv] {tt ss_hot} 1.6
+} -returnCodes error -match glob -result *no\ rows\ at\ ss_hot*
+test rated-twice {a point written twice fails} -body {
+    p1db::rated_power [record twice.csv {tt,0,-1.2,1.40,0.37,0.36 tt,0,-1.2,1.45,0.37,0.36}] tt 1.6
+} -returnCodes error -match glob -result *twice*
+test rated-garbled {a garbled voltage fails} -body {
+    p1db::rated_power [record garbled.csv {tt,0,-1.2,1.40,0.37,0.36 tt,1,-1.2,x,0.37,0.36}] tt 1.6
+} -returnCodes error -match glob -result *not\ a\ number*
+test rated-short {a row short of a field fails} -body {
+    p1db::rated_power [record short.csv {tt,0,-1.2,1.40,0.37,0.36 tt,1,-1.2,1.45,0.37}] tt 1.6
+} -returnCodes error -match glob -result *garbled\ row*
+test rated-header {a record without the largest_v column fails} -setup {
+    set fd [open [file join $scratch header.csv] w]
+    puts $fd "corner,input_dbm,gain_db\ntt,0,-1.2"
+    close $fd
+} -body {
+    p1db::rated_power [file join $scratch header.csv] tt 1.6
+} -returnCodes error -match glob -result *no\ column\ largest_v*
+test rated-missing {a missing record fails} -body {
+    p1db::rated_power [file join $cases no_such.csv] tt 1.6
+} -returnCodes error -match glob -result {no file*}
 
 cleanupTests
