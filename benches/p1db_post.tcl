@@ -6,6 +6,8 @@ if {![info exists env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
 set powers {0 5 15 20 25}
 # device stress judged at 5 dBm, the least compression point the specification allows
 set stress_power 5
+set rated_power [p1db::deck_param [rf::read_text [file join $root benches p1db.sp]] rated_dbm]
+if {![string is integer -strict $rated_power]} { error "rated_dbm $rated_power is not a whole dBm" }
 set frequency 2.441e9
 set z0 50.0
 
@@ -13,47 +15,68 @@ set z0 50.0
 set t1 16e-9
 set t0 [expr {$t1 - 16.0 / $frequency}]
 
-# columns: time, ant, then ats gts ptx dtx gth stx ars grs prx drx grh srx, sub
+# columns: time, source emf, ant, then ats gts ptx dtx gth stx ars grs prx drx grh srx, sub
 set devices {
-    tx_series {1 2 3}
-    tx_shunt {4 5 6}
-    rx_series {7 8 9}
-    rx_shunt {10 11 12}
+    tx_series {3 4 5}
+    tx_shunt {6 7 8}
+    rx_series {9 10 11}
+    rx_shunt {12 13 14}
 }
-foreach {name -} $devices { foreach kind {vds vgd vdb} { set peak($kind,$name) 0.0 } }
+set ats 3
+set ars 9
+set sub 15
+
+proc wave {rows column} {
+    set samples {}
+    foreach row $rows { lappend samples [list [lindex $row 0] [lindex $row $column]] }
+    return $samples
+}
+
+# peaks over the whole run, tone onset included
+proc terminals {rows columns} {
+    lassign $columns d g s
+    set samples {}
+    foreach row $rows {
+        lappend samples [list [lindex $row $d] [lindex $row $g] [lindex $row $s] [lindex $row $::sub]]
+    }
+    return $samples
+}
 
 set gains {}
-foreach power $powers index {1 2 3 4 5} {
-    set rows [rf::read_columns [file join $env(SIGNOFF_DIR) p1db$index.txt] 15]
-    set ant {}
-    foreach row $rows { lappend ant [list [lindex $row 0] [lindex $row 1]] }
-    set amplitude [p1db::fundamental $ant $frequency $t0 $t1]
+foreach power [lsort -integer -unique [concat $powers $rated_power]] {
+    set rows [rf::read_columns [file join $env(SIGNOFF_DIR) p1db_$power.txt] 16]
+
+    set expected [rf::emf_peak $power]
+    set found [p1db::fundamental [wave $rows 1] $frequency $t0 $t1]
+    if {abs($found / $expected - 1.0) > 0.01} {
+        error "source emf $found V differs from $expected V for $power dBm"
+    }
+
+    set amplitude [p1db::fundamental [wave $rows 2] $frequency $t0 $t1]
     set delivered [expr {$amplitude * $amplitude / (2.0 * $z0)}]
     set available [expr {1e-3 * pow(10.0, $power / 10.0)}]
-    lappend gains [rf::db10 [expr {$delivered / $available}]]
-    puts [format "point: %g dBm in, gain %.3f dB" $power [lindex $gains end]]
+    set gain [rf::db10 [expr {$delivered / $available}]]
+    if {$power in $powers} { lappend gains $gain }
+    puts [format "point: %g dBm in, gain %.3f dB" $power $gain]
 
-    if {$power != $stress_power} continue
-    foreach {name columns} $devices {
-        lassign $columns d g s
-        set terminals {}
-        set vds {}
-        set vgd {}
-        set vdb {}
-        foreach row $rows {
-            set vd [lindex $row [expr {$d + 1}]]
-            set vg [lindex $row [expr {$g + 1}]]
-            set vs [lindex $row [expr {$s + 1}]]
-            set vb [lindex $row 14]
-            lappend terminals [list $vd $vg $vs $vb]
-            lappend vds [expr {$vd - $vs}]
-            lappend vgd [expr {$vg - $vd}] [expr {$vg - $vs}]
-            lappend vdb [expr {$vd - $vb}] [expr {$vs - $vb}]
+    set follow($power) [p1db::follow [wave $rows $sub] [wave $rows $ats] $frequency $t0 $t1]
+    set follow_off($power) [p1db::follow [wave $rows $sub] [wave $rows $ars] $frequency $t0 $t1]
+    puts [format "substrate_follow_%ddbm = %.4f" $power $follow($power)]
+    puts [format "substrate_follow_off_arm_%ddbm = %.4f" $power $follow_off($power)]
+
+    if {$power == $stress_power} {
+        foreach {name columns} $devices {
+            set peaks [p1db::terminal_peaks [terminals $rows $columns]]
+            set peak(vds,$name) [dict get $peaks vds]
+            set peak(vgd,$name) [expr {max([dict get $peaks vgd], [dict get $peaks vgs])}]
+            set peak(vdb,$name) [expr {max([dict get $peaks vdb], [dict get $peaks vsb])}]
+            set stress($name) [lindex [p1db::largest $peaks] 1]
         }
-        foreach kind {vds vgd vdb} {
-            set peak($kind,$name) [expr {max($peak($kind,$name), [p1db::peak [set $kind]])}]
-        }
-        set stress($name) [p1db::stress $terminals]
+    }
+    if {$power == $rated_power} {
+        set rated {}
+        foreach {name columns} $devices { lappend rated [p1db::stress [terminals $rows $columns]] }
+        set rated_voltage [rf::worst_max $rated]
     }
 }
 
@@ -65,3 +88,7 @@ foreach {name -} $devices {
 set worst {}
 foreach {name -} $devices { lappend worst $stress($name) }
 puts [format "device_voltage_peak = %.4f" [rf::worst_max $worst]]
+puts [format "substrate_follow = %.4f" $follow($stress_power)]
+puts [format "substrate_follow_off_arm = %.4f" $follow_off($stress_power)]
+puts [format "rated_dbm = %d" $rated_power]
+puts [format "device_voltage_rated = %.4f" $rated_voltage]
