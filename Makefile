@@ -53,9 +53,10 @@ iip3:
 iip3-record: layout
 	$(TCLSH) studies/iip3_record.tcl
 
-# about 20 min, two runs at once
+# about 70 min at five corners, three runs at once; P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8" narrows it
+P1DB_FULL_ARGS ?=
 p1db-full: layout
-	$(TCLSH) studies/p1db_full.tcl
+	$(TCLSH) studies/p1db_full.tcl $(P1DB_FULL_ARGS)
 
 plot-p1db:
 	cd doc/plots && $(GNUPLOT) compression.gp && $(GNUPLOT) device_voltage.gp

@@ -24,9 +24,16 @@ if {[catch {
 
     set emf {}
     set ant {}
+    set substrate {}
+    set tx_node {}
+    set rx_node {}
     foreach row $rows {
-        lappend emf [list [lindex $row 0] [lindex $row 1]]
-        lappend ant [list [lindex $row 0] [lindex $row 2]]
+        set t [lindex $row 0]
+        lappend emf [list $t [lindex $row 1]]
+        lappend ant [list $t [lindex $row 2]]
+        lappend tx_node [list $t [lindex $row 3]]
+        lappend rx_node [list $t [lindex $row 9]]
+        lappend substrate [list $t [lindex $row 15]]
     }
     set expected [rf::emf_peak $power]
     set found [p1db::fundamental $emf $frequency $t0 $t1]
@@ -37,6 +44,9 @@ if {[catch {
     set delivered [expr {$amplitude * $amplitude / (2.0 * $z0)}]
     set available [expr {1e-3 * pow(10.0, $power / 10.0)}]
     set gain [rf::db10 [expr {$delivered / $available}]]
+
+    set follow [p1db::follow $substrate $tx_node $frequency $t0 $t1]
+    set follow_off [p1db::follow $substrate $rx_node $frequency $t0 $t1]
 
     # peaks over the whole run, tone onset included, as in the p1db bench
     set figures {}
@@ -58,3 +68,5 @@ if {[catch {
 puts [format "gain_db = %.4f" $gain]
 dict for {name peak} $figures { puts [format "%s = %.4f" $name $peak] }
 puts [format "device_voltage_peak = %.4f" [lindex [p1db::largest $figures] 1]]
+puts [format "substrate_follow = %.4f" $follow]
+puts [format "substrate_follow_off_arm = %.4f" $follow_off]

@@ -127,7 +127,7 @@ Other targets:
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes doc/crossings.rst |
 | `make iip3` | two-tone bench at tt |
 | `make iip3-record` | runs the two-tone bench at tt and writes doc/records/iip3.txt |
-| `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt and ff_cold on the extracted core, written to doc/records/p1db_full.csv (about 20 min, two runs at once) |
+| `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ss_bcs on the extracted core, written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
 | `make noise-check` | one rppd resistor in .noise |
 | `make rfmode` | the kit's RF test and the input device in four forms |
