@@ -5,7 +5,7 @@ pemrx switch compression in transmit, one power a run
 
 * power_dbm has no default: each run takes it from signoff sim --at, and the post checks the emf
 .param amplitude={0.632456 * pow(10, power_dbm / 20)}
-.param maxstep={power_dbm > 24.5 ? 2e-12 : 5e-12}
+.param maxstep={power_dbm > 23.5 ? 2e-12 : 5e-12}
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -28,7 +28,8 @@ rtx1 source1 tx1 50
 rant1 ant1 vss 50
 rout1 out1 vss 50
 
-* reltol 1e-3 and 5 ps steps, 2 ps at 25 dBm, as the p1db deck needs with the input fingers in rfmode 1
+* reltol 1e-3 and 5 ps steps, as the p1db deck needs with the input fingers in rfmode 1; 2 ps from 24 dBm,
+* where 5 ps stalls at ss_cold and ss_bcs
 .options method=gear reltol=1e-3
 .tran 20p 16n 0 {maxstep}
 
