@@ -246,3 +246,41 @@ Attempt records
    The first ``.ci/run`` with the row switch_device_voltage marked out of reach reported an error on that row, as
    out_of_reach had been given the three attempts as sentences, and signoff takes it as the paths of their
    records. The fourth attempt above then met the row, and out_of_reach was removed with the records.
+
+Specified bias and the device voltage
+   The half-supply channels and the 0.95 vdd gates above departed from the specified bias and were withdrawn.
+   With the specified bias the off rx series device sees vdd + (1 - f) V_A from drain to body and the on tx
+   series device vdd + (g - f) V_A from gate to body, where V_A is the antenna-side swing, g near 1 the share
+   that the floating gate follows and f the share that sub follows. At 1.32 V and V_A near 0.5 V at 5 dBm, 1.6 V
+   needs f of about 0.45 or more. Three attempts (``doc/records/attempts``) gave 1.6227 V on the first
+   floorplan, 1.654 and 1.6867 V on the rf floorplan without and with its vss plate, and 1.6405 and 1.6065 V
+   with 150 and 300 fF from each antenna-side node to sub, which misses the loss and isolation rows of the
+   floorplan. f that meets 1.6 V costs more loss than the floorplan wins, and the isolation row needs sub held
+   still, so the row stands as out of reach and the switch is rated by its transmit power.
+
+Isolation through the substrate
+   On the rf floorplan without a plate the isolation was 28.16 dB at ss_bcs (``signoff sim signoff/pemrx.toml
+   switch``, extracted core). Tying sub to vss in a trial on the extracted netlist gave 8.6 dB more isolation
+   and 0.30 dB more loss, so most of the leak is the tx swing carried to the rx port side by sub. A metal1
+   plate on vss over the substrate beside each port column, about 330 fF from sub to vss, gives 29.17 dB at
+   ss_bcs for 0.037 dB more loss there.
+
+A MIM under DIGITALID
+   The rx port and return MIMs were drawn under DIGITALID to take their substrate path off sub. Magic still
+   extracts the rfcmim's substrate pin and its plate capacitance on sub, so the isolation moved by 0.27 dB
+   only, and the marker was taken off them.
+
+Extractions side by side
+   Three ``signoff extract`` runs at once refused with "another run is using" their shared log folder. Each
+   width of the width study now extracts with ``--out`` and ``--to`` folders of its own.
+
+Threads of ngspice
+   ngspice here is built with OpenMP and started a thread for each core in every deck that a command bench ran,
+   so three parallel extractions' decks loaded the whole machine. ``spice::run`` now starts ngspice with
+   OMP_NUM_THREADS=1; the width study's figures did not change.
+
+Magic's plate capacitance
+   ``make mim-removal`` (tt, extracted core) takes the kit's metal5-to-substrate area and fringe capacitance of
+   each rfcmim's bottom plate, 44.4 fF for a 70 um MIM, off that plate's extracted capacitor to sub. It is an
+   estimate of the double count, as the top plate's feed and the plate's shielding of the routing are left
+   as extracted.

@@ -2,13 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it, and read a second time for R13 and
-R14. R15 to R23 come from a review of the first cut's schematic run at all four corners. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
+R14. R15 to R23 come from a review of the first cut's schematic run at all four corners, and R24 to R30 from a
+review of the first drawn core after its release run. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
 the figures given for R15 to R22 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
-otherwise; those of R3, R5 and R23 name their own runs. A
+otherwise; those of R3, R5 and R23 name their own runs, and those of R24 to R30 come from ``.ci/run`` on RUNID
+(extracted core) unless the row says otherwise. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
-failing cases of R1 to R14 are the reviewers' hand calculations on the plan, and those of R15 to R23 come from
-the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935).
+failing cases of R1 to R14 are the reviewers' hand calculations on the plan, those of R15 to R23 come from
+the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935), and those of R24 to R30
+from the first drawn core (extracted, release run on 8061b04, and trial decks on its extracted netlist).
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +174,66 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
        kit's 1.6 V.
      - Every off channel at half supply through two 400 kohm halves, on gates at 0.95 vdd and a 96 fF substrate
        MIM, the fourth attempt; 1.5598 V on the extracted core at ff_cold, set by gate to body of the on tx
-       series device.
+       series device. Withdrawn under R24, since it departs from the specified bias.
      - project row switch_device_voltage on the p1db bench at every corner, at most 1.6 V (met, 1.5598 V at
        ff_cold, ``.ci/run`` on 8061b04); ``make p1db-full`` places the first crossing of 1.6 V at 6.06 dBm at
        ff_cold and 8.55 dBm at tt
+   * - R24
+     - high
+     - The off series channels sat at half supply and the on gates at 0.95 vdd, where the specification puts the
+       off series channel at the supply and its gate at ground. With the specified bias the substrate follows
+       only about 0.37 of the antenna-side swing, and at ff_cold and 5 dBm the on tx series device reaches
+       1.632 V from gate to body and the off rx series device 1.621 V from drain to body.
+     - The specified bias is restored in ``cells/trsw.spice`` and the layout: series gates through 20 kohm
+       from the drivers, series channels through 200 kohm from the other arm's driver, no substrate MIM. The
+       substrate follow f is printed by the p1db bench at every power. The device voltage at 5 dBm is out of
+       reach inside the specified bias with the floorplan's loss and isolation rows (three attempts in
+       ``doc/records/attempts``), and the switch is rated by transmit power instead: RATED dBm at tx.
+     - switch_device_voltage at every corner, pending as out of reach (DVPEAK at ff_cold); project row
+       rated_power_device_voltage at RATED dBm at every corner (DVRATED at WORSTRATED); ``make p1db-full`` at five
+       corners for the rated power; ``tests/unit/p1db.test`` for the follow and the rating
+   * - R25
+     - medium
+     - Magic adds the metal5 plate's capacitance to the substrate under each rfcmim, which the kit's model
+       already holds: the extracted switch figures count it twice.
+     - None in the layout, since routing cannot win it back. signoff's extracted figure stays the figure of
+       record, and the README and the datasheet state the double count with its size.
+     - ``make mim-removal`` (one-off, tt): the extracted core without the plate capacitance loses DCIL dB less
+       and isolates DCISO dB more; arithmetic in ``tests/unit/mim.test``
+   * - R26
+     - medium
+     - RF nodes routed hundreds of um put 42 fF across each series device and 8 to 37 fF from each RF node to sub:
+       1.36 dB of loss and 25.5 dB of isolation at the worst corner.
+     - The switch is redrawn as an rf floorplan: ports on the core's edge, each series device between its MIMs
+       with drain and source on opposite sides, shunts beside their port-side MIMs, one ring for each device,
+       resistors on vss's substrate away from the RF nodes, and a vss plate that holds sub against the tx swing.
+     - project rows insertion_loss_floorplan (at most 1.10 dB, ILWORST at ss_bcs) and isolation_floorplan (at
+       least 29 dB, ISOWORST at ss_bcs) at every corner
+   * - R27
+     - high
+     - The equivalent circuit and the width sweep ran the schematic switch cell, which loses 0.85 dB, while the
+       drawn switch lost 1.25 dB, so the width optimisation stood on a switch that was not the one drawn.
+     - ``layout/pemrx_core.py`` draws the switch alone at any series width, with its rings at that width. The
+       width bench extracts it at each width (``studies/trsw_width.toml``), fits the equivalent circuit from
+       the extracted switches at seven widths, and sweeps the extracted switch in 5% steps.
+     - switch_width, switch_width_model, switch_width_step and switch_width_bracket on the extracted sweep at
+       tt; ``tests/unit/width.test`` and ``tests/unit/body.test`` for the netlist reading and the rings
+   * - R28
+     - low
+     - The compression deck saved the nodes of four cores it no longer held and repeated its write line five
+       times.
+     - One core's nodes, and the powers stepped in a ``.control`` loop with the rated power.
+     - compression, compression_hot_low, switch_device_voltage and rated_power_device_voltage
+   * - R29
+     - medium
+     - ``make sim`` in a fresh clone with an empty HOME exited 2, because it did not draw the core first.
+     - The sim target draws the core.
+     - ``.ci/run`` runs ``make sim`` first, on its clean checkout
+   * - R30
+     - medium
+     - The trim procedure took 1e400 or -inf as a gain and printed code 0 or 31 with a predicted gain of inf,
+       and passed a part 18 dB above typical with status 0.
+     - Every figure the project reads must be finite (``rf::number``). The trim procedure refuses a non-finite
+       measurement with status 1, and rejects a part whose predicted gain after trim lies outside 12 +/- 1 dB
+       with status 3 and a plain message.
+     - ``tests/unit/trim.test`` (the procedure and the script's status and message) and ``tests/unit/rf.test``
