@@ -8,7 +8,7 @@ vvdd vdd 0 {vdd}
 vtxen drive 0 dc {vdd}
 
 * rated_dbm is the rated transmit power, which the post reads back from this line
-.param rated_dbm=4
+.param rated_dbm=2
 .csparam rated_dbm={rated_dbm}
 
 * tone starts 0.2 ns in, as a sine from t = 0 stalls the first step at ss_cold

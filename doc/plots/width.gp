@@ -9,7 +9,7 @@ drawn = STATS_max
 
 set logscale x
 set xrange [90:520]
-set yrange [1.1:1.35]
+set yrange [0.9:1.1]
 set grid
 set xtics (100, 150, 200, 250, 300, 400, 500)
 set xlabel "series width (um)"
