@@ -281,6 +281,8 @@ Threads of ngspice
 
 Magic's plate capacitance
    ``make mim-removal`` (tt, extracted core) takes the kit's metal5-to-substrate area and fringe capacitance of
-   each rfcmim's bottom plate, 44.4 fF for a 70 um MIM, off that plate's extracted capacitor to sub. It is an
-   estimate of the double count, as the top plate's feed and the plate's shielding of the routing are left
-   as extracted.
+   each rfcmim's bottom plate, 44.4 fF for a 70 um MIM, off that plate's extracted capacitor to sub. On the rf
+   floorplan the switch then loses 0.116 dB less (0.873 against 0.989 dB) and isolates 1.88 dB more (32.01
+   against 30.13 dB) at tt (run of 2026-12-23 on commit 7246506). It is an estimate of the double count, as the
+   top plate's feed and the plate's shielding of the routing are left as extracted. signoff's figure, with the
+   double count, stays the figure of record.

@@ -6,7 +6,7 @@ R14. R15 to R23 come from a review of the first cut's schematic run at all four 
 review of the first drawn core after its release run. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
 the figures given for R15 to R22 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
-otherwise; those of R3, R5 and R23 name their own runs, and those of R24 to R30 come from ``.ci/run`` on RUNID
+otherwise; those of R3, R5 and R23 name their own runs, and those of R24 to R30 come from ``.ci/run`` on 7246506
 (extracted core) unless the row says otherwise. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, those of R15 to R23 come from
@@ -188,9 +188,9 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        from the drivers, series channels through 200 kohm from the other arm's driver, no substrate MIM. The
        substrate follow f is printed by the p1db bench at every power. The device voltage at 5 dBm is out of
        reach inside the specified bias with the floorplan's loss and isolation rows (three attempts in
-       ``doc/records/attempts``), and the switch is rated by transmit power instead: RATED dBm at tx.
-     - switch_device_voltage at every corner, pending as out of reach (DVPEAK at ff_cold); project row
-       rated_power_device_voltage at RATED dBm at every corner (DVRATED at WORSTRATED); ``make p1db-full`` at five
+       ``doc/records/attempts``), and the switch is rated by transmit power instead: 2 dBm at tx.
+     - switch_device_voltage at every corner, pending as out of reach (1.6867 V at ff_cold); project row
+       rated_power_device_voltage at 2 dBm at every corner (1.5786 V at ff_cold); ``make p1db-full`` at five
        corners for the rated power; ``tests/unit/p1db.test`` for the follow and the rating
    * - R25
      - medium
@@ -198,8 +198,8 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        already holds: the extracted switch figures count it twice.
      - None in the layout, since routing cannot win it back. signoff's extracted figure stays the figure of
        record, and the README and the datasheet state the double count with its size.
-     - ``make mim-removal`` (one-off, tt): the extracted core without the plate capacitance loses DCIL dB less
-       and isolates DCISO dB more; arithmetic in ``tests/unit/mim.test``
+     - ``make mim-removal`` (one-off, tt): the extracted core without the plate capacitance loses 0.116 dB less
+       and isolates 1.88 dB more; arithmetic in ``tests/unit/mim.test``
    * - R26
      - medium
      - RF nodes routed hundreds of um put 42 fF across each series device and 8 to 37 fF from each RF node to sub:
@@ -207,8 +207,8 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - The switch is redrawn as an rf floorplan: ports on the core's edge, each series device between its MIMs
        with drain and source on opposite sides, shunts beside their port-side MIMs, one ring for each device,
        resistors on vss's substrate away from the RF nodes, and a vss plate that holds sub against the tx swing.
-     - project rows insertion_loss_floorplan (at most 1.10 dB, ILWORST at ss_bcs) and isolation_floorplan (at
-       least 29 dB, ISOWORST at ss_bcs) at every corner
+     - project rows insertion_loss_floorplan (at most 1.10 dB, 1.0823 dB at ss_bcs) and isolation_floorplan (at
+       least 29 dB, 29.17 dB at ss_bcs) at every corner
    * - R27
      - high
      - The equivalent circuit and the width sweep ran the schematic switch cell, which loses 0.85 dB, while the

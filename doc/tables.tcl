@@ -16,7 +16,6 @@ if {![llength $configs]} { fail "no configuration given" }
 
 # rows that do not simulate the extracted core
 set sources {
-    switch_width* schematic
     rppd_noise schematic
     model_gain "model against extracted layout"
 }

@@ -1,6 +1,6 @@
 # PEMRX
 
-PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2, built from 1.2 V MOS with the kit's MIM capacitors and poly resistors. A series-shunt transmit/receive switch connects the antenna either to the transmitter or to an inductively degenerated cascode LNA. The LNA gain is set at production test by a 5-bit code on pins, which steers binary-weighted cascode units between the load and the supply. The series width of the switch is chosen by gate-width optimisation on a lossy substrate, from an equivalent circuit fitted to simulations of one arm and a stated body-to-substrate resistance, and a width sweep of the whole switch shows that the chosen width lies at the minimum.
+PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2, built from 1.2 V MOS with the kit's MIM capacitors and poly resistors. A series-shunt transmit/receive switch connects the antenna either to the transmitter or to an inductively degenerated cascode LNA. The LNA gain is set at production test by a 5-bit code on pins, which steers binary-weighted cascode units between the load and the supply. The series width of the switch is chosen by gate-width optimisation on a lossy substrate, from an equivalent circuit fitted to the switch as drawn and extracted at several widths and a body-to-substrate resistance stated from the drawn rings, and a width sweep of the whole extracted switch shows that the chosen width lies at the minimum.
 
 ```
              +-------------------------- pemrx_core ---------------------------+
@@ -16,15 +16,15 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
              +------------------------------------------------------------------+
 ```
 
-The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn ring around the switch (inner sides 50 by 15 um, 20 ohm cm, 1538 ohm).
+The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn rings around the four switch devices (inner sides summed to 69.92 by 38.14 um, 20 ohm cm, 925 ohm).
 
-The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, the width that the gate-width study of the series switch places within 0.001 dB of its least loss.
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places within 0.001 dB of its least loss. The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
 
 ## Layout
 
 ![pemrx_core](doc/pemrx_core.png)
 
-The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch sits in its own contact ring (inner sides 50 by 15 um, net sub) at the bottom, with its eight 70 um rfcmim capacitors above it. The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
+The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series device lies between its two 70 um rfcmim capacitors, with drain and source brought out on opposite sides, each shunt lies beside its port-side MIM, and each of the four devices has its own contact ring (net sub). The bias and gate resistors lie beside the rings on vss's substrate, and a metal1 plate on vss over the substrate beside each port column holds sub against the transmit swing, which sets the isolation. The same script draws the switch alone at any series width for the width bench (`klayout -zz -rd cell=trsw -rd series_width=W -rd out=FILE -r layout/pemrx_core.py`). The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
 
 ## Model
 
@@ -44,67 +44,74 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-23, run by `.ci/run` on a clean clone of commit 8061b04). Both gave SIGNOFF PASS, and `signoff run signoff/pemrx.toml --release` on the same clone then gave SIGNOFF PASS with the same values. Their spec/values.csv files are kept in doc/records/runs/ci-8061b04, and `make tables RUN=ci-8061b04` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the schematic switch cell, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 21 at ss_hot, 20 at ss_cold, 10 at ff_cold and 16 at ss_bcs. In the same run the three planted faults (no_startup, unit_slip and crossed_trim_bits) and the layout fault were caught, and the unit tests passed.
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-23, run by `.ci/run` on a clean clone of commit 7246506 with an empty HOME). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-7246506, and `make tables RUN=ci-7246506` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 13 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs. In the same run the three planted faults (no_startup, unit_slip and crossed_trim_bits) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (376 passed, 0 failed).
 
 <!-- results table start -->
 
-Generated by `make tables RUN=ci-8061b04` (doc/tables.tcl) from the signoff values of run ci-8061b04, kept in doc/records/runs/ci-8061b04.
+Generated by `make tables RUN=ci-7246506` (doc/tables.tcl) from the signoff values of run ci-7246506, kept in doc/records/runs/ci-7246506.
 
 | Row | Limit | Least | tt | Greatest | Worst corner | Source | Result |
 |---|---|---|---|---|---|---|---|
-| gain | 11 to 13 dB | 11.861 dB | 11.951 dB | 12.098 dB | 11.861 dB (ss_bcs) | extracted layout | met |
-| noise_figure | at most 6 dB | 2.557 dB | 2.939 dB | 3.377 dB | 3.377 dB (ss_hot) | extracted layout | met |
-| return_loss | at most -7 dB | -15.154 dB | -13.326 dB | -12.363 dB | -12.363 dB (ff_cold) | extracted layout | met |
-| insertion_loss | at most 1.8 dB | 1.2313 dB | 1.252 dB | 1.3621 dB | 1.3621 dB (ss_bcs) | extracted layout | met |
-| isolation | at least 20 dB | 25.52 dB | 26.545 dB | 26.617 dB | 25.52 dB (ss_bcs) | extracted layout | met |
-| compression | at least 5 dBm | 17.235 dBm | 18.578 dBm | 20.092 dBm | 17.235 dBm (ss_hot) | extracted layout | met |
-| power | at most 10 mW | 7.744 mW | 7.744 mW | 7.744 mW | tt only | extracted layout | met |
-| iip3 | at least -10 dBm | 3.91 dBm | 3.91 dBm | 3.91 dBm | tt only | extracted layout | stretch, met |
-| trim_range_up | at least 3 dB | 3.4304 dB | 3.5006 dB | 3.5883 dB | 3.4304 dB (ss_hot) | extracted layout | met |
-| trim_range_down | at least 3 dB | 4.8794 dB | 4.8965 dB | 4.9245 dB | 4.8794 dB (ff_cold) | extracted layout | met |
-| trim_step | at most 0.5 dB | 0.4206 dB | 0.4242 dB | 0.4283 dB | 0.4283 dB (ss_cold) | extracted layout | met |
-| trim_step_mismatch | at most 0.5 dB | 0.4142 dB | 0.4408 dB (tt sample 11) | 0.4408 dB | tt only | extracted layout | met |
-| gain_untrimmed | none | 10.63 dB | 12.271 dB | 13.329 dB | 10.63 to 13.329 dB | extracted layout | reported |
-| gain_untrimmed_mismatch | none | 0.20449 dB | 0.20449 dB | 0.20449 dB | tt only | extracted layout | reported |
-| switch_width | at most 0.1 dB | 0.0001 dB | 0.0001 dB | 0.0001 dB | tt only | schematic | met |
-| function_tt | 9 to 15 dB | 12.062 dB | 12.062 dB | 12.062 dB | tt only | extracted layout | met |
-| function | 9 to 15 dB | 10.382 dB | 12.062 dB | 13.179 dB | 10.382 dB (ss_hot) | extracted layout | met |
+| gain | 11 to 13 dB | 11.816 dB | 11.816 dB | 12.176 dB | 11.816 dB (tt) | extracted layout | met |
+| noise_figure | at most 6 dB | 2.349 dB | 2.725 dB | 3.125 dB | 3.125 dB (ss_hot) | extracted layout | met |
+| return_loss | at most -7 dB | -18.048 dB | -15.583 dB | -14.436 dB | -14.436 dB (ff_cold) | extracted layout | met |
+| insertion_loss | at most 1.8 dB | 0.9712 dB | 0.9889 dB | 1.0823 dB | 1.0823 dB (ss_bcs) | extracted layout | met |
+| isolation | at least 20 dB | 29.171 dB | 30.132 dB | 30.182 dB | 29.171 dB (ss_bcs) | extracted layout | met |
+| compression | at least 5 dBm | 19.112 dBm | 20.591 dBm | 21.006 dBm | 19.112 dBm (ss_bcs) | extracted layout | met |
+| power | at most 10 mW | 7.736 mW | 7.736 mW | 7.736 mW | tt only | extracted layout | met |
+| iip3 | at least -10 dBm | 3.96 dBm | 3.96 dBm | 3.96 dBm | tt only | extracted layout | stretch, met |
+| trim_range_up | at least 3 dB | 3.441 dB | 3.5121 dB | 3.6 dB | 3.441 dB (ss_hot) | extracted layout | met |
+| trim_range_down | at least 3 dB | 4.8983 dB | 4.9123 dB | 4.9372 dB | 4.8983 dB (ff_cold) | extracted layout | met |
+| trim_step | at most 0.5 dB | 0.4221 dB | 0.4255 dB | 0.4293 dB | 0.4293 dB (ss_cold) | extracted layout | met |
+| trim_step_mismatch | at most 0.5 dB | 0.4158 dB | 0.441 dB (tt sample 5) | 0.441 dB | tt only | extracted layout | met |
+| gain_untrimmed | none | 10.779 dB | 12.404 dB | 13.458 dB | 10.779 to 13.458 dB | extracted layout | reported |
+| gain_untrimmed_mismatch | none | 0.17426 dB | 0.17426 dB | 0.17426 dB | tt only | extracted layout | reported |
+| switch_width | at most 0.1 dB | 0.0009 dB | 0.0009 dB | 0.0009 dB | tt only | extracted layout | met |
+| function_tt | 9 to 15 dB | 12.205 dB | 12.205 dB | 12.205 dB | tt only | extracted layout | met |
+| function | 9 to 15 dB | 10.528 dB | 12.205 dB | 13.316 dB | 10.528 dB (ss_hot) | extracted layout | met |
 | stability | at least 1 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
 | startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 (tt) | extracted layout | met |
-| model_gain | at most 0.5 dB | 0.0859 dB | 0.1061 dB | 0.129 dB | 0.129 dB (ff_cold) | model against extracted layout | met |
-| compression_hot_low | at least 5 dBm | 16.899 dBm | 17.225 dBm (tt temp=85 vdd=1.08) | 17.235 dBm | 16.899 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
-| switch_device_voltage | at most 1.6 V | 1.3238 V | 1.4438 V | 1.5598 V | 1.5598 V (ff_cold) | extracted layout | met |
-| switch_width_bracket | at least 1.5 | 1.909 | 1.909 | 1.909 | tt only | schematic | met |
-| switch_width_step | at most 1.1 | 1.0481 | 1.0481 | 1.0481 | tt only | schematic | met |
-| switch_width_model | at most 0.1 dB | 0.0064 dB | 0.0064 dB | 0.0064 dB | tt only | schematic | met |
+| model_gain | at most 0.5 dB | 0.086 dB | 0.0985 dB | 0.112 dB | 0.112 dB (ff_cold) | model against extracted layout | met |
+| compression_hot_low | at least 5 dBm | 17.976 dBm | 19.296 dBm (tt temp=85 vdd=1.08) | 19.416 dBm | 17.976 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
+| switch_device_voltage | at most 1.6 V | 1.4423 V | 1.5652 V | 1.6867 V | 1.6867 V (ff_cold) | extracted layout | missed, pending |
+| rated_power_device_voltage | at most 1.6 V | 1.3355 V | 1.4577 V | 1.5786 V | 1.5786 V (ff_cold) | extracted layout | met |
+| insertion_loss_floorplan | at most 1.10 dB | 0.9712 dB | 0.9889 dB | 1.0823 dB | 1.0823 dB (ss_bcs) | extracted layout | met |
+| isolation_floorplan | at least 29 dB | 29.171 dB | 30.132 dB | 30.182 dB | 29.171 dB (ss_bcs) | extracted layout | met |
+| switch_width_bracket | at least 1.5 | 1.659 | 1.659 | 1.659 | tt only | extracted layout | met |
+| switch_width_step | at most 1.1 | 1.0501 | 1.0501 | 1.0501 | tt only | extracted layout | met |
+| switch_width_model | at most 0.1 dB | 0.0018 dB | 0.0018 dB | 0.0018 dB | tt only | extracted layout | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 | 1 | tt only | schematic | met |
-| function_margin | 9.75 to 14.25 dB | 10.382 dB | 12.062 dB | 13.179 dB | 10.382 dB (ss_hot) | extracted layout | met |
-| power_margin | at most 9.0 mW | 7.744 mW | 7.744 mW | 7.744 mW | tt only | extracted layout | met |
+| function_margin | 9.75 to 14.25 dB | 10.528 dB | 12.205 dB | 13.316 dB | 10.528 dB (ss_hot) | extracted layout | met |
+| power_margin | at most 9.0 mW | 7.736 mW | 7.736 mW | 7.736 mW | tt only | extracted layout | met |
 | stability_margin | at least 1.01 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
-| trim_range_up_margin | at least 3.3 dB | 3.4304 dB | 3.5006 dB | 3.5883 dB | 3.4304 dB (ss_hot) | extracted layout | met |
-| core_insertion_loss | at most 1.8 dB | 1.2421 dB | 1.2421 dB | 1.2888 dB | 1.2888 dB (ss_hot) | extracted layout | met |
+| trim_range_up_margin | at least 3.3 dB | 3.441 dB | 3.5121 dB | 3.6 dB | 3.441 dB (ss_hot) | extracted layout | met |
+| core_insertion_loss | at most 1.8 dB | 0.9854 dB | 0.9854 dB | 1.0272 dB | 1.0272 dB (ss_hot) | extracted layout | met |
 
 <!-- results table end -->
 
-Every row is met, the switch device voltage row too: at 5 dBm the largest device voltage is 1.560 V, at ff_cold, from gate to body of the on tx series device. From the same run: the drawn series width is 240 um, read from the extracted netlist, against 243.6 um from the equivalent circuit and 251.4 um as the least loss of the swept switch. The sweep runs the schematic switch cell at each width, so at the drawn width it loses 0.850 dB and the equivalent circuit 0.844 dB, while the extracted core loses 1.25 dB. The transmit loss in the whole-front-end transient is 1.27 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 2.4 us at tt and ff_cold, the longest (figures read from the logs of the release run below, which repeats this run on the same commit). The dac bench fits the output-conductance term k to 0.0005 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 442 by 852 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 846 s on this 8-core machine, with records running beside it.
+Every row is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.6867 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.325 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
+
+The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.116 dB of transmit loss and 1.88 dB of isolation at tt (design notes).
+
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 256.9 um from the equivalent circuit and 263.2 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9488 dB and the equivalent circuit 0.947 dB, and the drawn width lies 0.0009 dB above the swept minimum. The transmit loss in the whole-front-end transient is 1.008 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt and 4.3 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 480 by 688 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1081 s on this 8-core machine, with records running beside it.
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core. Every row printed there is met.
 
 ## Sweeps
 
-`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-23 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above, and at 2.480 GHz its figures equal those of the CI run at every corner. From 2.41 to 2.48 GHz the gain lies between 11.89 and 12.10 dB at every corner, with its peak between 2.46 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.08 to 2.88 GHz at every corner.
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-23 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above. From 2.41 to 2.48 GHz the gain lies between 11.83 and 12.18 dB at every corner, with its peak between 2.46 and 2.55 GHz, and the return loss stays at or below -7 dB from 2.04 GHz to the end of the sweep at 2.9 GHz at every corner.
 
 ![receive gain and noise figure over the band](doc/plots/rx_band.png)
 
 ![transmit insertion loss and isolation over the band](doc/plots/tx_band.png)
 
-`make width-record` runs the width bench at tt and keeps the swept loss of the schematic switch cell and the loss of the equivalent circuit against the series width in doc/records/width.csv (run of 2026-12-23, whose printed figures equal those of the CI run). `make plot-width` draws them with the drawn width of 240 um, read from the extracted core.
+`make width-record` runs the width bench at tt and keeps the swept loss of the extracted switch and the loss of the equivalent circuit against the series width in doc/records/width.csv (run of 2026-12-23, whose printed figures equal those of the CI run). The bench draws the switch alone at each width with the layout script, extracts it through `signoff extract` with studies/trsw_width.toml, fits the equivalent circuit from the extracted switches at seven widths, and sweeps the extracted switch at 25 widths in 5% steps. `make plot-width` draws them with the drawn width of 240 um, read from the extracted core.
 
 ![insertion loss against series width](doc/plots/width.png)
 
 ## Use
 
-The main job runs the whole front end (supply ramp, transmit slot, txen edge and a receive tone at mid code) and the trim procedure at the typical corner:
+The main job draws the core and runs the whole front end (supply ramp, transmit slot, txen edge and a receive tone at mid code) and the trim procedure at the typical corner:
 
     make sim
 
@@ -112,7 +119,7 @@ The tests are the Tcl unit tests and `signoff run` on every configuration in sig
 
     make check
 
-Both need ngspice 45, tclsh with tcllib, KLayout, Magic, Netgen and Icarus Verilog (for the model), the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff` command on the path. `make check` draws the core first, since the benches simulate its extracted netlist. `signoff` is the project's sign-off tool and is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the distribution packages it uses, runs `make check` and prints signoff/pending.
+Both need ngspice 45, tclsh with tcllib, KLayout, Magic, Netgen and Icarus Verilog (for the model), the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk) and the `signoff` command on the path. Both draw the core first, since the benches simulate its extracted netlist. `signoff` is the project's sign-off tool and is required. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason. `.ci/run` installs the distribution packages it uses, runs `make sim` on its clean checkout and then `make check`, and prints signoff/pending.
 
 The plot targets need gnuplot with the pngcairo terminal (the Debian package gnuplot-nox). CI draws no plots.
 
@@ -130,6 +137,7 @@ Other targets:
 | `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ss_bcs on the extracted core, written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
 | `make noise-check` | one rppd resistor in .noise |
+| `make mim-removal` | the extracted switch at tt with and without Magic's plate capacitance under each rfcmim, an estimate of the double count |
 | `make rfmode` | the kit's RF test and the input device in four forms |
 | `make unit` | the Tcl unit tests |
 | `make band` | runs the band study at five corners on the extracted core and writes doc/records/band.csv |
@@ -154,7 +162,7 @@ Other targets:
 | trim/ | the trim procedure, the typical gain curve it uses, and the scripts behind the curve, the corner cases and the yield |
 | signoff/ | the configurations (pemrx.toml, and pemrx_core.toml for DRC, LVS and the core alone), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
-| studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`, `make p1db-full`) and the record scripts of p1db-full and iip3-record |
+| studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`, `make p1db-full`, `make mim-removal`), the configuration that extracts the switch alone at one width for the width bench, and the record scripts of p1db-full and iip3-record |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | the datasheet, design review, design notes, crossing results, the plot of the drawn core, and the scripts behind the records, plots and results tables |
 | doc/records/ | generated records of the sweeps, and the signoff values of named runs (doc/records/runs) |
