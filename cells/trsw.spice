@@ -1,4 +1,6 @@
 .subckt trsw ant tx rxsw tx_on rx_on vss sub series_width=240u shunt_width=60u
+* sub is also held to vss by about 330 fF of drawn vss plate over the substrate beside each port
+* column; it exists in the layout alone and reaches the benches through extraction
 
 * tx arm
 * series width from the width study, the loss minimum with isolation above 20 dB
