@@ -570,11 +570,12 @@ Runs
    * - ``make mim-removal``, 2026-12-23
      - extracted layout, with and without Magic's plate capacitance under each rfcmim
      - the double count of the MIMs' bottom plates
-   * - ``make crossings`` (``doc/crossings.rst``)
+   * - ``make crossings``, 2026-12-23 (``doc/crossings.rst``)
      - extracted layout
-     - the crossings ff_hot, ff_wcs, ss_cold and ss_bcs
+     - the crossings ff_hot, ff_wcs, ss_cold and ss_bcs; insertion_loss_floorplan is missed at ff_hot (1.1058 dB
+       against 1.10 dB) and listed in ``signoff/pending``
 
 Every record was made on the design of commit 7246506: p1db-full and the width record on earlier commits with
-the same cells and layout, band, model, iip3 and trim yield on its working tree, whose changes touched
+the same cells and layout, band, model, iip3, crossings and trim yield on its working tree, whose changes touched
 documents only. Not run for this datasheet: supply outside 1.08 to 1.32 V, temperature outside -20 to 85 C,
 ``signoff run --release``, and any measurement of silicon.

@@ -95,7 +95,7 @@ The extracted switch figures count Magic's metal5 plate capacitance under each r
 
 From the same run: the drawn series width is 240 um, read from the extracted netlist, against 256.9 um from the equivalent circuit and 263.2 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9488 dB and the equivalent circuit 0.947 dB, and the drawn width lies 0.0009 dB above the swept minimum. The transmit loss in the whole-front-end transient is 1.008 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.1 us at tt and 4.3 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 480 by 688 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1081 s on this 8-core machine, with records running beside it.
 
-The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core. Every row printed there is met.
+The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of 7246506 (2026-12-23). Every row printed there is met but the project's insertion_loss_floorplan at ff_hot, 1.1058 dB against 1.10 dB, which stands in signoff/pending. The specification's insertion_loss row holds there.
 
 ## Sweeps
 
