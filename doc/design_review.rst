@@ -208,7 +208,8 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        with drain and source on opposite sides, shunts beside their port-side MIMs, one ring for each device,
        resistors on vss's substrate away from the RF nodes, and a vss plate that holds sub against the tx swing.
      - project rows insertion_loss_floorplan (at most 1.10 dB, 1.0823 dB at ss_bcs) and isolation_floorplan (at
-       least 29 dB, 29.17 dB at ss_bcs) at every corner
+       least 29 dB, 29.17 dB at ss_bcs) at every corner; ``make crossings`` gives 1.1058 dB at ff_hot, listed in
+       ``signoff/pending``
    * - R27
      - high
      - The equivalent circuit and the width sweep ran the schematic switch cell, which loses 0.85 dB, while the
