@@ -32,12 +32,13 @@ xmth3 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth4 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth5 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmth6 dtx gth stx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
+* 75 um mims, where series reactance no longer dominates; 70 um lost 0.03 dB more in transmit
 * a mim's bottom plate (second pin) carries its substrate path; the port mim's is on the inner
 * node, where the shunt holds the substrate pickup of the off arm away from its port
-xcta ant ats sub cap_rfcmim w=70u l=70u
-xctp tx ptx sub cap_rfcmim w=70u l=70u
-xctd ptx dtx sub cap_rfcmim w=70u l=70u
-xcts stx vss sub cap_rfcmim w=70u l=70u
+xcta ant ats sub cap_rfcmim w=75u l=75u
+xctp tx ptx sub cap_rfcmim w=75u l=75u
+xctd ptx dtx sub cap_rfcmim w=75u l=75u
+xcts stx vss sub cap_rfcmim w=75u l=75u
 
 * the bias and gate resistors lie under the digital marker, on vss's substrate
 * gate float, 20 kohm against about 330 ohm of gate reactance; the on gate sits at the supply
@@ -81,10 +82,10 @@ xmrh3 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmrh4 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmrh5 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
 xmrh6 drx grh srx sub sg13_lv_nmos w={shunt_width/6} l=0.13u
-xcra ant ars sub cap_rfcmim w=70u l=70u
-xcrp rxsw prx sub cap_rfcmim w=70u l=70u
-xcrd prx drx sub cap_rfcmim w=70u l=70u
-xcrs srx vss sub cap_rfcmim w=70u l=70u
+xcra ant ars sub cap_rfcmim w=75u l=75u
+xcrp rxsw prx sub cap_rfcmim w=75u l=75u
+xcrd prx drx sub cap_rfcmim w=75u l=75u
+xcrs srx vss sub cap_rfcmim w=75u l=75u
 
 xrgrs rx_on grs vss rhigh w=0.5u l=7.5u b=0
 xrgrh tx_on grh vss rhigh w=0.5u l=7.5u b=0

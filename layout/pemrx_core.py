@@ -17,7 +17,7 @@ SOURCE_BUS = 2.6
 DRAIN_BUS = 1.2
 
 SHUNT_WIDTH = 60
-MIM_SIDE = 70
+MIM_SIDE = 75
 # the rfcmim's own guard ring reaches this far beyond its plate
 MIM_MARGIN = 5.63
 EDGE = 2.0
