@@ -22,7 +22,7 @@ Design
      - Design
    * - switch (trsw)
      - Series devices of 240 um in 20 fingers and shunt devices of 60 um in 6 fingers, at l = 0.13 um. The RF
-       path is coupled through 70 um rfcmim capacitors, eight in all, so that gates and channels are biased
+       path is coupled through 75 um rfcmim capacitors, eight in all, so that gates and channels are biased
        apart, as the specification puts them: gates float through 20 kohm from the driver rails, and each
        series channel is fed through 200 kohm from the other arm's rail, so that the off series channel sits at
        the supply with its gate at ground and the on series gate at the supply with its channel at 0 V. The

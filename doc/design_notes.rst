@@ -263,7 +263,14 @@ Isolation through the substrate
    switch``, extracted core). Tying sub to vss in a trial on the extracted netlist gave 8.6 dB more isolation
    and 0.30 dB more loss, so most of the leak is the tx swing carried to the rx port side by sub. A metal1
    plate on vss over the substrate beside each port column, about 330 fF from sub to vss, gives 29.17 dB at
-   ss_bcs for 0.037 dB more loss there.
+   ss_bcs for 0.037 dB more loss there (70 um MIMs, before the entry below).
+
+MIM size at the ff_hot crossing
+   With 70 um MIMs, ``make crossings`` gave 1.1058 dB of transmit loss at ff_hot (ff transistors, bcs
+   passives, 1.08 V, 85 C) against the floorplan's 1.10 dB, while every signoff corner was met (worst 1.0823 dB
+   at ss_bcs, ``.ci/run`` on 7246506). The switch MIMs grew to 75 um, the largest the plan allows: in the
+   trial before the change (``signoff sim``, extracted core) ff_hot gave 1.074 dB, ss_bcs 1.0495 dB and
+   29.51 dB of isolation, and the device voltage at 5 dBm and ff_cold fell from 1.6867 to 1.6813 V.
 
 A MIM under DIGITALID
    The rx port and return MIMs were drawn under DIGITALID to take their substrate path off sub. Magic still

@@ -20,7 +20,10 @@ Run and figure
    gate to body of the on tx series device and 1.640 V from drain to body of the off rx series device, with
    0.989 dB and 30.13 dB at tt and 1.082 dB and 29.17 dB at ss_bcs.
 
+   The switch MIMs then grew from 70 to 75 um for the loss at the ff_hot crossing, which gave 1.6813 V at
+   ff_cold in the same bench (commit 7c4c8b9).
+
 Verdict
-   Unmet at ff_cold by 0.054 V without the plate and 0.087 V with it. The isolation row (at least 29 dB) needs
+   Unmet at ff_cold by 0.054 V without the plate and 0.087 V with it, 0.081 V with the 75 um MIMs. The isolation row (at least 29 dB) needs
    the plate, since the tx swing reaches the rx port through sub: tying sub to vss in the extracted netlist
    gives 8.6 dB more isolation and 0.30 dB more loss. The design keeps the plate.
