@@ -26,8 +26,9 @@ op
 let normal = v(xdut.x5.nres)
 alterparam ramped = 1
 reset
-* 100 ns steps: with 200 ns the no_startup fault's copy stopped at ss_bcs on a time step too small
-tran 100n 137.1u
+* 50 ns steps: with 200 ns, and with 100 ns once the switch mims grew to 75 um, the no_startup fault's copy
+* stopped at ss_bcs on a time step too small
+tran 50n 137.1u
 meas tran ramp find v(xdut.x5.nres) at=130u
 meas tran held find v(xdut.x5.nres) at=135u
 meas tran zero find v(xdut.x5.nres) at=137.1u

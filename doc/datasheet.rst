@@ -243,8 +243,8 @@ Receive over the band
 .. image:: plots/rx_band.png
 
 Gain and noise figure of the extracted core at the code that the trim procedure picks at each corner, from
-``make band`` (``doc/records/band.csv``, run of 2026-12-23). From 2.41 to 2.48 GHz the gain lies between 11.83
-and 12.18 dB at every corner, and the return loss stays at or below -7 dB from 2.04 GHz to the end of the sweep
+``make band`` (``doc/records/band.csv``, run of 2026-12-23). From 2.41 to 2.48 GHz the gain lies between 11.94
+and 12.15 dB at every corner, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep
 at 2.9 GHz at every corner.
 
 Transmit over the band
@@ -263,14 +263,14 @@ Compression and device voltages
 
 Insertion gain from tx to ant and the largest of VGS, VGD, VGB, VDS, VDB and VSB over the four switch devices,
 against the power available at tx, from ``make p1db-full`` (``doc/records/p1db_full.csv``, run of 2026-12-23
-at five corners, extracted core, one short transient a power). The switch compresses by 1 dB at 19.50 dBm
-(ss_bcs) to 21.06 dBm (ff_cold). The CI row compression takes five powers (0, 5, 15, 20 and 25 dBm) and
-interpolates between them. The substrate follows 0.325 (ff_cold) to 0.340 (ss_hot) of the swing at the on
+at five corners, extracted core, one short transient a power). The switch compresses by 1 dB at 19.76 dBm
+(ss_bcs) to 21.16 dBm (ff_cold). The CI row compression takes five powers (0, 5, 15, 20 and 25 dBm) and
+interpolates between them. The substrate follows 0.333 (ff_cold) to 0.347 (ss_hot) of the swing at the on
 series device's antenna-side node at 5 dBm, which the p1db bench prints at every power as
 substrate_follow. Above about 10 dBm the device voltages reach 2 to 5 V, far outside the kit's rated range,
 so the curves there show only the trend.
 
-Receive IIP3 at tt, from two tones of -30 dBm at 2.440 and 2.450 GHz at mid code, is 3.96 dBm
+Receive IIP3 at tt, from two tones of -30 dBm at 2.440 and 2.450 GHz at mid code, is 4.09 dBm
 (``make iip3-record``, ``doc/records/iip3.txt``, run of 2026-12-23, extracted core).
 
 Trim procedure
@@ -379,40 +379,40 @@ gain_error_db, the largest difference over the codes and the three channels. The
      - partition
      - gain error (dB)
    * - tt
-     - 0.981
-     - 16.90
+     - 0.956
+     - 16.85
      - 0.001
-     - 1.718
+     - 1.727
      - 0.263
-     - 0.0985
+     - 0.0945
    * - ss_hot
-     - 1.023
-     - 15.24
-     - 0.0005
-     - 1.937
-     - 0.374
-     - 0.0860
+     - 1.005
+     - 15.21
+     - 0
+     - 1.948
+     - 0.375
+     - 0.0882
    * - ss_cold
-     - 0.968
-     - 15.45
+     - 0.950
+     - 15.42
      - 0.0005
-     - 1.638
-     - 0.268
-     - 0.0886
+     - 1.646
+     - 0.269
+     - 0.0859
    * - ff_cold
-     - 0.998
-     - 18.06
+     - 0.964
+     - 18.00
      - 0.0015
-     - 1.579
-     - 0.202
-     - 0.1120
+     - 1.587
+     - 0.203
+     - 0.1069
    * - ss_bcs
-     - 1.074
-     - 16.42
+     - 1.040
+     - 16.36
      - 0.001
-     - 1.636
-     - 0.242
-     - 0.0907
+     - 1.643
+     - 0.243
+     - 0.0915
 
 Parameters at 2.441 GHz and the gain error over all three channels, from ``make model-record`` on
 2026-12-23 (``doc/records/model_params.csv``, model against the extracted core). The noise figure of the model
@@ -473,36 +473,36 @@ interpolated linearly between its 1 dB steps:
      - Substrate follow at 5 dBm
      - 1 dB compression (dBm)
    * - tt
-     - 5.77
-     - 1.565
-     - 0.331
-     - 20.56
+     - 5.90
+     - 1.560
+     - 0.339
+     - 20.72
    * - ss_hot
-     - 8.10
-     - 1.442
-     - 0.340
-     - 19.66
+     - 8.22
+     - 1.437
+     - 0.347
+     - 19.90
    * - ss_cold
-     - 8.04
-     - 1.445
-     - 0.335
-     - 20.16
+     - 8.16
+     - 1.440
+     - 0.342
+     - 20.27
    * - ff_cold
-     - 2.67
-     - 1.687
-     - 0.325
-     - 21.06
+     - 2.80
+     - 1.681
+     - 0.333
+     - 21.16
    * - ss_bcs
-     - 8.10
-     - 1.442
-     - 0.334
-     - 19.50
+     - 8.22
+     - 1.437
+     - 0.341
+     - 19.76
 
 The row switch_device_voltage, which holds the four devices to 1.6 V at 5 dBm, is missed at ff_cold and stands
 in ``signoff/pending`` as out of reach inside the specified bias, after the three attempts kept in
 ``doc/records/attempts`` (1.6227 V on the first floorplan, 1.654 and 1.6867 V on the rf floorplan without and
-with its vss plate, and 1.6065 V with 300 fF from each antenna-side node to sub, which misses the floorplan's
-loss and isolation rows). Supply above 1.32 V was not simulated.
+with its vss plate, 1.6813 V once its MIMs grew to 75 um, and 1.6065 V with 300 fF from each antenna-side node
+to sub, which misses the floorplan's loss and isolation rows). Supply above 1.32 V was not simulated.
 
 Logic
 -----
@@ -518,7 +518,7 @@ Layout
 
 .. image:: pemrx_core.png
 
-The core is 480 by 688 um (``make layout``, ``make layout-png``). ``signoff run signoff/pemrx_core.toml``
+The core is 500 by 696 um (``make layout``, ``make layout-png``). ``signoff run signoff/pemrx_core.toml``
 holds its DRC (zero errors in the kit's deck), LVS (match) and the row core_insertion_loss on the core alone.
 The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series
 device lies between its antenna and port MIMs with drain and source brought out on opposite sides, each shunt
@@ -531,8 +531,8 @@ DIGITALID marker, so that extraction keeps their bodies on vss apart from sub.
 Magic extracts the metal5 bottom plate of every rfcmim with its capacitance to the substrate, which the kit's
 rfcmim model already holds, so the extracted switch figures count it twice. signoff's extracted figure stays
 the figure of record. ``make mim-removal`` (one-off, tt, extracted core) estimates the double count by taking
-44.4 fF off each bottom plate, the kit's metal5 area and fringe capacitance for a 70 um MIM: without it the
-switch loses 0.116 dB less and isolates 1.88 dB more.
+50.2 fF off each bottom plate, the kit's metal5 area and fringe capacitance for a 75 um MIM: without it the
+switch loses 0.124 dB less and isolates 2.10 dB more.
 
 Runs
 ----

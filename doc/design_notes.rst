@@ -195,6 +195,10 @@ Start-up step at ss_bcs
    The transient now takes 100 ns steps in place of 200 ns; the fault is then caught at every corner by the
    zero-current start, and the design itself gives a current ratio of 1 at every corner (``signoff sim
    signoff/pemrx.toml startup``, extracted core, both on a copy of the project).
+   With the switch MIMs grown to 75 um, the fault's copy stopped again at ss_bcs, at 82.7 us on the trim node
+   sel2, and ``.ci/run`` on 805912e failed its faults check. The transient now takes 50 ns steps; the fault is
+   caught at every corner and the design gives 1 at every corner (``signoff sim signoff/pemrx.toml startup``
+   at five corners, extracted core, on the patched copy and on the project).
 
 Start-up hold at a crossing
    ``make crossings`` found the startup deck stalled at 130.03 us at ss_bcs (ss transistors, bcs passives,
@@ -253,7 +257,8 @@ Specified bias and the device voltage
    series device vdd + (g - f) V_A from gate to body, where V_A is the antenna-side swing, g near 1 the share
    that the floating gate follows and f the share that sub follows. At 1.32 V and V_A near 0.5 V at 5 dBm, 1.6 V
    needs f of about 0.45 or more. Three attempts (``doc/records/attempts``) gave 1.6227 V on the first
-   floorplan, 1.654 and 1.6867 V on the rf floorplan without and with its vss plate, and 1.6405 and 1.6065 V
+   floorplan, 1.654 and 1.6867 V on the rf floorplan without and with its vss plate (1.6813 V once the MIMs
+   grew to 75 um), and 1.6405 and 1.6065 V
    with 150 and 300 fF from each antenna-side node to sub, which misses the loss and isolation rows of the
    floorplan. f that meets 1.6 V costs more loss than the floorplan wins, and the isolation row needs sub held
    still, so the row stands as out of reach and the switch is rated by its transmit power.
@@ -288,8 +293,9 @@ Threads of ngspice
 
 Magic's plate capacitance
    ``make mim-removal`` (tt, extracted core) takes the kit's metal5-to-substrate area and fringe capacitance of
-   each rfcmim's bottom plate, 44.4 fF for a 70 um MIM, off that plate's extracted capacitor to sub. On the rf
-   floorplan the switch then loses 0.116 dB less (0.873 against 0.989 dB) and isolates 1.88 dB more (32.01
-   against 30.13 dB) at tt (run of 2026-12-23 on commit 7246506). It is an estimate of the double count, as the
-   top plate's feed and the plate's shielding of the routing are left as extracted. signoff's figure, with the
-   double count, stays the figure of record.
+   each rfcmim's bottom plate, 50.2 fF for a 75 um MIM, off that plate's extracted capacitor to sub. On the rf
+   floorplan the switch then loses 0.124 dB less (0.841 against 0.965 dB) and isolates 2.10 dB more (32.59
+   against 30.49 dB) at tt (run of 2026-12-23 on the design of 7c4c8b9). With 70 um MIMs the same run gave
+   0.116 dB and 1.88 dB. It is an estimate of the double count, as the top plate's feed and the plate's
+   shielding of the routing are left as extracted. signoff's figure, with the double count, stays the figure of
+   record.

@@ -198,8 +198,8 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        already holds: the extracted switch figures count it twice.
      - None in the layout, since routing cannot win it back. signoff's extracted figure stays the figure of
        record, and the README and the datasheet state the double count with its size.
-     - ``make mim-removal`` (one-off, tt): the extracted core without the plate capacitance loses 0.116 dB less
-       and isolates 1.88 dB more; arithmetic in ``tests/unit/mim.test``
+     - ``make mim-removal`` (one-off, tt): the extracted core without the plate capacitance loses 0.124 dB less
+       and isolates 2.10 dB more; arithmetic in ``tests/unit/mim.test``
    * - R26
      - medium
      - RF nodes routed hundreds of um put 42 fF across each series device and 8 to 37 fF from each RF node to sub:
