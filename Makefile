@@ -40,7 +40,7 @@ trim-cases:
 	$(TCLSH) trim/make_cases.tcl
 
 # the mismatch sigma comes from the named run's values
-YIELD_RUN ?= ci-7246506
+YIELD_RUN ?= ci-7ec8770
 trim-yield:
 	$(TCLSH) trim/yield.tcl $(YIELD_RUN) doc/records/runs/$(YIELD_RUN)/pemrx/values.csv
 

@@ -6,7 +6,7 @@ R14. R15 to R23 come from a review of the first cut's schematic run at all four 
 review of the first drawn core after its release run. Each finding below is fixed in the plan, and in the circuit or bench where that part is built, and is
 covered by the test or run named. The runs are ``signoff run signoff/pemrx.toml`` in CI and ``make unit``, and
 the figures given for R15 to R22 come from ``.ci/run`` on commit 5cb40a7 (extracted core) unless the row says
-otherwise; those of R3, R5 and R23 name their own runs, and those of R24 to R30 come from ``.ci/run`` on 7246506
+otherwise; those of R3, R5 and R23 name their own runs, and those of R24 to R30 come from ``.ci/run`` on 7ec8770
 (extracted core) unless the row says otherwise. A
 finding whose part is not built, or whose run does not pass yet, is listed in ``signoff/pending``. The figures in the
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, those of R15 to R23 come from
@@ -189,8 +189,8 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        substrate follow f is printed by the p1db bench at every power. The device voltage at 5 dBm is out of
        reach inside the specified bias with the floorplan's loss and isolation rows (three attempts in
        ``doc/records/attempts``), and the switch is rated by transmit power instead: 2 dBm at tx.
-     - switch_device_voltage at every corner, pending as out of reach (1.6867 V at ff_cold); project row
-       rated_power_device_voltage at 2 dBm at every corner (1.5786 V at ff_cold); ``make p1db-full`` at five
+     - switch_device_voltage at every corner, pending as out of reach (1.6813 V at ff_cold); project row
+       rated_power_device_voltage at 2 dBm at every corner (1.5749 V at ff_cold); ``make p1db-full`` at five
        corners for the rated power; ``tests/unit/p1db.test`` for the follow and the rating
    * - R25
      - medium
@@ -206,10 +206,10 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        1.36 dB of loss and 25.5 dB of isolation at the worst corner.
      - The switch is redrawn as an rf floorplan: ports on the core's edge, each series device between its MIMs
        with drain and source on opposite sides, shunts beside their port-side MIMs, one ring for each device,
-       resistors on vss's substrate away from the RF nodes, and a vss plate that holds sub against the tx swing.
-     - project rows insertion_loss_floorplan (at most 1.10 dB, 1.0823 dB at ss_bcs) and isolation_floorplan (at
-       least 29 dB, 29.17 dB at ss_bcs) at every corner; ``make crossings`` gives 1.1058 dB at ff_hot, listed in
-       ``signoff/pending``
+       resistors on vss's substrate away from the RF nodes, a vss plate that holds sub against the tx swing, and
+       75 um MIMs.
+     - project rows insertion_loss_floorplan (at most 1.10 dB, 1.0495 dB at ss_bcs) and isolation_floorplan (at
+       least 29 dB, 29.51 dB at ss_bcs) at every corner; ``make crossings`` gives 1.074 dB at ff_hot
    * - R27
      - high
      - The equivalent circuit and the width sweep ran the schematic switch cell, which loses 0.85 dB, while the
