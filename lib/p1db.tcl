@@ -150,24 +150,20 @@ proc p1db::deck_param {text name} {
 proc p1db::rated_power {file corners limit} {
     set limit [rf::number $limit limit]
     if {![llength $corners]} { error "no corners" }
-    set lines {}
+    set header {}
     foreach line [split [rf::read_text $file] \n] {
         set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} { lappend lines $line }
+        if {$line ne "" && ![string match #* $line]} { set header [split $line ,]; break }
     }
-    set header [split [lindex $lines 0] ,]
     foreach name {corner input_dbm largest_v} {
         set column($name) [lsearch -exact $header $name]
         if {$column($name) < 0} { error "$file has no column $name" }
     }
+    if {$column(corner) != 0} { error "$file does not begin its rows with the corner" }
 
     set largest [dict create]
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} { error "$file has a garbled row: $line" }
+    foreach fields [rf::read_table $file $header 1] {
         set corner [lindex $fields $column(corner)]
-        if {![regexp {^\w+$} $corner]} { error "$file has a garbled row: $line" }
-        foreach field [lreplace $fields $column(corner) $column(corner)] { rf::number $field "field in $file" }
         set power [expr {double([lindex $fields $column(input_dbm)])}]
         if {[dict exists $largest $corner $power]} { error "$file holds $corner at $power dBm twice" }
         dict set largest $corner $power [lindex $fields $column(largest_v)]
