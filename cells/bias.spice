@@ -1,4 +1,4 @@
-.subckt bias vg vdd vss
+.subckt bias vg tx_on rx_on vdd vss
 * pmos mirror 1:1:1, l 1 um for matching, wide for a low vsg so xn2 keeps its vds at 1.08 V
 xp1 ngate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
 xp2 pgate pgate vdd vdd sg13_lv_pmos w=32u l=1u ng=8
@@ -37,4 +37,11 @@ xmr vmir vmir vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xcd vmir vss cap_cmim w=30u l=30u
 * gate feed, 8 kohm against 90 ohm of cgs
 xrg vmir vg vss rppd w=1u l=30u b=0
+
+* power-down in transmit: loop and mirror off, kick held low so the start-up device sinks nothing,
+* replica and lna gate held at vss through the gate feed
+xoffn ngate tx_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoffp pgate rx_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xoffk kick tx_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoffg vmir tx_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bias

@@ -1,12 +1,12 @@
 .include coil.spice
 
-.subckt pemrx ant tx out txen trim4 trim3 trim2 trim1 trim0 vdd vss
-xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub pemrx_core
-xboard rxsw lna_g lna_s lna_d out vdd vss sub pemrx_board
+.subckt pemrx ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss
+xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
+xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board
 .ends pemrx
 
 * everything outside the drawn core, so that a bench can hold the core at its top level
-.subckt pemrx_board rxsw lna_g lna_s lna_d out vdd vss sub
+.subckt pemrx_board rxsw lna_g lna_s lna_d out drv pa vdd vss sub
 * lg 9 nH tunes the extracted input device, whose gate carries less charge than the
 * pre-layout model's estimate
 xlg rxsw lna_g coil l=9n
@@ -22,6 +22,13 @@ xrout out vss vss rppd w=1u l=7.7u b=0
 * node couples lna_d back to lna_s, and costs 0.1 dB in the band
 xcsn out snub cap_cmim w=8u l=8u
 xrsn snub vss vss rppd w=2u l=0.8u b=0
+
+* transmit match, series coil first, then the 3 f0 trap as the shunt arm (capacitive at f0), then the
+* series coil that takes up the tx port's reactance
+xlpa1 drv pam coil l=3n
+xlpat pam pat coil l=0.634n
+xcpat pat vss cap_cmim w=22.3u l=22.3u
+xlpa2 pam pa coil l=5.3n
 
 * body network of the switch, from the drawn contact rings around its four devices (ring_length and
 * ring_height in layout/pemrx_core.py, each summed over the rings) on a 20 ohm cm substrate, through
