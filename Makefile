@@ -9,7 +9,7 @@ BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
 TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases trim-yield crossings iip3 iip3-record p1db-full \
+.PHONY: sim unit check layout layout-png trim-curve trim-cases txpower-curve txpower-cases trim-yield crossings iip3 iip3-record p1db-full \
 	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model mim-removal
 
 sim: layout
@@ -38,6 +38,12 @@ trim-curve:
 
 trim-cases:
 	$(TCLSH) trim/make_cases.tcl
+
+txpower-curve: layout
+	$(TCLSH) trim/make_txpower.tcl curve
+
+txpower-cases: layout
+	$(TCLSH) trim/make_txpower.tcl cases
 
 # the mismatch sigma comes from the named run's values
 YIELD_RUN ?= ci-7ec8770

@@ -6,7 +6,13 @@ vvss vss 0 0
 vvdd vdd 0 {vdd}
 
 * code 0
-x0 ant0 tx0 out0 txen0 trim4_0 trim3_0 trim2_0 trim1_0 trim0_0 vdd vss pemrx
+x0 ant0 tx0 out0 pa0 txen0 trim4_0 trim3_0 trim2_0 trim1_0 trim0_0 txp2_0 txp1_0 txp0_0 lo0 vdd vss pemrx
+* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
+rlo0 vss lo0 200
+rtxp2_0 vss txp2_0 1k
+rtxp1_0 vss txp1_0 1k
+rtxp0_0 vss txp0_0 1k
+rpa0 pa0 vss 50
 rtxen0 vss txen0 1k
 rtrim4_0 vss trim4_0 1k
 rtrim3_0 vss trim3_0 1k
@@ -20,7 +26,13 @@ vout0 outemf0 0 dc 0 ac 0
 rout0 outemf0 out0 50
 
 * code 15
-x15 ant15 tx15 out15 txen15 trim4_15 trim3_15 trim2_15 trim1_15 trim0_15 vdd vss pemrx
+x15 ant15 tx15 out15 pa15 txen15 trim4_15 trim3_15 trim2_15 trim1_15 trim0_15 txp2_15 txp1_15 txp0_15 lo15 vdd vss pemrx
+* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
+rlo15 vss lo15 200
+rtxp2_15 vss txp2_15 1k
+rtxp1_15 vss txp1_15 1k
+rtxp0_15 vss txp0_15 1k
+rpa15 pa15 vss 50
 rtxen15 vss txen15 1k
 rtrim4_15 vss trim4_15 1k
 rtrim3_15 vdd trim3_15 1k
@@ -34,7 +46,13 @@ vout15 outemf15 0 dc 0 ac 0
 rout15 outemf15 out15 50
 
 * code 31
-x31 ant31 tx31 out31 txen31 trim4_31 trim3_31 trim2_31 trim1_31 trim0_31 vdd vss pemrx
+x31 ant31 tx31 out31 pa31 txen31 trim4_31 trim3_31 trim2_31 trim1_31 trim0_31 txp2_31 txp1_31 txp0_31 lo31 vdd vss pemrx
+* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
+rlo31 vss lo31 200
+rtxp2_31 vss txp2_31 1k
+rtxp1_31 vss txp1_31 1k
+rtxp0_31 vss txp0_31 1k
+rpa31 pa31 vss 50
 rtxen31 vss txen31 1k
 rtrim4_31 vdd trim4_31 1k
 rtrim3_31 vdd trim3_31 1k

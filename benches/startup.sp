@@ -7,7 +7,7 @@ vvss vss 0 0
 .param ramped=0
 bsupply vcore 0 v = ramped > 0.5 ? {vdd} * min(1, time / 100u) : {vdd}
 
-xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vcore vss sub pemrx_core
+xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vss vss vss vss drv vcore vss sub pemrx_core
 rant ant vss 50
 rtx tx vss 50
 rrxsw rxsw vss 50

@@ -9,19 +9,24 @@ namespace eval trim {
 # gain-versus-code curve as a dict code -> gain_db
 proc trim::read_curve {path} {
     variable codes
+    return [trim::read_code_curve $path $codes "make trim-curve" gain_db "gain curve"]
+}
+
+# curve of codes 0 to codes - 1 under a first line naming its make target and a code,column header
+proc trim::read_code_curve {path codes target column what} {
     if {![file exists $path]} {
-        error "gain curve $path is missing"
+        error "$what $path is missing"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
     close $channel
 
     set first [lindex $lines 0]
-    if {![string match "#*make trim-curve*" $first]} {
-        error "gain curve $path does not say that make trim-curve generated it"
+    if {![string match "#*$target*" $first]} {
+        error "$what $path does not say that $target generated it"
     }
-    if {[string trim [lindex $lines 1]] ne "code,gain_db"} {
-        error "gain curve $path has no code,gain_db header"
+    if {[string trim [lindex $lines 1]] ne "code,$column"} {
+        error "$what $path has no code,$column header"
     }
 
     set curve [dict create]
@@ -30,26 +35,26 @@ proc trim::read_curve {path} {
         if {$line eq ""} continue
         set fields [split $line ,]
         if {[llength $fields] != 2} {
-            error "gain curve $path has a garbled row: $line"
+            error "$what $path has a garbled row: $line"
         }
-        lassign $fields code gain
+        lassign $fields code value
         set code [string trim $code]
-        set gain [string trim $gain]
-        if {![string is integer -strict $code] || [catch {rf::number $gain}]} {
-            error "gain curve $path has a garbled row: $line"
+        set value [string trim $value]
+        if {![string is integer -strict $code] || [catch {rf::number $value}]} {
+            error "$what $path has a garbled row: $line"
         }
         set code [scan $code %d]
         if {$code < 0 || $code >= $codes} {
-            error "gain curve $path has code $code outside 0 to [expr {$codes - 1}]"
+            error "$what $path has code $code outside 0 to [expr {$codes - 1}]"
         }
         if {[dict exists $curve $code]} {
-            error "gain curve $path repeats code $code"
+            error "$what $path repeats code $code"
         }
-        dict set curve $code [expr {double($gain)}]
+        dict set curve $code [expr {double($value)}]
     }
     for {set code 0} {$code < $codes} {incr code} {
         if {![dict exists $curve $code]} {
-            error "gain curve $path has no row for code $code"
+            error "$what $path has no row for code $code"
         }
     }
     return $curve
@@ -64,10 +69,16 @@ proc trim::pick {curve gain_mid {target ""}} {
         set target $trim::target
     }
     rf::number $gain_mid "gain at mid code"
+    return [trim::nearest $curve $codes $mid $gain_mid $target "gain curve"]
+}
+
+# the curve moved by the measurement at mid code; the code nearest the target, or an end code when the
+# target lies beyond the moved curve
+proc trim::nearest {curve codes mid measured target what} {
     if {[dict size $curve] != $codes} {
-        error "gain curve has [dict size $curve] codes, not $codes"
+        error "$what has [dict size $curve] codes, not $codes"
     }
-    set offset [expr {$gain_mid - [dict get $curve $mid]}]
+    set offset [expr {$measured - [dict get $curve $mid]}]
 
     set lowest Inf
     set highest -Inf
@@ -107,16 +118,21 @@ proc trim::accepted {predicted {target ""} {window ""}} {
 # the 32-code curve that the dac bench's post printed as gain_code_NN = value
 proc trim::curve_from_log {log} {
     variable codes
+    return [trim::code_values $log gain_code $codes "the dac bench" gain]
+}
+
+# values printed as NAME_NN = value for codes 0 to codes - 1
+proc trim::code_values {log name codes bench what} {
     set curve [dict create]
-    foreach {- code gain} [regexp -all -inline {gain_code_(\d+)\s*=\s*([^,\s]+)} $log] {
-        if {[catch {rf::number $gain}]} {
-            error "garbled gain for code $code: $gain"
+    foreach {- code value} [regexp -all -inline "${name}_(\\d+)\\s*=\\s*(\[^,\\s\]+)" $log] {
+        if {[catch {rf::number $value}]} {
+            error "garbled $what for code $code: $value"
         }
-        dict set curve [scan $code %d] $gain
+        dict set curve [scan $code %d] $value
     }
     for {set code 0} {$code < $codes} {incr code} {
         if {![dict exists $curve $code]} {
-            error "the dac bench printed no gain for code $code"
+            error "$bench printed no $what for code $code"
         }
     }
     return $curve
@@ -125,9 +141,13 @@ proc trim::curve_from_log {log} {
 # a curve as code,gain_db rows below the given header lines, replacing the file only once written
 proc trim::write_curve {path header curve} {
     variable codes
+    return [trim::write_code_curve $path $header $curve $codes gain_db]
+}
+
+proc trim::write_code_curve {path header curve codes column} {
     set channel [open $path.new w]
     foreach line $header { puts $channel $line }
-    puts $channel "code,gain_db"
+    puts $channel "code,$column"
     for {set code 0} {$code < $codes} {incr code} {
         puts $channel [format "%d,%.4f" $code [dict get $curve $code]]
     }

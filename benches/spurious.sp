@@ -1,0 +1,50 @@
+pemrx transmit with lo held still, and receive with lo running
+.include ../cells/pemrx.spice
+.include ../cells/pemrx_core.spice
+
+xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
+xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board
+vvss vss 0 0
+vvdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+
+* mode from .param transmit, mid gain code, every power segment on
+.param transmit=1
+vtxen txdrive 0 {vdd*transmit}
+rtxen txdrive txen 1k
+rtrim4 vss trim4 1k
+rtrim3 high trim3 1k
+rtrim2 high trim2 1k
+rtrim1 high trim1 1k
+rtrim0 high trim0 1k
+rtxp2 high txp2 1k
+rtxp1 high txp1 1k
+rtxp0 high txp0 1k
+
+* the synthesizer's cmos buffer, 25 ps edges through 200 ohm, running in receive alone
+.param frequency=2.441e9
+vlo lodrive 0 pulse(0 {vdd*(1-transmit)} 0 25p 25p {0.5/frequency-25p} {1/frequency})
+rlo lodrive lo 200
+
+vpa pa tx 0
+rant ant vss 50
+rout out vss 50
+
+.options method=gear reltol=1e-3
+.control
+set wr_singlescale
+save v(ant) i(vvdd)
+
+* transmit, lo still: 20 ns for any oscillation to grow, supply from the last 10 ns
+alterparam transmit = 1
+reset
+tran 10p 20n 0 10p
+wrdata quiet.txt v(ant) i(vvdd)
+
+* receive, lo running: the match settles in 4 ns, then whole periods
+alterparam transmit = 0
+reset
+tran 2p 9n 0 5p
+wrdata receive.txt v(ant)
+.endc
+.end
