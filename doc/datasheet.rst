@@ -52,9 +52,13 @@ Block diagram
                 |  +------------+---||----+---Lg---+  +----+----Ld---- vdd        |
                 |                                  |  |    |                       |
                 |  txen -> trsw_drive      bias ---+--lna  +---||--- out (50 ohm)  |
-                |                                     |  \                         |
-                |  trim4..trim0 -> trim_dac ----------+   Ls -- vss                |
-                +------------------------------------------------------------------+
+                |            | tx_on        ^ tx_on   |  \                         |
+                |            +--------------+         |   Ls -- vss                |
+                |  trim4..trim0 -> trim_dac ----------+                            |
+                |                                                                  |
+                |  lo, txp2..txp0 -> txdrv (segments, mims) --- drv                |
+                +------------------------------------------------|-----------------+
+                                                                 +-- match -- pa (joined to tx)
 
 Lg, Ls, Ld, the output MIM, the output pad's DC return and snubber, and R_body lie outside the core, in the
 subcircuit pemrx_board of ``cells/pemrx.spice``.
@@ -78,12 +82,22 @@ Ports
    * - out
      - output
      - LNA output into 50 ohm, DC blocked
+   * - pa
+     - output
+     - transmit driver's output after its match, 50 ohm, joined to tx in transmit
    * - txen
      - input
      - 1 selects transmit, 0 selects receive
    * - trim4 to trim0
      - input
      - gain code, binary, trim4 is the MSB, mid code 15
+   * - txp2 to txp0
+     - input
+     - transmit power code, binary, txp2 is the MSB, mid code 4, set at test
+   * - lo
+     - input
+     - the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit
+       only
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -91,8 +105,9 @@ Ports
      - ground
      -
 
-The core (``cells/pemrx_core.spice``) has the ports ant, tx, rxsw, lna_g, lna_s, lna_d, txen, trim4 to trim0,
-vdd, vss and sub, in that order, and the layout keeps that order.
+The ports of pemrx are in the order ant, tx, out, pa, txen, trim4 to trim0, txp2 to txp0, lo, vdd and vss. The
+core (``cells/pemrx_core.spice``) has the ports ant, tx, rxsw, lna_g, lna_s, lna_d, txen, trim4 to trim0, lo,
+txp2 to txp0, drv, vdd, vss and sub, in that order, and the layout keeps that order.
 
 Operating conditions
 --------------------

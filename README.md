@@ -11,14 +11,18 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
              |  +------------+---||----+---Lg---+  +----+----Ld---- vdd        |
              |                                  |  |    |                       |
              |  txen -> trsw_drive      bias ---+--lna  +---||--- out (50 ohm)  |
-             |                                     |  \                         |
-             |  trim4..trim0 -> trim_dac ----------+   Ls -- vss                |
-             +------------------------------------------------------------------+
+             |            | tx_on        ^ tx_on   |  \                         |
+             |            +--------------+         |   Ls -- vss                |
+             |  trim4..trim0 -> trim_dac ----------+                            |
+             |                                                                  |
+             |  lo, txp2..txp0 -> txdrv (segments, mims) --- drv                |
+             +------------------------------------------------|-----------------+
+                                                              +-- match -- pa (joined to tx)
 ```
 
 The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn rings around the four switch devices (inner sides summed to 69.92 by 38.14 um, 20 ohm cm, 925 ohm).
 
-The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places within 0.001 dB of its least loss. The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-7ec8770, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
 
 ## Layout
 
@@ -37,8 +41,11 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 | ant | inout | antenna, 50 ohm, DC blocked |
 | tx | input | transmitter output, 50 ohm, DC blocked |
 | out | output | LNA output into 50 ohm, DC blocked |
+| pa | output | transmit driver's output after its match, 50 ohm, joined to tx in transmit |
 | txen | input | 1 selects transmit, 0 selects receive |
 | trim4 to trim0 | input | gain code, binary, trim4 is the MSB, mid code 15 |
+| txp2 to txp0 | input | transmit power code, binary, txp2 is the MSB, mid code 4, set at test |
+| lo | input | the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit only |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
