@@ -2,7 +2,7 @@ pemrx_core switch in transmit, insertion loss at 2.441 GHz
 .include ../cells/coil.spice
 .include ../cells/pemrx_core.spice
 
-xdut ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub pemrx_core
+xdut ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 
@@ -14,6 +14,11 @@ rtrim3 vdd trim3 1k
 rtrim2 vdd trim2 1k
 rtrim1 vdd trim1 1k
 rtrim0 vdd trim0 1k
+rlo vss lo 200
+rtxp2 vss txp2 1k
+rtxp1 vss txp1 1k
+rtxp0 vss txp0 1k
+rdrv drv vss 50
 
 * lna coils and body network as in pemrx
 xlg rxsw lna_g coil l=9n

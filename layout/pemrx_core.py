@@ -83,6 +83,10 @@ BIAS_OTHERS = [
     ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "vss"),
     ("mst", "nmos", 1, 0.13, 1, "pgate", "kick", "vss"),
     ("mmr", "nmos", 5, 0.13, 1, "vmir", "vmir", "vss"),
+    ("moffn", "nmos", 1, 0.13, 1, "ngate", "tx_on", "vss"),
+    ("moffp", "pmos", 2, 0.13, 1, "pgate", "rx_on", "vdd"),
+    ("moffk", "nmos", 1, 0.13, 1, "kick", "tx_on", "vss"),
+    ("moffg", "nmos", 1, 0.13, 1, "vmir", "tx_on", "vss"),
 ]
 BIAS_RESISTORS = [
     ("r1", "rppd", 2, 14, "vss", "nres"),
@@ -90,8 +94,40 @@ BIAS_RESISTORS = [
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
+# transmit driver, w in um and fingers of each device as in its schematic, segments left to right
+# with the base segment nearest the drv port
+DRIVER_INPUT = {"pg1": (1, 1), "pg2": (1, 1), "ng1": (1, 1), "ng2": (1, 1), "px": (8, 2), "nx": (4, 1)}
+DRIVER_SEGMENTS = {
+    "code0": {"pa": (0.5, 1), "pb": (0.5, 1), "na": (0.5, 1), "nb": (0.5, 1), "pc": (1, 1),
+              "nc": (0.5, 1), "pd": (1.68, 1), "nd": (0.84, 1), "po": (6.72, 4), "no": (3.36, 2)},
+    "code1": {"pa": (0.5, 1), "pb": (0.5, 1), "na": (0.5, 1), "nb": (0.5, 1), "pc": (1, 1),
+              "nc": (0.5, 1), "pd": (3.36, 2), "nd": (1.68, 1), "po": (13.44, 7), "no": (6.72, 4)},
+    "code2": {"pa": (0.87, 1), "pb": (0.87, 1), "na": (0.87, 1), "nb": (0.87, 1), "pc": (1.74, 1),
+              "nc": (0.87, 1), "pd": (6.96, 4), "nd": (3.48, 2), "po": (27.84, 14), "no": (13.92, 7)},
+    "base": {"pa": (3, 2), "pb": (3, 2), "na": (3, 2), "nb": (3, 2), "pc": (6, 3),
+             "nc": (3, 2), "pd": (24, 12), "nd": (12, 6), "po": (96, 48), "no": (48, 24)},
+}
+DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
+# driver rows above the output stage, by segment and device
+DRIVER_ROWS = [
+    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"),
+     ("code0", "nc"), ("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"),
+     ("code1", "pc"), ("code1", "nc")],
+    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"),
+     ("code2", "nc"), ("input", "pg1"), ("input", "pg2"), ("input", "ng1"), ("input", "ng2"),
+     ("input", "px"), ("input", "nx")],
+    [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
+]
+DRIVER_MIMS = {"code0": 5.58, "code1": 7.89, "code2": 11.35, "base": 21.08}
+# drv return resistor, w and l
+DRIVER_RETURN = (0.5, 9.6)
+# drain ends of the output devices to the bar that joins them, and the bar's height
+DRAIN_GAP = 0.4
+BAR_HEIGHT = 3.0
+DRIVER_RIGHT = -6.0
+
 PORTS = {
-    "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub",
+    "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub",
     "trsw": "ant tx rxsw tx_on rx_on vss sub",
 }[CELL].split()
 
@@ -188,6 +224,7 @@ class Row:
         self.top = y
         self.left = None
         self.wells = []
+        self.widest_stub = None
 
     def stub(self, net, x, y, metal="metal2"):
         self.stubs.append((net, x, y, metal))
@@ -202,6 +239,7 @@ class Row:
     def mos(self, kind, width, length, fingers, drain, gate, source):
         finger = width / fingers
         wide = max(width_of(drain), width_of(source)) if fingers > 1 else 0.39
+        wide = min(wide, self.widest_stub or wide)
         gate_width = 0.39
         x = self.x + gate_width + 0.4 + wide + 0.4
         y = self.y
@@ -345,16 +383,20 @@ def finish(row):
             x, centre, wide, width_of(net))
 
 
+def row_mos(row, kind, width, length, fingers, drain, gate, source):
+    row.mos(kind, width, length, fingers, drain, gate, source)
+    if kind == "pmos":
+        row.tap("ntap1", "vdd")
+        x1, y1, x2, y2 = row.wells.pop()
+        x1 = row.wells.pop()[0]
+        row.wells.append((x1, y1, x2, max(y2, row.y + 2.31)))
+
+
 def mos_row(row, devices, tap_every=6):
     for k, (name, kind, width, length, fingers, drain, gate, source) in enumerate(devices):
         if k % tap_every == 0:
             row.tap("ptap1", "vss" if row.digital else "sub")
-        row.mos(kind, width, length, fingers, drain, gate, source)
-        if kind == "pmos":
-            row.tap("ntap1", "vdd")
-            x1, y1, x2, y2 = row.wells.pop()
-            x1 = row.wells.pop()[0]
-            row.wells.append((x1, y1, x2, max(y2, row.y + 2.31)))
+        row_mos(row, kind, width, length, fingers, drain, gate, source)
     row.tap("ptap1", "vss" if row.digital else "sub")
     finish(row)
 
@@ -584,6 +626,183 @@ def draw_switch(series_width):
             "ring_height": 2 * sum(r[1] for r in arm["rings"])}
 
 
+def driver_devices():
+    topology = {
+        ("input", "pg1"): ("pmos", "lo_nand", "lo", "vdd"),
+        ("input", "pg2"): ("pmos", "lo_nand", "tx_on", "vdd"),
+        ("input", "ng1"): ("nmos", "lo_nand", "lo", "lo_stack"),
+        ("input", "ng2"): ("nmos", "lo_stack", "tx_on", "vss"),
+        ("input", "px"): ("pmos", "lo_gated", "lo_nand", "vdd"),
+        ("input", "nx"): ("nmos", "lo_gated", "lo_nand", "vss"),
+    }
+    for segment, enable in DRIVER_ENABLES.items():
+        nand, stack, drive, gate = ("%s_%s" % (segment, net) for net in ("nand", "stack", "drive", "gate"))
+        topology.update({
+            (segment, "pa"): ("pmos", nand, "lo_gated", "vdd"),
+            (segment, "pb"): ("pmos", nand, enable, "vdd"),
+            (segment, "na"): ("nmos", nand, "lo_gated", stack),
+            (segment, "nb"): ("nmos", stack, enable, "vss"),
+            (segment, "pc"): ("pmos", drive, nand, "vdd"),
+            (segment, "nc"): ("nmos", drive, nand, "vss"),
+            (segment, "pd"): ("pmos", gate, drive, "vdd"),
+            (segment, "nd"): ("nmos", gate, drive, "vss"),
+            (segment, "po"): ("pmos", "drv", gate, "vdd"),
+            (segment, "no"): ("nmos", "drv", gate, "vss"),
+        })
+    sizes = {("input", name): size for name, size in DRIVER_INPUT.items()}
+    for segment, table in DRIVER_SEGMENTS.items():
+        sizes.update({(segment, name): size for name, size in table.items()})
+    return {key: (kind, sizes[key][0], 0.13, sizes[key][1], drain, gate, source)
+            for key, (kind, drain, gate, source) in topology.items()}
+
+
+def output_device(kind, width, fingers, x, edge, sign, gate_x):
+    # the drain side faces the output bar at edge; sign 1 puts the device below the bar, -1 above it
+    def at(u):
+        return edge - sign * u
+
+    def ubox(name, x1, u1, x2, u2):
+        box(name, x1, at(u1), x2, at(u2))
+
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    cell = layout.create_cell(kind, "SG13_dev", {"model": model, "w": "%gu" % width, "l": "0.13u",
+                                                "ng": fingers})
+    strips = pcell_shapes(cell, "metal1")
+    polys = pcell_shapes(cell, "gatpoly")
+    finger = strips[0].top
+    canvas.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, sign < 0, x, at(finger))))
+
+    # gate bar on the far side, contacted on every finger
+    for p in polys:
+        ubox("gatpoly", x + p.left, finger + 0.17, x + p.right, finger + 0.28)
+    ubox("gatpoly", x + min(polys[0].left, polys[0].center().x - 0.15), finger + 0.28,
+         x + max(polys[-1].right, polys[-1].center().x + 0.15), finger + 0.58)
+    for p in polys:
+        centre = x + p.center().x
+        ubox("cont", centre - 0.08, finger + 0.35, centre + 0.08, finger + 0.51)
+    ubox("metal1", gate_x - 0.145, finger + 0.30, x + polys[-1].center().x + 0.13, finger + 0.56)
+    via("metal1", "metal2", gate_x, at(finger + 0.43))
+
+    # sources through a plate up to the supply rail, drains out across the gap into the bar
+    low, high = sorted((at(0), at(finger)))
+    drains = []
+    for k, strip in enumerate(strips):
+        centre = x + strip.center().x
+        if k % 2 == 0:
+            ubox("metal1", centre - 0.145, 0, centre + 0.145, finger)
+            cuts("via1", "metal1", "metal2", centre - 0.145, low, centre + 0.145, high,
+                 0.19, 0.41, 0.05, 0.05)
+            source_right = centre + 0.145
+        else:
+            ubox("metal1", centre - 0.145, -DRAIN_GAP - BAR_HEIGHT, centre + 0.145, finger)
+            drains.append(centre)
+    source_left = x + strips[0].center().x - 0.145
+    box("metal2", source_left, low, source_right, high)
+    via("metal2", "metal3", (source_left + source_right) / 2, (low + high) / 2,
+        source_right - source_left, finger - 0.1)
+    return {"right": x + strips[-1].right, "drains": (min(drains) - 0.145, max(drains) + 0.145),
+            "gate_y": at(finger + 0.43), "finger": finger}
+
+
+def body_tap(kind, x, edge, sign):
+    y = edge - 1.6 if sign > 0 else edge
+    place(kind, x, y, {"w": "1u", "l": "1.6u"})
+    via("metal1", "metal3", x + 0.5, y + 0.8, 0.5, 1.0)
+    return x + 1.0
+
+
+def draw_driver():
+    global canvas
+    outer = canvas
+    canvas = layout.create_cell("txdrv")
+    devices = driver_devices()
+    strap_top = 3.0
+    mim_top = strap_top + 1.2 + max(DRIVER_MIMS.values())
+    edge_n = mim_top + 3.6
+    edge_p = edge_n + 2 * DRAIN_GAP + BAR_HEIGHT
+    bar = (edge_n + DRAIN_GAP, edge_p - DRAIN_GAP)
+
+    # final inverters over the output stage, with a gap for each segment's gate line
+    gates = Row("driver gates", edge_p + 6.0, True)
+    gates.widest_stub = 1.0
+    gates.gap(2.6)
+    gates.tap("ptap1", "vss")
+    columns = {}
+    for segment in DRIVER_SEGMENTS:
+        columns[segment] = gates.x + 0.3
+        gates.gap(3.0 if segment == "base" else 0.9)
+        for name in ("pd", "nd"):
+            row_mos(gates, *devices[segment, name])
+        if segment in ("code1", "base"):
+            gates.tap("ptap1", "vss")
+
+    # output stage, nmos below the segment outputs and pmos mirrored above them, a column each
+    body_tap("ptap1", 0.5, edge_n, 1)
+    segments = list(DRIVER_SEGMENTS)
+    bars = []
+    fingers = []
+    for k, segment in enumerate(segments):
+        gate_x = columns[segment]
+        body_tap("ptap1", gate_x + 0.5, edge_n, 1)
+        body_tap("ntap1", gate_x + 0.5, edge_p, -1)
+        nmos = output_device(*devices[segment, "no"][:2], devices[segment, "no"][3], gate_x + 2.5,
+                             edge_n, 1, gate_x)
+        pmos = output_device(*devices[segment, "po"][:2], devices[segment, "po"][3], gate_x + 2.5,
+                             edge_p, -1, gate_x)
+        if k + 1 < len(segments):
+            assert max(nmos["right"], pmos["right"]) + 0.8 < columns[segments[k + 1]], segment
+        gates.stub("%s_gate" % segment, gate_x, nmos["gate_y"])
+        left = min(nmos["drains"][0], pmos["drains"][0])
+        right = max(nmos["drains"][1], pmos["drains"][1])
+        box("metal1", left, bar[0], right, bar[1])
+        via("metal1", "metal3", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
+        via("metal3", "metal5", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
+        bars.append((left, right))
+        fingers.append(pmos["finger"])
+    vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
+    vdd_end = body_tap("ntap1", pmos["right"] + 0.6, edge_p, -1)
+    gates.stub("vdd", columns["base"] + 1.0, edge_p + 0.8, metal="metal2:1")
+    box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
+    box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
+    box("nwell", columns[segments[0]] + 0.26, edge_p - 0.31, vdd_end + 0.24, edge_p + max(fingers) + 0.7)
+
+    # segment mims under their columns, bottom plates up to the outputs on metal5, top plates down
+    # to the drv strap on the bottom edge
+    plate_right = 2.4
+    for segment, (left, right) in zip(segments, bars):
+        side = DRIVER_MIMS[segment]
+        x = max((left + right) / 2 - side / 2, plate_right + 1.2)
+        place("cmim", x, mim_top - side, {"w": "%gu" % side, "l": "%gu" % side})
+        box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
+        box("topmetal1", x + 0.27, 0, x + side - 0.27, mim_top - side + 1.0)
+        plate_right = x + side + 0.6
+    box("topmetal1", 0, 0, plate_right - 0.6, strap_top)
+
+    # drv return from the strap to the vss line at the left of the stage
+    cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
+    pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
+    via("metal1", "topmetal1", 1.0, 1.7 + pins[0].center().y)
+    for name in ("metal2", "metal3", "metal4"):
+        box(name, 0.75, 1.45 + pins[0].center().y, 1.25, 1.95 + pins[0].center().y)
+    via("metal1", "metal2", 1.0, 1.7 + pins[-1].center().y)
+    gates.stub("vss", 1.0, 1.7 + pins[-1].center().y, metal="metal2:2")
+    finish(gates)
+
+    # nand gates and the first two inverters, and the lo gate
+    driver_rows = [gates]
+    for line in DRIVER_ROWS:
+        row = Row("driver", driver_rows[-1].channel_top + 4.0, True)
+        row.widest_stub = 1.0
+        mos_row(row, [(name,) + devices[segment, name] for segment, name in line], tap_every=4)
+        driver_rows.append(row)
+
+    bounds = canvas.dbbox()
+    box("digital", bounds.left - 1.0, 0, bounds.right + 1.0, bounds.top + 1.0)
+    cell = canvas
+    canvas = outer
+    return cell, driver_rows, plate_right - 10.0
+
+
 switch = draw_switch(SERIES_WIDTH)
 ring_length, ring_height = switch["ring_length"], switch["ring_height"]
 if SERIES_WIDTH == 240:
@@ -656,6 +875,15 @@ if CELL == "pemrx_core":
         mos_row(new_row("cascodes", True), devices, tap_every=8)
 
     box("digital", -3.0, digital_bottom, max(r.x for r in rows) + 3.0, rows[-1].channel_top + 1.0)
+
+    # transmit driver in the corner left of the tx port, its drv port on the bottom edge
+    driver, driver_rows, port_x = draw_driver()
+    shift = DRIVER_RIGHT - driver.dbbox().right
+    top.insert(pya.DCellInstArray(driver.cell_index(), pya.DTrans(pya.DVector(shift, 0))))
+    for row in driver_rows:
+        row.stubs = [(net, x + shift, y, metal) for net, x, y, metal in row.stubs]
+        rows.append(row)
+    top.shapes(layer["topmetal1"]).insert(pya.DText("drv", port_x + shift, 1.0))
 
 # spines
 rows_of = {}
