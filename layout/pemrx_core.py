@@ -96,7 +96,7 @@ BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic, segments left to right
 # with the base segment nearest the drv port
-DRIVER_INPUT = {"pg1": (1, 1), "pg2": (1, 1), "ng1": (1, 1), "ng2": (1, 1), "px": (8, 2), "nx": (4, 1)}
+DRIVER_LO_GATE = {"pg1": (1, 1), "pg2": (1, 1), "ng1": (1, 1), "ng2": (1, 1), "px": (8, 2), "nx": (4, 1)}
 DRIVER_SEGMENTS = {
     "code0": {"pa": (0.5, 1), "pb": (0.5, 1), "na": (0.5, 1), "nb": (0.5, 1), "pc": (1, 1),
               "nc": (0.5, 1), "pd": (1.68, 1), "nd": (0.84, 1), "po": (6.72, 4), "no": (3.36, 2)},
@@ -114,8 +114,8 @@ DRIVER_ROWS = [
      ("code0", "nc"), ("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"),
      ("code1", "pc"), ("code1", "nc")],
     [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"),
-     ("code2", "nc"), ("input", "pg1"), ("input", "pg2"), ("input", "ng1"), ("input", "ng2"),
-     ("input", "px"), ("input", "nx")],
+     ("code2", "nc"), ("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"),
+     ("lo_gate", "ng2"), ("lo_gate", "px"), ("lo_gate", "nx")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
 DRIVER_MIMS = {"code0": 5.58, "code1": 7.89, "code2": 11.35, "base": 21.08}
@@ -628,15 +628,16 @@ def draw_switch(series_width):
 
 def driver_devices():
     topology = {
-        ("input", "pg1"): ("pmos", "lo_nand", "lo", "vdd"),
-        ("input", "pg2"): ("pmos", "lo_nand", "tx_on", "vdd"),
-        ("input", "ng1"): ("nmos", "lo_nand", "lo", "lo_stack"),
-        ("input", "ng2"): ("nmos", "lo_stack", "tx_on", "vss"),
-        ("input", "px"): ("pmos", "lo_gated", "lo_nand", "vdd"),
-        ("input", "nx"): ("nmos", "lo_gated", "lo_nand", "vss"),
+        ("lo_gate", "pg1"): ("pmos", "lo_nand", "lo", "vdd"),
+        ("lo_gate", "pg2"): ("pmos", "lo_nand", "tx_on", "vdd"),
+        ("lo_gate", "ng1"): ("nmos", "lo_nand", "lo", "lo_stack"),
+        ("lo_gate", "ng2"): ("nmos", "lo_stack", "tx_on", "vss"),
+        ("lo_gate", "px"): ("pmos", "lo_gated", "lo_nand", "vdd"),
+        ("lo_gate", "nx"): ("nmos", "lo_gated", "lo_nand", "vss"),
     }
     for segment, enable in DRIVER_ENABLES.items():
-        nand, stack, drive, gate = ("%s_%s" % (segment, net) for net in ("nand", "stack", "drive", "gate"))
+        nand, stack, drive, gate, out = ("%s_%s" % (segment, net)
+                                         for net in ("nand", "stack", "drive", "gate", "out"))
         topology.update({
             (segment, "pa"): ("pmos", nand, "lo_gated", "vdd"),
             (segment, "pb"): ("pmos", nand, enable, "vdd"),
@@ -646,10 +647,10 @@ def driver_devices():
             (segment, "nc"): ("nmos", drive, nand, "vss"),
             (segment, "pd"): ("pmos", gate, drive, "vdd"),
             (segment, "nd"): ("nmos", gate, drive, "vss"),
-            (segment, "po"): ("pmos", "drv", gate, "vdd"),
-            (segment, "no"): ("nmos", "drv", gate, "vss"),
+            (segment, "po"): ("pmos", out, gate, "vdd"),
+            (segment, "no"): ("nmos", out, gate, "vss"),
         })
-    sizes = {("input", name): size for name, size in DRIVER_INPUT.items()}
+    sizes = {("lo_gate", name): size for name, size in DRIVER_LO_GATE.items()}
     for segment, table in DRIVER_SEGMENTS.items():
         sizes.update({(segment, name): size for name, size in table.items()})
     return {key: (kind, sizes[key][0], 0.13, sizes[key][1], drain, gate, source)
@@ -740,15 +741,15 @@ def draw_driver():
     body_tap("ptap1", 0.5, edge_n, 1)
     segments = list(DRIVER_SEGMENTS)
     bars = []
-    fingers = []
+    heights = []
     for k, segment in enumerate(segments):
         gate_x = columns[segment]
         body_tap("ptap1", gate_x + 0.5, edge_n, 1)
         body_tap("ntap1", gate_x + 0.5, edge_p, -1)
-        nmos = output_device(*devices[segment, "no"][:2], devices[segment, "no"][3], gate_x + 2.5,
-                             edge_n, 1, gate_x)
-        pmos = output_device(*devices[segment, "po"][:2], devices[segment, "po"][3], gate_x + 2.5,
-                             edge_p, -1, gate_x)
+        kind, width, length, fingers = devices[segment, "no"][:4]
+        nmos = output_device(kind, width, fingers, gate_x + 2.5, edge_n, 1, gate_x)
+        kind, width, length, fingers = devices[segment, "po"][:4]
+        pmos = output_device(kind, width, fingers, gate_x + 2.5, edge_p, -1, gate_x)
         if k + 1 < len(segments):
             assert max(nmos["right"], pmos["right"]) + 0.8 < columns[segments[k + 1]], segment
         gates.stub("%s_gate" % segment, gate_x, nmos["gate_y"])
@@ -758,13 +759,15 @@ def draw_driver():
         via("metal1", "metal3", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
         via("metal3", "metal5", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
         bars.append((left, right))
-        fingers.append(pmos["finger"])
+        heights.append(pmos["finger"])
     vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
     vdd_end = body_tap("ntap1", pmos["right"] + 0.6, edge_p, -1)
     gates.stub("vdd", columns["base"] + 1.0, edge_p + 0.8, metal="metal2:1")
+    assert vdd_end - 0.5 > gates.x + 0.2
+    gates.stub("vdd", vdd_end - 0.5, edge_p + 0.8, metal="metal2:1")
     box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
     box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
-    box("nwell", columns[segments[0]] + 0.26, edge_p - 0.31, vdd_end + 0.24, edge_p + max(fingers) + 0.7)
+    box("nwell", columns[segments[0]] + 0.26, edge_p - 0.31, vdd_end + 0.24, edge_p + max(heights) + 0.7)
 
     # segment mims under their columns, bottom plates up to the outputs on metal5, top plates down
     # to the drv strap on the bottom edge
@@ -776,6 +779,7 @@ def draw_driver():
         box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
         box("topmetal1", x + 0.27, 0, x + side - 0.27, mim_top - side + 1.0)
         plate_right = x + side + 0.6
+        port_x = x + side / 2
     box("topmetal1", 0, 0, plate_right - 0.6, strap_top)
 
     # drv return from the strap to the vss line at the left of the stage
@@ -800,7 +804,7 @@ def draw_driver():
     box("digital", bounds.left - 1.0, 0, bounds.right + 1.0, bounds.top + 1.0)
     cell = canvas
     canvas = outer
-    return cell, driver_rows, plate_right - 10.0
+    return cell, driver_rows, port_x
 
 
 switch = draw_switch(SERIES_WIDTH)
