@@ -657,6 +657,12 @@ def driver_devices():
             for key, (kind, drain, gate, source) in topology.items()}
 
 
+def output_cell(kind, width, fingers):
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    return layout.create_cell(kind, "SG13_dev", {"model": model, "w": "%gu" % width, "l": "0.13u",
+                                                "ng": fingers})
+
+
 def output_device(kind, width, fingers, x, edge, sign, gate_x):
     # the drain side faces the output bar at edge; sign 1 puts the device below the bar, -1 above it
     def at(u):
@@ -665,9 +671,7 @@ def output_device(kind, width, fingers, x, edge, sign, gate_x):
     def ubox(name, x1, u1, x2, u2):
         box(name, x1, at(u1), x2, at(u2))
 
-    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
-    cell = layout.create_cell(kind, "SG13_dev", {"model": model, "w": "%gu" % width, "l": "0.13u",
-                                                "ng": fingers})
+    cell = output_cell(kind, width, fingers)
     strips = pcell_shapes(cell, "metal1")
     polys = pcell_shapes(cell, "gatpoly")
     finger = strips[0].top
@@ -723,7 +727,8 @@ def draw_driver():
     edge_p = edge_n + 2 * DRAIN_GAP + BAR_HEIGHT
     bar = (edge_n + DRAIN_GAP, edge_p - DRAIN_GAP)
 
-    # final inverters over the output stage, with a gap for each segment's gate line
+    # final inverters over the output stage, with a gap for each segment's gate line; a column is
+    # widened where its output devices or its mim need more than the row
     gates = Row("driver gates", edge_p + 6.0, True)
     gates.widest_stub = 1.0
     gates.gap(2.6)
@@ -736,6 +741,9 @@ def draw_driver():
             row_mos(gates, *devices[segment, name])
         if segment in ("code1", "base"):
             gates.tap("ptap1", "vss")
+        outputs = [output_cell(*devices[segment, name][:2], devices[segment, name][3]) for name in ("no", "po")]
+        right = max(pcell_shapes(cell, "metal1")[-1].right for cell in outputs)
+        gates.x = max(gates.x, columns[segment] + 2.5 + max(right, DRIVER_MIMS[segment] - 1.0) + 0.8)
 
     # output stage, nmos below the segment outputs and pmos mirrored above them, a column each
     body_tap("ptap1", 0.5, edge_n, 1)
@@ -776,6 +784,7 @@ def draw_driver():
         side = DRIVER_MIMS[segment]
         x = max((left + right) / 2 - side / 2, plate_right + 1.2)
         place("cmim", x, mim_top - side, {"w": "%gu" % side, "l": "%gu" % side})
+        assert min(right, x + side + 0.6) - max(left, x - 0.6) > 1.0, segment
         box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
         box("topmetal1", x + 0.27, 0, x + side - 0.27, mim_top - side + 1.0)
         plate_right = x + side + 0.6
@@ -785,6 +794,7 @@ def draw_driver():
     # drv return from the strap to the vss line at the left of the stage
     cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
     pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
+    assert 1.7 + pins[-1].top < edge_n - 2.6
     via("metal1", "topmetal1", 1.0, 1.7 + pins[0].center().y)
     for name in ("metal2", "metal3", "metal4"):
         box(name, 0.75, 1.45 + pins[0].center().y, 1.25, 1.95 + pins[0].center().y)
