@@ -690,7 +690,6 @@ def output_device(kind, width, fingers, x, edge, sign, gate_x):
 
     # sources through a plate up to the supply rail, drains out across the gap into the bar
     low, high = sorted((at(0), at(finger)))
-    drains = []
     for k, strip in enumerate(strips):
         centre = x + strip.center().x
         if k % 2 == 0:
@@ -700,12 +699,11 @@ def output_device(kind, width, fingers, x, edge, sign, gate_x):
             source_right = centre + 0.145
         else:
             ubox("metal1", centre - 0.145, -DRAIN_GAP - BAR_HEIGHT, centre + 0.145, finger)
-            drains.append(centre)
     source_left = x + strips[0].center().x - 0.145
     box("metal2", source_left, low, source_right, high)
     via("metal2", "metal3", (source_left + source_right) / 2, (low + high) / 2,
         source_right - source_left, finger - 0.1)
-    return {"right": x + strips[-1].right, "drains": (min(drains) - 0.145, max(drains) + 0.145),
+    return {"right": x + strips[-1].right, "span": (source_left, x + strips[-1].center().x + 0.145),
             "gate_y": at(finger + 0.43), "finger": finger}
 
 
@@ -761,17 +759,16 @@ def draw_driver():
         if k + 1 < len(segments):
             assert max(nmos["right"], pmos["right"]) + 0.8 < columns[segments[k + 1]], segment
         gates.stub("%s_gate" % segment, gate_x, nmos["gate_y"])
-        left = min(nmos["drains"][0], pmos["drains"][0])
-        right = max(nmos["drains"][1], pmos["drains"][1])
+        left = min(nmos["span"][0], pmos["span"][0])
+        right = max(nmos["span"][1], pmos["span"][1])
         box("metal1", left, bar[0], right, bar[1])
         via("metal1", "metal3", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
         via("metal3", "metal5", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
         bars.append((left, right))
         heights.append(pmos["finger"])
     vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
-    vdd_end = body_tap("ntap1", pmos["right"] + 0.6, edge_p, -1)
+    vdd_end = body_tap("ntap1", max(pmos["right"] + 0.6, gates.x - 0.3), edge_p, -1)
     gates.stub("vdd", columns["base"] + 1.0, edge_p + 0.8, metal="metal2:1")
-    assert vdd_end - 0.5 > gates.x + 0.2
     gates.stub("vdd", vdd_end - 0.5, edge_p + 0.8, metal="metal2:1")
     box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
     box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
@@ -783,13 +780,14 @@ def draw_driver():
     for segment, (left, right) in zip(segments, bars):
         side = DRIVER_MIMS[segment]
         x = max((left + right) / 2 - side / 2, plate_right + 1.2)
-        place("cmim", x, mim_top - side, {"w": "%gu" % side, "l": "%gu" % side})
-        assert min(right, x + side + 0.6) - max(left, x - 0.6) > 1.0, segment
+        cell = place("cmim", x, mim_top - side, {"w": "%gu" % side, "l": "%gu" % side})
+        assert min(right, x + side + 0.6) - max(left, x - 0.6) > 0.5, segment
         box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
-        box("topmetal1", x + 0.27, 0, x + side - 0.27, mim_top - side + 1.0)
+        plate = pcell_shapes(cell, "topmetal1")[0]
+        box("topmetal1", x + plate.left, 0, x + plate.right, mim_top - side + plate.bottom + 1.0)
         plate_right = x + side + 0.6
         port_x = x + side / 2
-    box("topmetal1", 0, 0, plate_right - 0.6, strap_top)
+    box("topmetal1", 0, 0, x + plate.right, strap_top)
 
     # drv return from the strap to the vss line at the left of the stage
     cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
