@@ -96,16 +96,17 @@ BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic, segments left to right
 # with the base segment nearest the drv port
-DRIVER_LO_GATE = {"pg1": (1, 1), "pg2": (1, 1), "ng1": (1, 1), "ng2": (1, 1), "px": (8, 2), "nx": (4, 1)}
+DRIVER_LO_GATE = {"pg1": (2.36, 2), "pg2": (2.36, 2), "ng1": (2.14, 2), "ng2": (2.14, 2), "px": (4.29, 3),
+                  "nx": (2.46, 2)}
 DRIVER_SEGMENTS = {
-    "code0": {"pa": (0.5, 1), "pb": (0.5, 1), "na": (0.5, 1), "nb": (0.5, 1), "pc": (1, 1),
-              "nc": (0.5, 1), "pd": (1.68, 1), "nd": (0.84, 1), "po": (6.72, 4), "no": (3.36, 2)},
-    "code1": {"pa": (0.5, 1), "pb": (0.5, 1), "na": (0.5, 1), "nb": (0.5, 1), "pc": (1, 1),
-              "nc": (0.5, 1), "pd": (3.36, 2), "nd": (1.68, 1), "po": (13.44, 7), "no": (6.72, 4)},
-    "code2": {"pa": (0.87, 1), "pb": (0.87, 1), "na": (0.87, 1), "nb": (0.87, 1), "pc": (1.74, 1),
-              "nc": (0.87, 1), "pd": (6.96, 4), "nd": (3.48, 2), "po": (27.84, 14), "no": (13.92, 7)},
-    "base": {"pa": (3, 2), "pb": (3, 2), "na": (3, 2), "nb": (3, 2), "pc": (6, 3),
-             "nc": (3, 2), "pd": (24, 12), "nd": (12, 6), "po": (96, 48), "no": (48, 24)},
+    "code0": {"pa": (0.49, 1), "pb": (0.49, 1), "na": (0.53, 1), "nb": (0.53, 1), "pc": (1.19, 1),
+              "nc": (0.86, 1), "pd": (2.22, 2), "nd": (2.9, 2), "po": (6.35, 5), "no": (9, 10)},
+    "code1": {"pa": (0.92, 1), "pb": (0.92, 1), "na": (0.92, 1), "nb": (0.92, 1), "pc": (2.26, 2),
+              "nc": (1.42, 1), "pd": (4.38, 3), "nd": (4.83, 3), "po": (11.43, 9), "no": (16.2, 18)},
+    "code2": {"pa": (1.92, 1), "pb": (1.92, 1), "na": (1.76, 1), "nb": (1.76, 1), "pc": (4.56, 3),
+              "nc": (2.82, 2), "pd": (9.2, 5), "nd": (9.2, 5), "po": (22.86, 18), "no": (32.4, 36)},
+    "base": {"pa": (3.66, 2), "pb": (3.66, 2), "na": (3.3, 2), "nb": (3.3, 2), "pc": (9.05, 5),
+             "nc": (4.83, 3), "pd": (21.96, 12), "nd": (12.67, 7), "po": (60.96, 48), "no": (43.2, 48)},
 }
 DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
 # driver rows above the output stage, by segment and device
@@ -118,7 +119,7 @@ DRIVER_ROWS = [
      ("lo_gate", "ng2"), ("lo_gate", "px"), ("lo_gate", "nx")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
-DRIVER_MIMS = {"code0": 5.58, "code1": 7.89, "code2": 11.35, "base": 21.08}
+DRIVER_MIMS = {"code0": 5.15, "code1": 7.35, "code2": 10.6, "base": 18.92}
 # drv return resistor, w and l
 DRIVER_RETURN = (0.5, 9.6)
 # drain ends of the output devices to the bar that joins them, and the bar's height
@@ -707,10 +708,10 @@ def output_device(kind, width, fingers, x, edge, sign, gate_x):
             "gate_y": at(finger + 0.43), "finger": finger}
 
 
-def body_tap(kind, x, edge, sign):
-    y = edge - 1.6 if sign > 0 else edge
-    place(kind, x, y, {"w": "1u", "l": "1.6u"})
-    via("metal1", "metal3", x + 0.5, y + 0.8, 0.5, 1.0)
+def body_tap(kind, x, edge, sign, length=1.6):
+    y = edge - length if sign > 0 else edge
+    place(kind, x, y, {"w": "1u", "l": "%gu" % length})
+    via("metal1", "metal3", x + 0.5, y + length / 2, 0.8, length - 0.6)
     return x + 1.0
 
 
@@ -748,14 +749,17 @@ def draw_driver():
     segments = list(DRIVER_SEGMENTS)
     bars = []
     heights = []
+    taps = {}
     for k, segment in enumerate(segments):
         gate_x = columns[segment]
-        body_tap("ptap1", gate_x + 0.5, edge_n, 1)
-        body_tap("ntap1", gate_x + 0.5, edge_p, -1)
+        # the gate strap passes over the column's taps, so a tap is no taller than its device
         kind, width, length, fingers = devices[segment, "no"][:4]
         nmos = output_device(kind, width, fingers, gate_x + 2.5, edge_n, 1, gate_x)
+        body_tap("ptap1", gate_x + 0.5, edge_n, 1, min(1.6, nmos["finger"] + 0.1))
         kind, width, length, fingers = devices[segment, "po"][:4]
         pmos = output_device(kind, width, fingers, gate_x + 2.5, edge_p, -1, gate_x)
+        taps[segment] = min(1.6, pmos["finger"] + 0.1)
+        body_tap("ntap1", gate_x + 0.5, edge_p, -1, taps[segment])
         if k + 1 < len(segments):
             assert max(nmos["right"], pmos["right"]) + 0.8 < columns[segments[k + 1]], segment
         gates.stub("%s_gate" % segment, gate_x, nmos["gate_y"])
@@ -768,7 +772,7 @@ def draw_driver():
         heights.append(pmos["finger"])
     vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
     vdd_end = body_tap("ntap1", max(pmos["right"] + 0.6, gates.x - 0.3), edge_p, -1)
-    gates.stub("vdd", columns["base"] + 1.0, edge_p + 0.8, metal="metal2:1")
+    gates.stub("vdd", columns["base"] + 1.0, edge_p + taps["base"] / 2, metal="metal2:1")
     gates.stub("vdd", vdd_end - 0.5, edge_p + 0.8, metal="metal2:1")
     box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
     box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
