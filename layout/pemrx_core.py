@@ -83,6 +83,10 @@ BIAS_OTHERS = [
     ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "vss"),
     ("mst", "nmos", 1, 0.13, 1, "pgate", "kick", "vss"),
     ("mmr", "nmos", 5, 0.13, 1, "vmir", "vmir", "vss"),
+    ("moffn", "nmos", 1, 0.13, 1, "ngate", "tx_on", "vss"),
+    ("moffp", "pmos", 2, 0.13, 1, "pgate", "rx_on", "vdd"),
+    ("moffk", "nmos", 1, 0.13, 1, "kick", "tx_on", "vss"),
+    ("moffg", "nmos", 1, 0.13, 1, "vmir", "tx_on", "vss"),
 ]
 BIAS_RESISTORS = [
     ("r1", "rppd", 2, 14, "vss", "nres"),
@@ -90,8 +94,41 @@ BIAS_RESISTORS = [
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
+# transmit driver, w in um and fingers of each device as in its schematic, segments left to right
+# with the base segment nearest the drv port
+DRIVER_LO_GATE = {"pg1": (2.36, 2), "pg2": (2.36, 2), "ng1": (2.14, 2), "ng2": (2.14, 2), "px": (4.29, 3),
+                  "nx": (2.46, 2)}
+DRIVER_SEGMENTS = {
+    "code0": {"pa": (0.49, 1), "pb": (0.49, 1), "na": (0.53, 1), "nb": (0.53, 1), "pc": (1.19, 1),
+              "nc": (0.86, 1), "pd": (2.22, 2), "nd": (2.9, 2), "po": (6.35, 5), "no": (9, 10)},
+    "code1": {"pa": (0.92, 1), "pb": (0.92, 1), "na": (0.92, 1), "nb": (0.92, 1), "pc": (2.26, 2),
+              "nc": (1.42, 1), "pd": (4.38, 3), "nd": (4.83, 3), "po": (11.43, 9), "no": (16.2, 18)},
+    "code2": {"pa": (1.92, 1), "pb": (1.92, 1), "na": (1.76, 1), "nb": (1.76, 1), "pc": (4.56, 3),
+              "nc": (2.82, 2), "pd": (9.2, 5), "nd": (9.2, 5), "po": (22.86, 18), "no": (32.4, 36)},
+    "base": {"pa": (3.66, 2), "pb": (3.66, 2), "na": (3.3, 2), "nb": (3.3, 2), "pc": (9.05, 5),
+             "nc": (4.83, 3), "pd": (21.96, 12), "nd": (12.67, 7), "po": (60.96, 48), "no": (43.2, 48)},
+}
+DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
+# driver rows above the output stage, by segment and device
+DRIVER_ROWS = [
+    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"),
+     ("code0", "nc"), ("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"),
+     ("code1", "pc"), ("code1", "nc")],
+    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"),
+     ("code2", "nc"), ("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"),
+     ("lo_gate", "ng2"), ("lo_gate", "px"), ("lo_gate", "nx")],
+    [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
+]
+DRIVER_MIMS = {"code0": 5.15, "code1": 7.35, "code2": 10.6, "base": 18.92}
+# drv return resistor, w and l
+DRIVER_RETURN = (0.5, 9.6)
+# drain ends of the output devices to the bar that joins them, and the bar's height
+DRAIN_GAP = 0.4
+BAR_HEIGHT = 3.0
+DRIVER_RIGHT = -6.0
+
 PORTS = {
-    "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 vdd vss sub",
+    "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub",
     "trsw": "ant tx rxsw tx_on rx_on vss sub",
 }[CELL].split()
 
@@ -188,6 +225,7 @@ class Row:
         self.top = y
         self.left = None
         self.wells = []
+        self.widest_stub = None
 
     def stub(self, net, x, y, metal="metal2"):
         self.stubs.append((net, x, y, metal))
@@ -202,6 +240,7 @@ class Row:
     def mos(self, kind, width, length, fingers, drain, gate, source):
         finger = width / fingers
         wide = max(width_of(drain), width_of(source)) if fingers > 1 else 0.39
+        wide = min(wide, self.widest_stub or wide)
         gate_width = 0.39
         x = self.x + gate_width + 0.4 + wide + 0.4
         y = self.y
@@ -345,16 +384,20 @@ def finish(row):
             x, centre, wide, width_of(net))
 
 
+def row_mos(row, kind, width, length, fingers, drain, gate, source):
+    row.mos(kind, width, length, fingers, drain, gate, source)
+    if kind == "pmos":
+        row.tap("ntap1", "vdd")
+        x1, y1, x2, y2 = row.wells.pop()
+        x1 = row.wells.pop()[0]
+        row.wells.append((x1, y1, x2, max(y2, row.y + 2.31)))
+
+
 def mos_row(row, devices, tap_every=6):
     for k, (name, kind, width, length, fingers, drain, gate, source) in enumerate(devices):
         if k % tap_every == 0:
             row.tap("ptap1", "vss" if row.digital else "sub")
-        row.mos(kind, width, length, fingers, drain, gate, source)
-        if kind == "pmos":
-            row.tap("ntap1", "vdd")
-            x1, y1, x2, y2 = row.wells.pop()
-            x1 = row.wells.pop()[0]
-            row.wells.append((x1, y1, x2, max(y2, row.y + 2.31)))
+        row_mos(row, kind, width, length, fingers, drain, gate, source)
     row.tap("ptap1", "vss" if row.digital else "sub")
     finish(row)
 
@@ -584,6 +627,198 @@ def draw_switch(series_width):
             "ring_height": 2 * sum(r[1] for r in arm["rings"])}
 
 
+def driver_devices():
+    topology = {
+        ("lo_gate", "pg1"): ("pmos", "lo_nand", "lo", "vdd"),
+        ("lo_gate", "pg2"): ("pmos", "lo_nand", "tx_on", "vdd"),
+        ("lo_gate", "ng1"): ("nmos", "lo_nand", "lo", "lo_stack"),
+        ("lo_gate", "ng2"): ("nmos", "lo_stack", "tx_on", "vss"),
+        ("lo_gate", "px"): ("pmos", "lo_gated", "lo_nand", "vdd"),
+        ("lo_gate", "nx"): ("nmos", "lo_gated", "lo_nand", "vss"),
+    }
+    for segment, enable in DRIVER_ENABLES.items():
+        nand, stack, drive, gate, out = ("%s_%s" % (segment, net)
+                                         for net in ("nand", "stack", "drive", "gate", "out"))
+        topology.update({
+            (segment, "pa"): ("pmos", nand, "lo_gated", "vdd"),
+            (segment, "pb"): ("pmos", nand, enable, "vdd"),
+            (segment, "na"): ("nmos", nand, "lo_gated", stack),
+            (segment, "nb"): ("nmos", stack, enable, "vss"),
+            (segment, "pc"): ("pmos", drive, nand, "vdd"),
+            (segment, "nc"): ("nmos", drive, nand, "vss"),
+            (segment, "pd"): ("pmos", gate, drive, "vdd"),
+            (segment, "nd"): ("nmos", gate, drive, "vss"),
+            (segment, "po"): ("pmos", out, gate, "vdd"),
+            (segment, "no"): ("nmos", out, gate, "vss"),
+        })
+    sizes = {("lo_gate", name): size for name, size in DRIVER_LO_GATE.items()}
+    for segment, table in DRIVER_SEGMENTS.items():
+        sizes.update({(segment, name): size for name, size in table.items()})
+    return {key: (kind, sizes[key][0], 0.13, sizes[key][1], drain, gate, source)
+            for key, (kind, drain, gate, source) in topology.items()}
+
+
+def output_cell(kind, width, fingers):
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    return layout.create_cell(kind, "SG13_dev", {"model": model, "w": "%gu" % width, "l": "0.13u",
+                                                "ng": fingers})
+
+
+def output_device(kind, width, fingers, x, edge, sign, gate_x):
+    # the drain side faces the output bar at edge; sign 1 puts the device below the bar, -1 above it
+    def at(u):
+        return edge - sign * u
+
+    def ubox(name, x1, u1, x2, u2):
+        box(name, x1, at(u1), x2, at(u2))
+
+    cell = output_cell(kind, width, fingers)
+    strips = pcell_shapes(cell, "metal1")
+    polys = pcell_shapes(cell, "gatpoly")
+    finger = strips[0].top
+    canvas.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, 0, sign < 0, x, at(finger))))
+
+    # gate bar on the far side, contacted on every finger
+    for p in polys:
+        ubox("gatpoly", x + p.left, finger + 0.17, x + p.right, finger + 0.28)
+    ubox("gatpoly", x + min(polys[0].left, polys[0].center().x - 0.15), finger + 0.28,
+         x + max(polys[-1].right, polys[-1].center().x + 0.15), finger + 0.58)
+    for p in polys:
+        centre = x + p.center().x
+        ubox("cont", centre - 0.08, finger + 0.35, centre + 0.08, finger + 0.51)
+    ubox("metal1", gate_x - 0.145, finger + 0.30, x + polys[-1].center().x + 0.13, finger + 0.56)
+    via("metal1", "metal2", gate_x, at(finger + 0.43))
+
+    # sources through a plate up to the supply rail, drains out across the gap into the bar
+    low, high = sorted((at(0), at(finger)))
+    for k, strip in enumerate(strips):
+        centre = x + strip.center().x
+        if k % 2 == 0:
+            ubox("metal1", centre - 0.145, 0, centre + 0.145, finger)
+            cuts("via1", "metal1", "metal2", centre - 0.145, low, centre + 0.145, high,
+                 0.19, 0.41, 0.05, 0.05)
+            source_right = centre + 0.145
+        else:
+            ubox("metal1", centre - 0.145, -DRAIN_GAP - BAR_HEIGHT, centre + 0.145, finger)
+    source_left = x + strips[0].center().x - 0.145
+    box("metal2", source_left, low, source_right, high)
+    via("metal2", "metal3", (source_left + source_right) / 2, (low + high) / 2,
+        source_right - source_left, finger - 0.1)
+    return {"right": x + strips[-1].right, "span": (source_left, x + strips[-1].center().x + 0.145),
+            "gate_y": at(finger + 0.43), "finger": finger}
+
+
+def body_tap(kind, x, edge, sign, length=1.6):
+    y = edge - length if sign > 0 else edge
+    place(kind, x, y, {"w": "1u", "l": "%gu" % length})
+    via("metal1", "metal3", x + 0.5, y + length / 2, 0.8, length - 0.6)
+    return x + 1.0
+
+
+def draw_driver():
+    global canvas
+    outer = canvas
+    canvas = layout.create_cell("txdrv")
+    devices = driver_devices()
+    strap_top = 3.0
+    mim_top = strap_top + 1.2 + max(DRIVER_MIMS.values())
+    edge_n = mim_top + 3.6
+    edge_p = edge_n + 2 * DRAIN_GAP + BAR_HEIGHT
+    bar = (edge_n + DRAIN_GAP, edge_p - DRAIN_GAP)
+
+    # final inverters over the output stage, with a gap for each segment's gate line; a column is
+    # widened where its output devices or its mim need more than the row
+    gates = Row("driver gates", edge_p + 6.0, True)
+    gates.widest_stub = 1.0
+    gates.gap(2.6)
+    gates.tap("ptap1", "vss")
+    columns = {}
+    for segment in DRIVER_SEGMENTS:
+        columns[segment] = gates.x + 0.3
+        gates.gap(3.0 if segment == "base" else 0.9)
+        for name in ("pd", "nd"):
+            row_mos(gates, *devices[segment, name])
+        if segment in ("code1", "base"):
+            gates.tap("ptap1", "vss")
+        outputs = [output_cell(*devices[segment, name][:2], devices[segment, name][3]) for name in ("no", "po")]
+        right = max(pcell_shapes(cell, "metal1")[-1].right for cell in outputs)
+        gates.x = max(gates.x, columns[segment] + 2.5 + max(right, DRIVER_MIMS[segment] - 1.0) + 0.8)
+
+    # output stage, nmos below the segment outputs and pmos mirrored above them, a column each
+    body_tap("ptap1", 0.5, edge_n, 1)
+    segments = list(DRIVER_SEGMENTS)
+    bars = []
+    heights = []
+    taps = {}
+    for k, segment in enumerate(segments):
+        gate_x = columns[segment]
+        # the gate strap passes over the column's taps, so a tap is no taller than its device
+        kind, width, length, fingers = devices[segment, "no"][:4]
+        nmos = output_device(kind, width, fingers, gate_x + 2.5, edge_n, 1, gate_x)
+        body_tap("ptap1", gate_x + 0.5, edge_n, 1, min(1.6, nmos["finger"] + 0.1))
+        kind, width, length, fingers = devices[segment, "po"][:4]
+        pmos = output_device(kind, width, fingers, gate_x + 2.5, edge_p, -1, gate_x)
+        taps[segment] = min(1.6, pmos["finger"] + 0.1)
+        body_tap("ntap1", gate_x + 0.5, edge_p, -1, taps[segment])
+        if k + 1 < len(segments):
+            assert max(nmos["right"], pmos["right"]) + 0.8 < columns[segments[k + 1]], segment
+        gates.stub("%s_gate" % segment, gate_x, nmos["gate_y"])
+        left = min(nmos["span"][0], pmos["span"][0])
+        right = max(nmos["span"][1], pmos["span"][1])
+        box("metal1", left, bar[0], right, bar[1])
+        via("metal1", "metal3", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
+        via("metal3", "metal5", (left + right) / 2, (bar[0] + bar[1]) / 2, right - left, BAR_HEIGHT)
+        bars.append((left, right))
+        heights.append(pmos["finger"])
+    vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
+    vdd_end = body_tap("ntap1", max(pmos["right"] + 0.6, gates.x - 0.3), edge_p, -1)
+    gates.stub("vdd", columns["base"] + 1.0, edge_p + taps["base"] / 2, metal="metal2:1")
+    gates.stub("vdd", vdd_end - 0.5, edge_p + 0.8, metal="metal2:1")
+    box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
+    box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
+    box("nwell", columns[segments[0]] + 0.26, edge_p - 0.31, vdd_end + 0.24, edge_p + max(heights) + 0.7)
+
+    # segment mims under their columns, bottom plates up to the outputs on metal5, top plates down
+    # to the drv strap on the bottom edge
+    plate_right = 2.4
+    for segment, (left, right) in zip(segments, bars):
+        side = DRIVER_MIMS[segment]
+        x = max((left + right) / 2 - side / 2, plate_right + 1.2)
+        cell = place("cmim", x, mim_top - side, {"w": "%gu" % side, "l": "%gu" % side})
+        assert min(right, x + side + 0.6) - max(left, x - 0.6) > 0.5, segment
+        box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
+        plate = pcell_shapes(cell, "topmetal1")[0]
+        box("topmetal1", x + plate.left, 0, x + plate.right, mim_top - side + plate.bottom + 1.0)
+        plate_right = x + side + 0.6
+        port_x = x + side / 2
+    box("topmetal1", 0, 0, x + plate.right, strap_top)
+
+    # drv return from the strap to the vss line at the left of the stage
+    cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
+    pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
+    assert 1.7 + pins[-1].top < edge_n - 2.6
+    via("metal1", "topmetal1", 1.0, 1.7 + pins[0].center().y)
+    for name in ("metal2", "metal3", "metal4"):
+        box(name, 0.75, 1.45 + pins[0].center().y, 1.25, 1.95 + pins[0].center().y)
+    via("metal1", "metal2", 1.0, 1.7 + pins[-1].center().y)
+    gates.stub("vss", 1.0, 1.7 + pins[-1].center().y, metal="metal2:2")
+    finish(gates)
+
+    # nand gates and the first two inverters, and the lo gate
+    driver_rows = [gates]
+    for line in DRIVER_ROWS:
+        row = Row("driver", driver_rows[-1].channel_top + 4.0, True)
+        row.widest_stub = 1.0
+        mos_row(row, [(name,) + devices[segment, name] for segment, name in line], tap_every=4)
+        driver_rows.append(row)
+
+    bounds = canvas.dbbox()
+    box("digital", bounds.left - 1.0, 0, bounds.right + 1.0, bounds.top + 1.0)
+    cell = canvas
+    canvas = outer
+    return cell, driver_rows, port_x
+
+
 switch = draw_switch(SERIES_WIDTH)
 ring_length, ring_height = switch["ring_length"], switch["ring_height"]
 if SERIES_WIDTH == 240:
@@ -656,6 +891,15 @@ if CELL == "pemrx_core":
         mos_row(new_row("cascodes", True), devices, tap_every=8)
 
     box("digital", -3.0, digital_bottom, max(r.x for r in rows) + 3.0, rows[-1].channel_top + 1.0)
+
+    # transmit driver in the corner left of the tx port, its drv port on the bottom edge
+    driver, driver_rows, port_x = draw_driver()
+    shift = DRIVER_RIGHT - driver.dbbox().right
+    top.insert(pya.DCellInstArray(driver.cell_index(), pya.DTrans(pya.DVector(shift, 0))))
+    for row in driver_rows:
+        row.stubs = [(net, x + shift, y, metal) for net, x, y, metal in row.stubs]
+        rows.append(row)
+    top.shapes(layer["topmetal1"]).insert(pya.DText("drv", port_x + shift, 1.0))
 
 # spines
 rows_of = {}
