@@ -27,23 +27,37 @@ rtx1 source1 tx1 50
 rant1 ant1 vss 50
 rout1 out1 vss 50
 
-* reltol 1e-3 and 5 ps steps, 2 ps at 25 dBm: with the input device in rfmode 1 (nqs charge) the run
-* stalls at its first step with 1e-4, at 10 ns at 85 C with 20 ps steps, and at 25 dBm and ss_cold with 5 ps
+* reltol 1e-3: with the input device in rfmode 1 (nqs charge) the run stalls at its first step with 1e-4
+* klu gives the default solver's figures for about 30% less cpu
 * one power a run: five cores side by side shared one time step and stalled at tt
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .control
 set wr_singlescale
 save v(source1) v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)
 
 * the five compression points, then the rated power
+* each run keeps 16 ns, as the gain from 15 dBm up still moves at 16 ns while the bias drifts under the tone
+* (0.07 dB a ns at 20 dBm and ss_bcs), so a shorter run moves the 1 dB point
 foreach power 0 5 15 20 25 $&rated_dbm
   alterparam power_dbm = $power
   reset
-  if $power > 24.5
-    tran 20p 16n 0 2p
-  else
-    tran 20p 16n 0 5p
+
+  * steps per power: the 0 dBm reference and 20 dBm carry the 1 dB point and keep 5 ps, as 10 ps moved the
+  * 20 dBm gain by 0.01 dB at tt, and the 1 dB point at ss_hot moves 5.5 times as far as that gain. 20 ps
+  * moves the 15 dBm gain by about 0.01 dB, and the device peaks at 2 and 5 dBm by under 1 mV as the post
+  * refines them between samples. 25 dBm takes 4 ps, as 10 ps stalls at ss_cold, and twice the default
+  * truncation tolerance, which saves a fifth of its time at ss_cold and ss_bcs and moves its gain 0.001 dB.
+  set step = 20p
+  set truncation = 7
+  if $power = 0 | $power = 20
+    set step = 5p
   end
+  if $power = 25
+    set step = 4p
+    set truncation = 14
+  end
+  option trtol = $truncation
+  tran 20p 16n 0 $step
   wrdata p1db_{$power}.txt v(source1) v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)
 end
 .endc

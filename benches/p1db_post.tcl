@@ -32,12 +32,12 @@ proc wave {rows column} {
     return $samples
 }
 
-# peaks over the whole run, tone onset included
+# peaks over the whole run, tone onset included, refined between samples as 2 and 5 dBm run at 20 ps steps
 proc terminals {rows columns} {
     lassign $columns d g s
     set samples {}
     foreach row $rows {
-        lappend samples [list [lindex $row $d] [lindex $row $g] [lindex $row $s] [lindex $row $::sub]]
+        lappend samples [list [lindex $row 0] [lindex $row $d] [lindex $row $g] [lindex $row $s] [lindex $row $::sub]]
     }
     return $samples
 }
@@ -66,7 +66,7 @@ foreach power [lsort -integer -unique [concat $powers $rated_power]] {
 
     if {$power == $stress_power} {
         foreach {name columns} $devices {
-            set peaks [p1db::terminal_peaks [terminals $rows $columns]]
+            set peaks [p1db::refined_terminal_peaks [terminals $rows $columns]]
             set peak(vds,$name) [dict get $peaks vds]
             set peak(vgd,$name) [expr {max([dict get $peaks vgd], [dict get $peaks vgs])}]
             set peak(vdb,$name) [expr {max([dict get $peaks vdb], [dict get $peaks vsb])}]
@@ -75,7 +75,9 @@ foreach power [lsort -integer -unique [concat $powers $rated_power]] {
     }
     if {$power == $rated_power} {
         set rated {}
-        foreach {name columns} $devices { lappend rated [p1db::stress [terminals $rows $columns]] }
+        foreach {name columns} $devices {
+            lappend rated [lindex [p1db::largest [p1db::refined_terminal_peaks [terminals $rows $columns]]] 1]
+        }
         set rated_voltage [rf::worst_max $rated]
     }
 }

@@ -88,6 +88,56 @@ proc p1db::terminal_peaks {rows} {
     return $peaks
 }
 
+# largest magnitude over samples {time value}, each local maximum raised to the vertex of the parabola through
+# it and its neighbours: a sine sampled 20 times a period then reads its crest within 0.03% of its amplitude,
+# where the largest sample can fall 1.2% short
+proc p1db::refined_peak {samples} {
+    if {![llength $samples]} { error "no samples" }
+    set times {}
+    set magnitudes {}
+    foreach sample $samples {
+        if {[llength $sample] != 2} { error "sample '$sample' is not {time value}" }
+        set t [rf::number [lindex $sample 0] time]
+        if {[llength $times] && $t <= [lindex $times end]} { error "time $t does not follow [lindex $times end]" }
+        lappend times $t
+        lappend magnitudes [expr {abs([rf::number [lindex $sample 1] voltage])}]
+    }
+
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    for {set i 1} {$i < [llength $magnitudes] - 1} {incr i} {
+        lassign [lrange $magnitudes $i-1 $i+1] before y after
+        if {$y < $before || $y < $after} continue
+        lassign [lrange $times $i-1 $i+1] t0 t1 t2
+        set rise [expr {($y - $before) / ($t1 - $t0)}]
+        set fall [expr {($after - $y) / ($t2 - $t1)}]
+        set curvature [expr {($fall - $rise) / ($t2 - $t0)}]
+        if {$curvature >= 0} continue
+        set slope [expr {$rise + $curvature * ($t1 - $t0)}]
+        set vertex [expr {$y - $slope * $slope / (4.0 * $curvature)}]
+        if {$vertex > $peak} { set peak $vertex }
+    }
+    return $peak
+}
+
+# refined_peak of each terminal pair over samples {time vd vg vs vb}, as a dict keyed vgs vgd vgb vds vdb vsb
+proc p1db::refined_terminal_peaks {rows} {
+    if {![llength $rows]} { error "no samples" }
+    set kinds {vgs vgd vgb vds vdb vsb}
+    foreach kind $kinds { set pairs($kind) {} }
+    foreach row $rows {
+        if {[llength $row] != 5} { error "sample '$row' is not {time vd vg vs vb}" }
+        foreach x [lrange $row 1 end] { rf::number $x voltage }
+        lassign $row t vd vg vs vb
+        foreach kind $kinds x [list [expr {$vg - $vs}] [expr {$vg - $vd}] [expr {$vg - $vb}] \
+                                    [expr {$vd - $vs}] [expr {$vd - $vb}] [expr {$vs - $vb}]] {
+            lappend pairs($kind) [list $t $x]
+        }
+    }
+    set peaks [dict create]
+    foreach kind $kinds { dict set peaks $kind [p1db::refined_peak $pairs($kind)] }
+    return $peaks
+}
+
 # lowest power at which values first rise above limit, interpolated linearly from the point below it;
 # empty when no point is above the limit
 proc p1db::first_above {powers values limit} {

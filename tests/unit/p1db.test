@@ -108,6 +108,84 @@ test terminal-peaks-short {a sample without its body voltage fails} -body {
 } -returnCodes error -match glob -result *not\ \{vd\ vg\ vs\ vb\}*
 test terminal-peaks-empty {no samples fail} -body { p1db::terminal_peaks {} } -returnCodes error -result {no samples}
 
+proc sine {amplitude offset steps periods phase} {
+    set samples {}
+    for {set i 0} {$i <= $steps * $periods} {incr i} {
+        set t [expr {$i * 1e-9 / $steps}]
+        lappend samples [list $t [expr {$offset + $amplitude * sin(2 * acos(-1) * 1e9 * $t + $phase)}]]
+    }
+    return $samples
+}
+
+test refined-peak-sine {a 0.36 V sine on 1.2 V, 20 samples a period, none at its crest, reads 1.56 V} -body {
+    set samples [sine 0.36 1.2 20 4 [expr {acos(-1) / 20}]]
+    list [expr {[p1db::peak [lmap sample $samples { lindex $sample 1 }]] < 1.556}] \
+         [near [p1db::refined_peak $samples] 1.56 1e-4]
+} -result {1 1}
+test refined-peak-uneven {a parabola sampled at uneven steps reads its vertex, 2 V at 0.3} -body {
+    set samples {}
+    foreach t {0 0.25 0.7 1.0} { lappend samples [list $t [expr {2 - ($t - 0.3) * ($t - 0.3)}]] }
+    near [p1db::refined_peak $samples] 2.0 1e-12
+} -result 1
+test refined-peak-sign {a negative crest counts by its magnitude} -body {
+    near [p1db::refined_peak [sine 0.5 -1.0 20 2 0.3]] 1.5 1e-4
+} -result 1
+test refined-peak-orders {the larger of two crests, whichever comes first} -body {
+    set first {{0 0} {1 0.8} {2 1.0} {3 0.8} {4 0} {5 0.4} {6 0.5} {7 0.4} {8 0}}
+    set second {{0 0} {1 0.4} {2 0.5} {3 0.4} {4 0} {5 0.8} {6 1.0} {7 0.8} {8 0}}
+    list [p1db::refined_peak $first] [p1db::refined_peak $second]
+} -result {1.0 1.0}
+test refined-peak-flat {a level wave reads its level} -body {
+    p1db::refined_peak {{0 1.2} {1 1.2} {2 1.2}}
+} -result 1.2
+test refined-peak-edge {a crest at the last sample reads that sample} -body {
+    p1db::refined_peak {{0 0.1} {1 0.5} {2 0.9}}
+} -result 0.9
+test refined-peak-time {samples out of time order fail} -body {
+    p1db::refined_peak {{0 0.1} {2 0.5} {1 0.9}}
+} -returnCodes error -match glob -result *does\ not\ follow*
+test refined-peak-garbled {a garbled voltage fails} -body {
+    p1db::refined_peak {{0 0.1} {1 x} {2 0.9}}
+} -returnCodes error -match glob -result *not\ a\ number*
+test refined-peak-short {a sample without its value fails} -body {
+    p1db::refined_peak {{0 0.1} {1}}
+} -returnCodes error -match glob -result *not\ \{time\ value\}*
+test refined-peak-empty {no samples fail} -body { p1db::refined_peak {} } -returnCodes error -result {no samples}
+
+test refined-terminal-peaks-known {off device at 1.32 V with a 0.5 V drain swing, 20 samples a period} -body {
+    set rows {}
+    foreach sample [sine 0.5 0 20 2 [expr {acos(-1) / 20}]] {
+        lassign $sample t swing
+        lappend rows [list $t [expr {1.32 + $swing}] [expr {0.25 * $swing}] 1.32 [expr {0.1 * $swing}]]
+    }
+    set peaks {}
+    dict for {kind x} [p1db::refined_terminal_peaks $rows] { lappend peaks $kind [format %.3f $x] }
+    set peaks
+} -result {vgs 1.445 vgd 1.695 vgb 0.075 vds 0.500 vdb 1.770 vsb 1.370}
+test refined-terminal-peaks-plain {on the samples of terminal-peaks-known, with times, the same peaks} -body {
+    set rows {}
+    foreach phase {0 1 2 3} {
+        set swing [expr {0.5 * sin($phase * acos(-1) / 2)}]
+        lappend rows [list [expr {1.32 + $swing}] [expr {0.25 * $swing}] 1.32 [expr {0.1 * $swing}]]
+    }
+    set timed {}
+    foreach row $rows t {0 1 2 3} { lappend timed [list $t {*}$row] }
+    set plain [p1db::terminal_peaks $rows]
+    set refined [p1db::refined_terminal_peaks $timed]
+    set same 1
+    dict for {kind x} $plain { if {![near $x [dict get $refined $kind] 1e-12]} { set same 0 } }
+    set same
+} -result 1
+test refined-terminal-peaks-garbled {a garbled voltage fails} -body {
+    p1db::refined_terminal_peaks {{0 1.0 0 x 0}}
+} -returnCodes error -match glob -result *not\ a\ number*
+test refined-terminal-peaks-short {a sample without its time fails} -body {
+    p1db::refined_terminal_peaks {{1.0 0 1.0 0}}
+} -returnCodes error -match glob -result *not\ \{time\ vd\ vg\ vs\ vb\}*
+test refined-terminal-peaks-empty {no samples fail} -body {
+    p1db::refined_terminal_peaks {}
+} -returnCodes error -result {no samples}
+
 test first-above-known {1.6 V is passed a third of the way from 2 to 3 dBm} -body {
     format %.4f [p1db::first_above {0 1 2 3} {1.2 1.4 1.5 1.8} 1.6]
 } -result 2.3333
