@@ -25,10 +25,10 @@ xrsn snub vss vss rppd w=2u l=0.8u b=0
 
 * transmit match, series coil first, then the 3 f0 trap as the shunt arm (capacitive at f0), then the
 * series coil that takes up the tx port's reactance
-xlpa1 drv pam coil l=6.82n
-xlpat pam pat coil l=1.07n
-xcpat pat vss cap_cmim w=17.1u l=17.1u
-xlpa2 pam pa coil l=3.27n
+xlpa1 drv pam coil l=7.18n
+xlpat pam pat coil l=0.99n
+xcpat pat vss cap_cmim w=17.8u l=17.8u
+xlpa2 pam pa coil l=3.47n
 
 * body network of the switch, from the drawn contact rings around its four devices (ring_length and
 * ring_height in layout/pemrx_core.py, each summed over the rings) on a 20 ohm cm substrate, through
