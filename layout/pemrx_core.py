@@ -94,8 +94,7 @@ BIAS_RESISTORS = [
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
-# transmit driver, w in um and fingers of each device as in its schematic, segments left to right
-# with the base segment nearest the drv port
+# transmit driver, w in um and fingers of each device as in its schematic
 DRIVER_LO_GATE = {"pg1": (2.36, 2), "pg2": (2.36, 2), "ng1": (2.14, 2), "ng2": (2.14, 2), "px": (4.29, 3),
                   "nx": (2.46, 2)}
 DRIVER_SEGMENTS = {
@@ -109,15 +108,16 @@ DRIVER_SEGMENTS = {
              "nc": (4.83, 3), "pd": (21.96, 12), "nd": (12.67, 7), "po": (60.96, 48), "no": (43.2, 48)},
 }
 DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
-# driver rows above the output stage, by segment and device
+# output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
+# then the rows above them, by segment and device
+DRIVER_TIERS = [["code0", "base"], ["code1", "code2"]]
 DRIVER_ROWS = [
-    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"),
-     ("code0", "nc"), ("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"),
-     ("code1", "pc"), ("code1", "nc")],
-    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"),
-     ("code2", "nc"), ("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"),
-     ("lo_gate", "ng2"), ("lo_gate", "px"), ("lo_gate", "nx")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
+    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
+    [("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"), ("code1", "pc"), ("code1", "nc")],
+    [("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"), ("lo_gate", "ng2"), ("lo_gate", "px"),
+     ("lo_gate", "nx")],
+    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"), ("code0", "nc")],
 ]
 DRIVER_MIMS = {"code0": 5.15, "code1": 7.35, "code2": 10.6, "base": 18.92}
 # drv return resistor, w and l
@@ -226,6 +226,7 @@ class Row:
         self.left = None
         self.wells = []
         self.widest_stub = None
+        self.joined = set()
 
     def stub(self, net, x, y, metal="metal2"):
         self.stubs.append((net, x, y, metal))
@@ -715,13 +716,8 @@ def body_tap(kind, x, edge, sign, length=1.6):
     return x + 1.0
 
 
-def draw_driver():
-    global canvas
-    outer = canvas
-    canvas = layout.create_cell("txdrv")
-    devices = driver_devices()
-    strap_top = 3.0
-    mim_top = strap_top + 1.2 + max(DRIVER_MIMS.values())
+def output_tier(segments, bottom, devices, vss_from, channel):
+    mim_top = bottom + max(DRIVER_MIMS[segment] for segment in segments)
     edge_n = mim_top + 3.6
     edge_p = edge_n + 2 * DRAIN_GAP + BAR_HEIGHT
     bar = (edge_n + DRAIN_GAP, edge_p - DRAIN_GAP)
@@ -730,23 +726,23 @@ def draw_driver():
     # widened where its output devices or its mim need more than the row
     gates = Row("driver gates", edge_p + 6.0, True)
     gates.widest_stub = 1.0
-    gates.gap(2.6)
+    gates.gap(channel)
     gates.tap("ptap1", "vss")
     columns = {}
-    for segment in DRIVER_SEGMENTS:
+    for segment in segments:
         columns[segment] = gates.x + 0.3
-        gates.gap(3.0 if segment == "base" else 0.9)
+        gates.gap(3.0 if segment == segments[-1] else 0.9)
         for name in ("pd", "nd"):
             row_mos(gates, *devices[segment, name])
-        if segment in ("code1", "base"):
-            gates.tap("ptap1", "vss")
+        gates.tap("ptap1", "vss")
         outputs = [output_cell(*devices[segment, name][:2], devices[segment, name][3]) for name in ("no", "po")]
         right = max(pcell_shapes(cell, "metal1")[-1].right for cell in outputs)
         gates.x = max(gates.x, columns[segment] + 2.5 + max(right, DRIVER_MIMS[segment] - 1.0) + 0.8)
 
     # output stage, nmos below the segment outputs and pmos mirrored above them, a column each
     body_tap("ptap1", 0.5, edge_n, 1)
-    segments = list(DRIVER_SEGMENTS)
+    assert vss_from is None or vss_from < edge_n - 3.0
+    gates.stub("vss", 1.0, edge_n - 0.8 if vss_from is None else vss_from, metal="metal2:2")
     bars = []
     heights = []
     taps = {}
@@ -772,14 +768,16 @@ def draw_driver():
         heights.append(pmos["finger"])
     vss_end = body_tap("ptap1", nmos["right"] + 0.6, edge_n, 1)
     vdd_end = body_tap("ntap1", max(pmos["right"] + 0.6, gates.x - 0.3), edge_p, -1)
-    gates.stub("vdd", columns["base"] + 1.0, edge_p + taps["base"] / 2, metal="metal2:1")
+    gates.stub("vdd", columns[segments[-1]] + 1.0, edge_p + taps[segments[-1]] / 2, metal="metal2:1")
     gates.stub("vdd", vdd_end - 0.5, edge_p + 0.8, metal="metal2:1")
     box("metal3", 0.5, edge_n - 1.6, vss_end, edge_n - 0.05)
     box("metal3", columns[segments[0]] + 0.5, edge_p + 0.05, vdd_end, edge_p + 1.6)
     box("nwell", columns[segments[0]] + 0.26, edge_p - 0.31, vdd_end + 0.24, edge_p + max(heights) + 0.7)
+    if vss_from is not None:
+        finish(gates)
 
-    # segment mims under their columns, bottom plates up to the outputs on metal5, top plates down
-    # to the drv strap on the bottom edge
+    # segment mims under their columns, bottom plates up to the outputs on metal5
+    plates = {}
     plate_right = 2.4
     for segment, (left, right) in zip(segments, bars):
         side = DRIVER_MIMS[segment]
@@ -788,24 +786,78 @@ def draw_driver():
         assert min(right, x + side + 0.6) - max(left, x - 0.6) > 0.5, segment
         box("metal5", max(left, x - 0.6), mim_top, min(right, x + side + 0.6), bar[1])
         plate = pcell_shapes(cell, "topmetal1")[0]
-        box("topmetal1", x + plate.left, 0, x + plate.right, mim_top - side + plate.bottom + 1.0)
+        plates[segment] = pya.DBox(x + plate.left, mim_top - side + plate.bottom, x + plate.right,
+                                   mim_top - side + plate.top)
         plate_right = x + side + 0.6
-        port_x = x + side / 2
-    box("topmetal1", 0, 0, x + plate.right, strap_top)
+    return gates, plates
 
-    # drv return from the strap to the vss line at the left of the stage
+
+def draw_driver():
+    global canvas
+    outer = canvas
+    canvas = layout.create_cell("txdrv")
+    devices = driver_devices()
+    strap_top = 3.0
+
+    # drv return from the strap to the vss line at the left of the lowest stage
     cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
     pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
-    assert 1.7 + pins[-1].top < edge_n - 2.6
     via("metal1", "topmetal1", 1.0, 1.7 + pins[0].center().y)
     for name in ("metal2", "metal3", "metal4"):
         box(name, 0.75, 1.45 + pins[0].center().y, 1.25, 1.95 + pins[0].center().y)
     via("metal1", "metal2", 1.0, 1.7 + pins[-1].center().y)
-    gates.stub("vss", 1.0, 1.7 + pins[-1].center().y, metal="metal2:2")
-    finish(gates)
+    vss_from = 1.7 + pins[-1].center().y
+
+    # output tiers, each with its mims below it and its final inverters above it; a tier's supplies and
+    # inputs rise to the next tier's row in a channel at the left, so that no spine reaches down across a
+    # tier's metal4
+    joins = [("vss", 1.0, 2.0), ("vdd", 3.1, 1.0)]
+    for segments in DRIVER_TIERS[:-1]:
+        for segment in segments:
+            joins.append(("%s_drive" % segment, joins[-1][1] + 0.8 + (joins[-1][2] - 0.3) / 2, 0.3))
+    channel = joins[-1][1] + joins[-1][2] / 2 + 0.6
+    driver_rows = []
+    plates = []
+    bottom = strap_top + 1.2
+    for segments in DRIVER_TIERS:
+        gates, tier = output_tier(segments, bottom, devices, vss_from, channel)
+        if driver_rows:
+            below = driver_rows[-1]
+            for net, x, wide in joins:
+                y = below.tracks[net]
+                via("metal2", "metal3", x, y, wide, width_of(net))
+                below.stub(net, x, y, metal="metal2:%g" % wide)
+                below.joined.add(net)
+                gates.stub(net, x, y, metal="metal2:%g" % wide)
+            finish(gates)
+        driver_rows.append(gates)
+        plates.append(tier)
+        bottom = gates.channel_top + 2.0
+        vss_from = None
+
+    # top plates of the lowest tier down to the drv strap on the bottom edge, those of the tiers above
+    # down onto the lowest tier's plate that they overlap most, or across to it just above the plates
+    lowest = list(plates[0].values())
+    for plate in lowest:
+        box("topmetal1", plate.left, 0, plate.right, plate.bottom + 1.0)
+    for tier in plates[1:]:
+        for plate in tier.values():
+            below = max(lowest, key=lambda b: min(b.right, plate.right) - max(b.left, plate.left))
+            left, right = max(below.left, plate.left), min(below.right, plate.right)
+            if right - left > 1.64:
+                box("topmetal1", left, below.top - 1.0, right, plate.bottom + 1.0)
+                continue
+            ledge = max(b.top for b in lowest) + 2.0
+            leg = min(plate.width(), 3.0)
+            below = min(lowest, key=lambda b: abs(b.center().x - plate.center().x))
+            landing = min(below.width(), 3.0)
+            land = below.left if below.center().x < plate.center().x else below.right - landing
+            box("topmetal1", plate.left, ledge, plate.left + leg, plate.bottom + 1.0)
+            box("topmetal1", min(plate.left, land), ledge, max(plate.left + leg, land + landing), ledge + 2.0)
+            box("topmetal1", land, below.top - 1.0, land + landing, ledge + 2.0)
+    box("topmetal1", 0, 0, max(plate.right for plate in lowest), strap_top)
 
     # nand gates and the first two inverters, and the lo gate
-    driver_rows = [gates]
     for line in DRIVER_ROWS:
         row = Row("driver", driver_rows[-1].channel_top + 4.0, True)
         row.widest_stub = 1.0
@@ -816,7 +868,7 @@ def draw_driver():
     box("digital", bounds.left - 1.0, 0, bounds.right + 1.0, bounds.top + 1.0)
     cell = canvas
     canvas = outer
-    return cell, driver_rows, port_x
+    return cell, driver_rows, plates[0][DRIVER_TIERS[0][-1]].center().x
 
 
 switch = draw_switch(SERIES_WIDTH)
@@ -901,27 +953,44 @@ if CELL == "pemrx_core":
         rows.append(row)
     top.shapes(layer["topmetal1"]).insert(pya.DText("drv", port_x + shift, 1.0))
 
-# spines
+# spines; a net of the driver's rows alone takes the column of a spine that starts above the driver,
+# the one nearest its devices
 rows_of = {}
 for row in rows:
     for net in row.tracks:
-        rows_of.setdefault(net, []).append(row)
+        if net not in row.joined:
+            rows_of.setdefault(net, []).append(row)
+order = [net for net in sorted(rows_of, key=lambda n: (n not in SWITCH_NETS, n not in PORTS,
+                                                      PORTS.index(n) if n in PORTS else 0, n))
+         if len(rows_of[net]) > 1 or net in PORTS]
+lower = [net for net in order if all(row.name.startswith("driver") for row in rows_of[net])]
 cursor = -8.0
 spines = {}
-for net in sorted(rows_of, key=lambda n: (n not in SWITCH_NETS, n not in PORTS,
-                                          PORTS.index(n) if n in PORTS else 0, n)):
-    if len(rows_of[net]) > 1 or net in PORTS:
+for net in order:
+    if net not in lower:
         spines[net] = cursor - width_of(net) / 2
         cursor -= width_of(net) + SPACE + (1.4 if net in RF else 0.4)
+if lower:
+    driver_top = max(row.channel_top for row in rows if row.name.startswith("driver"))
+    free = [x for net, x in spines.items() if width_of(net) == TRACK and net not in RF
+            and min(row.tracks[net] for row in rows_of[net]) > driver_top + 5.0]
+for net in lower:
+    xs = [x for row in rows_of[net] for n, x, y, m in row.stubs if n == net]
+    if free and width_of(net) == TRACK:
+        spines[net] = min(free, key=lambda x: abs(x - sum(xs) / len(xs)))
+        free.remove(spines[net])
+    else:
+        spines[net] = cursor - width_of(net) / 2
+        cursor -= width_of(net) + SPACE + 0.4
 
 for row in rows:
     for net, centre in row.tracks.items():
         xs = [x for n, x, y, m in row.stubs if n == net]
         wide = max([float(m.partition(":")[2] or 0.29) for n, x, y, m in row.stubs if n == net])
-        ends = xs + [spines[net]] if net in spines else xs
+        ends = xs + [spines[net]] if net in spines and net not in row.joined else xs
         box("metal3", min(ends) - max(wide, width_of(net)) / 2, centre - width_of(net) / 2,
             max(ends) + max(wide, width_of(net)) / 2, centre + width_of(net) / 2)
-        if net in spines:
+        if net in spines and net not in row.joined:
             via("metal3", "metal4", spines[net], centre, width_of(net), width_of(net))
 
 for net, x in spines.items():
