@@ -95,17 +95,17 @@ BIAS_RESISTORS = [
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic
-DRIVER_LO_GATE = {"pg1": (2.36, 2), "pg2": (2.36, 2), "ng1": (2.14, 2), "ng2": (2.14, 2), "px": (4.29, 3),
-                  "nx": (2.46, 2)}
+DRIVER_LO_GATE = {"pg1": (2.3, 2), "pg2": (2.3, 2), "ng1": (2.1, 2), "ng2": (2.1, 2), "px": (4.2, 3),
+                  "nx": (2.42, 2)}
 DRIVER_SEGMENTS = {
-    "code0": {"pa": (0.49, 1), "pb": (0.49, 1), "na": (0.53, 1), "nb": (0.53, 1), "pc": (1.19, 1),
-              "nc": (0.86, 1), "pd": (2.22, 2), "nd": (2.9, 2), "po": (6.35, 5), "no": (9, 10)},
-    "code1": {"pa": (0.92, 1), "pb": (0.92, 1), "na": (0.92, 1), "nb": (0.92, 1), "pc": (2.26, 2),
-              "nc": (1.42, 1), "pd": (4.38, 3), "nd": (4.83, 3), "po": (11.43, 9), "no": (16.2, 18)},
-    "code2": {"pa": (1.92, 1), "pb": (1.92, 1), "na": (1.76, 1), "nb": (1.76, 1), "pc": (4.56, 3),
-              "nc": (2.82, 2), "pd": (9.2, 5), "nd": (9.2, 5), "po": (22.86, 18), "no": (32.4, 36)},
-    "base": {"pa": (3.66, 2), "pb": (3.66, 2), "na": (3.3, 2), "nb": (3.3, 2), "pc": (9.05, 5),
-             "nc": (4.83, 3), "pd": (21.96, 12), "nd": (12.67, 7), "po": (60.96, 48), "no": (43.2, 48)},
+    "code0": {"pa": (0.46, 1), "pb": (0.46, 1), "na": (0.42, 1), "nb": (0.42, 1), "pc": (1.15, 1),
+              "nc": (0.61, 1), "pd": (2.78, 2), "nd": (1.61, 1), "po": (7.8, 6), "no": (5.4, 6)},
+    "code1": {"pa": (0.92, 1), "pb": (0.92, 1), "na": (0.84, 1), "nb": (0.84, 1), "pc": (2.3, 2),
+              "nc": (1.23, 1), "pd": (5.58, 3), "nd": (3.22, 2), "po": (15.6, 12), "no": (10.8, 12)},
+    "code2": {"pa": (1.85, 1), "pb": (1.85, 1), "na": (1.67, 1), "nb": (1.67, 1), "pc": (4.59, 3),
+              "nc": (2.46, 2), "pd": (11.16, 6), "nd": (6.44, 4), "po": (31.2, 24), "no": (21.6, 24)},
+    "base": {"pa": (3.7, 2), "pb": (3.7, 2), "na": (3.34, 2), "nb": (3.34, 2), "pc": (9.15, 5),
+             "nc": (4.92, 3), "pd": (22.32, 12), "nd": (12.88, 7), "po": (62.4, 48), "no": (43.2, 48)},
 }
 DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
 # output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
@@ -119,7 +119,7 @@ DRIVER_ROWS = [
      ("lo_gate", "nx")],
     [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"), ("code0", "nc")],
 ]
-DRIVER_MIMS = {"code0": 5.15, "code1": 7.35, "code2": 10.6, "base": 18.92}
+DRIVER_MIMS = {"code0": 4.59, "code1": 6.48, "code2": 9.31, "base": 16.89}
 # drv return resistor, w and l
 DRIVER_RETURN = (0.5, 9.6)
 # drain ends of the output devices to the bar that joins them, and the bar's height
