@@ -110,14 +110,14 @@ DRIVER_SEGMENTS = {
 DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
 # output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
 # then the rows above them, by segment and device
-DRIVER_TIERS = [["code0", "base"], ["code1", "code2"]]
+DRIVER_TIERS = [["code1", "base"], ["code0", "code2"]]
 DRIVER_ROWS = [
-    [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
-    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
     [("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"), ("code1", "pc"), ("code1", "nc")],
+    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"), ("code0", "nc")],
     [("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"), ("lo_gate", "ng2"), ("lo_gate", "px"),
      ("lo_gate", "nx")],
-    [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"), ("code0", "nc")],
+    [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
+    [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
 DRIVER_MIMS = {"code0": 4.59, "code1": 6.48, "code2": 9.31, "base": 16.89}
 # drv return resistor, w and l

@@ -24,7 +24,7 @@ The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (t
 
 ![pemrx_core](doc/pemrx_core.png)
 
-The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series device lies between its two 75 um rfcmim capacitors, with drain and source brought out on opposite sides, each shunt lies beside its port-side MIM, and each of the four devices has its own contact ring (net sub). The bias and gate resistors lie beside the rings on vss's substrate, and a metal1 plate on vss over the substrate beside each port column holds sub against the transmit swing, which sets the isolation. The same script draws the switch alone at any series width for the width bench (`klayout -zz -rd cell=trsw -rd series_width=W -rd out=FILE -r layout/pemrx_core.py`). The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. The transmit driver lies in the lower left corner beside the tx port's MIM column, under its own DIGITALID marker. Its output stage is drawn in two tiers, the base segment and code segment 0 at the bottom and code segments 1 and 2 above them. In each tier a segment's nmos and pmos face each other across a short metal bar that is the segment's output, and the segment's cmim lies directly below its bar, with the bottom plate joined to the bar on Metal5. The top plates are joined on TopMetal1 to a strap along the bottom edge, which is the drv port beside tx. The final inverters sit over each tier, and the NAND gates, the first inverters and the lo gate in rows above. The lower tier's supplies and inputs rise to the upper tier's row in a channel at the driver's left edge, so that no spine crosses the upper tier. Nets of the driver alone take spine columns that start above it, and lo and txp2 to txp0 are labelled on their spines like the other ports. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
+The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series device lies between its two 75 um rfcmim capacitors, with drain and source brought out on opposite sides, each shunt lies beside its port-side MIM, and each of the four devices has its own contact ring (net sub). The bias and gate resistors lie beside the rings on vss's substrate, and a metal1 plate on vss over the substrate beside each port column holds sub against the transmit swing, which sets the isolation. The same script draws the switch alone at any series width for the width bench (`klayout -zz -rd cell=trsw -rd series_width=W -rd out=FILE -r layout/pemrx_core.py`). The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. The transmit driver lies in the lower left corner beside the tx port's MIM column, under its own DIGITALID marker. Its output stage is drawn in two tiers, the base segment and code segment 1 at the bottom and code segments 0 and 2 above them. In each tier a segment's nmos and pmos face each other across a short metal bar that is the segment's output, and the segment's cmim lies directly below its bar, with the bottom plate joined to the bar on Metal5. The top plates are joined on TopMetal1 to a strap along the bottom edge, which is the drv port beside tx. The final inverters sit over each tier, and the NAND gates, the first inverters and the lo gate in rows above. The lower tier's supplies and inputs rise to the upper tier's row in a channel at the driver's left edge, so that no spine crosses the upper tier. Nets of the driver alone take spine columns that start above it, and lo and txp2 to txp0 are labelled on their spines like the other ports. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
 
 ## Model
 
