@@ -82,6 +82,6 @@ xc2 drv code2_out cap_cmim w=9.06u l=9.06u
 
 * drv return
 * drv touches only mims and this resistor, so it swings about vss and holds vss while the stage is off;
-* 5 kohm takes about 40 uW and settles drv's mean in a few ns
-xrhold drv vss vss rppd w=0.5u l=9.60u b=0
+* 15 kohm takes about 30 uW at tt and settles drv's mean in about 10 ns
+xrhold drv vss vss rppd w=0.5u l=28.8u b=0
 .ends txdrv
