@@ -16,8 +16,8 @@ xnx lo_gated lo_nand vss vss sg13_lv_nmos w=2.60u l=0.13u ng=2
 
 * sizes
 * fanout 2 into the nand, 2.5 into the first inverter, 3 into the output stage, the slowest chain that still
-* reaches the rails at ss_hot; each stage's pmos to nmos ratio evens its rise and fall delays at tt, which
-* holds the duty cycle within 1% at every corner
+* reaches the rails at ss_hot; each stage's pmos to nmos ratio evens its rise and fall delays at tt, and the
+* output's duty cycle stays between 47 and 50% over the corners
 * output stage in units of one 1.30 um pmos finger and one 0.90 um nmos finger: 48 units in the base segment,
 * 6, 12 and 24 in the code segments, about 1.6 times their share of the mims, so that an off segment holds
 * its plate against drv's edges and its pmos stays under 1.6 V at ff_cold
@@ -82,6 +82,6 @@ xc2 drv code2_out cap_cmim w=9.06u l=9.06u
 
 * drv return
 * drv touches only mims and this resistor, so it swings about vss and holds vss while the stage is off;
-* 5 kohm takes about 40 uW and settles drv's mean in a few ns
-xrhold drv vss vss rppd w=0.5u l=9.60u b=0
+* 15 kohm takes about 30 uW at tt and settles drv's mean in about 10 ns
+xrhold drv vss vss rppd w=0.5u l=28.8u b=0
 .ends txdrv

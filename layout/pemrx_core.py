@@ -121,7 +121,7 @@ DRIVER_ROWS = [
 ]
 DRIVER_MIMS = {"code0": 4.34, "code1": 6.28, "code2": 9.06, "base": 16.5}
 # drv return resistor, w and l
-DRIVER_RETURN = (0.5, 9.6)
+DRIVER_RETURN = (0.5, 28.8)
 # drain ends of the output devices to the bar that joins them, and the bar's height
 DRAIN_GAP = 0.4
 BAR_HEIGHT = 3.0
@@ -799,14 +799,18 @@ def draw_driver():
     devices = driver_devices()
     strap_top = 3.0
 
-    # drv return from the strap to the vss line at the left of the lowest stage
-    cell = place("rppd", 0.75, 1.7, {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1], "b": 0})
+    # drv return along the strap under it, from the vss line at the left of the lowest stage
+    cell = layout.create_cell("rppd", "SG13_dev", {"w": "%gu" % DRIVER_RETURN[0], "l": "%gu" % DRIVER_RETURN[1],
+                                                  "b": 0})
     pins = sorted(pcell_shapes(cell, "metal1"), key=lambda b: b.bottom)
-    via("metal1", "topmetal1", 1.0, 1.7 + pins[0].center().y)
+    at = pya.DCplxTrans(1, 270, False, 1.0 - pins[0].center().y, 1.75)
+    canvas.insert(pya.DCellInstArray(cell.cell_index(), at))
+    low, high = at * pins[0].center(), at * pins[-1].center()
+    via("metal1", "metal2", low.x, low.y)
+    via("metal1", "topmetal1", high.x, high.y)
     for name in ("metal2", "metal3", "metal4"):
-        box(name, 0.75, 1.45 + pins[0].center().y, 1.25, 1.95 + pins[0].center().y)
-    via("metal1", "metal2", 1.0, 1.7 + pins[-1].center().y)
-    vss_from = 1.7 + pins[-1].center().y
+        box(name, high.x - 0.25, high.y - 0.25, high.x + 0.25, high.y + 0.25)
+    vss_from = low.y
 
     # output tiers, each with its mims below it and its final inverters above it; a tier's supplies and
     # inputs rise to the next tier's row in a channel at the left, so that no spine reaches down across a
@@ -855,6 +859,7 @@ def draw_driver():
             box("topmetal1", plate.left, ledge, plate.left + leg, plate.bottom + 1.0)
             box("topmetal1", min(plate.left, land), ledge, max(plate.left + leg, land + landing), ledge + 2.0)
             box("topmetal1", land, below.top - 1.0, land + landing, ledge + 2.0)
+    assert high.x + 1.0 < max(plate.right for plate in lowest)
     box("topmetal1", 0, 0, max(plate.right for plate in lowest), strap_top)
 
     # nand gates and the first two inverters, and the lo gate
