@@ -14,7 +14,7 @@ rtrim3 vdd trim3 1k
 rtrim2 vdd trim2 1k
 rtrim1 vdd trim1 1k
 rtrim0 vdd trim0 1k
-rlo vss lo 200
+rlo vss lo 300
 rtxp2 vss txp2 1k
 rtxp1 vss txp1 1k
 rtxp0 vss txp0 1k

@@ -3,8 +3,8 @@ pemrx frontend transient, supply ramp, transmit slot, txen edge, receive slot
 .include ../cells/pemrx_core.spice
 
 xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx
-* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
-rlo vss lo 200
+* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+rlo vss lo 300
 rtxp2 vss txp2 1k
 rtxp1 vss txp1 1k
 rtxp0 vss txp0 1k

@@ -69,13 +69,13 @@ proc switch_deck {} {
         "* receive: rxsw into 50 ohm, the lna's own input left open" \
         "xrcore rant rtx rrxsw rlna_g rlna_s rlna_d rtxen rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 rlo rtxp2 rtxp1 rtxp0 rdrv vdd vss rsub pemrx_core" \
         "xrboard rboard_rx rlna_g rlna_s rlna_d rout rdrv rpa vdd vss rsub pemrx_board" \
-        "rrlo vss rlo 200" "rrtxp2 vss rtxp2 1k" "rrtxp1 vss rtxp1 1k" "rrtxp0 vss rtxp0 1k" "rrpa rpa vss 50" \
+        "rrlo vss rlo 300" "rrtxp2 vss rtxp2 1k" "rrtxp1 vss rtxp1 1k" "rrtxp0 vss rtxp0 1k" "rrpa rpa vss 50" \
         "rrtxen vss rtxen 1k" "rrtrim4 vss rtrim4 1k" "rrtrim3 high rtrim3 1k" "rrtrim2 high rtrim2 1k" \
         "rrtrim1 high rtrim1 1k" "rrtrim0 high rtrim0 1k" \
         "vrant rantemf 0 dc 0 ac 1" "rrant rantemf rant 50" "rrtx rtx vss 50" "rrrx rrxsw vss 50" "rrout rout vss 50" "" \
         "* transmit: tx source, ant and out loaded" \
         "xtdut tant ttx tout tpa ttxen ttrim4 ttrim3 ttrim2 ttrim1 ttrim0 ttxp2 ttxp1 ttxp0 tlo vdd vss pemrx" \
-        "rtlo vss tlo 200" "rttxp2 vss ttxp2 1k" "rttxp1 vss ttxp1 1k" "rttxp0 vss ttxp0 1k" "rtpa tpa vss 50" \
+        "rtlo vss tlo 300" "rttxp2 vss ttxp2 1k" "rttxp1 vss ttxp1 1k" "rttxp0 vss ttxp0 1k" "rtpa tpa vss 50" \
         "rttxen high ttxen 1k" "rttrim4 vss ttrim4 1k" "rttrim3 high ttrim3 1k" "rttrim2 high ttrim2 1k" \
         "rttrim1 high ttrim1 1k" "rttrim0 high ttrim0 1k" \
         "vttx ttxemf 0 dc 0 ac 1" "rttx ttxemf ttx 50" "rtant tant vss 50" "rtout tout vss 50" "" \

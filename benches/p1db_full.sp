@@ -13,8 +13,8 @@ vtxen drive 0 dc {vdd}
 
 xcore1 ant1 tx1 rxsw1 lna_g1 lna_s1 lna_d1 txen1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 lo1 txp2_1 txp1_1 txp0_1 drv1 vdd vss sub1 pemrx_core
 xboard1 rxsw1 lna_g1 lna_s1 lna_d1 out1 drv1 pa1 vdd vss sub1 pemrx_board
-* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
-rlo1 vss lo1 200
+* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+rlo1 vss lo1 300
 rtxp2_1 vss txp2_1 1k
 rtxp1_1 vss txp1_1 1k
 rtxp0_1 vss txp0_1 1k

@@ -21,10 +21,10 @@ rtxp2 high txp2 1k
 rtxp1 high txp1 1k
 rtxp0 high txp0 1k
 
-* the synthesizer's cmos buffer, 25 ps edges through 200 ohm, running in receive alone
+* the synthesizer's cmos buffer, 25 ps edges through 300 ohm, running in receive alone
 .param frequency=2.441e9
 vlo lodrive 0 pulse(0 {vdd*(1-transmit)} 0 25p 25p {0.5/frequency-25p} {1/frequency})
-rlo lodrive lo 200
+rlo lodrive lo 300
 
 vpa pa tx 0
 rant ant vss 50

@@ -7,8 +7,8 @@ vvdd vdd 0 {vdd}
 
 * code 0
 x0 ant0 tx0 out0 pa0 txen0 trim4_0 trim3_0 trim2_0 trim1_0 trim0_0 txp2_0 txp1_0 txp0_0 lo0 vdd vss pemrx
-* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
-rlo0 vss lo0 200
+* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+rlo0 vss lo0 300
 rtxp2_0 vss txp2_0 1k
 rtxp1_0 vss txp1_0 1k
 rtxp0_0 vss txp0_0 1k
@@ -27,8 +27,8 @@ rout0 outemf0 out0 50
 
 * code 15
 x15 ant15 tx15 out15 pa15 txen15 trim4_15 trim3_15 trim2_15 trim1_15 trim0_15 txp2_15 txp1_15 txp0_15 lo15 vdd vss pemrx
-* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
-rlo15 vss lo15 200
+* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+rlo15 vss lo15 300
 rtxp2_15 vss txp2_15 1k
 rtxp1_15 vss txp1_15 1k
 rtxp0_15 vss txp0_15 1k
@@ -47,8 +47,8 @@ rout15 outemf15 out15 50
 
 * code 31
 x31 ant31 tx31 out31 pa31 txen31 trim4_31 trim3_31 trim2_31 trim1_31 trim0_31 txp2_31 txp1_31 txp0_31 lo31 vdd vss pemrx
-* lo held still through the synthesizer's 200 ohm, power code 0, pa into 50 ohm
-rlo31 vss lo31 200
+* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+rlo31 vss lo31 300
 rtxp2_31 vss txp2_31 1k
 rtxp1_31 vss txp1_31 1k
 rtxp0_31 vss txp0_31 1k

@@ -54,7 +54,7 @@ proc spice::pemrx_lines {txen code} {
     }
     set lines [list "xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx" \
         "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k" \
-        "rlo vss lo 200" "rtxp2 vss txp2 1k" "rtxp1 vss txp1 1k" "rtxp0 vss txp0 1k" "rpa pa vss 50"]
+        "rlo vss lo 300" "rtxp2 vss txp2 1k" "rtxp1 vss txp1 1k" "rtxp0 vss txp0 1k" "rpa pa vss 50"]
     if {$code eq "param"} { lappend lines ".param code=15" }
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         if {$code eq "param"} {
