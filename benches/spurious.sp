@@ -23,7 +23,7 @@ rtxp0 high txp0 1k
 
 * the synthesizer's cmos buffer, 25 ps edges through 300 ohm, running in receive alone
 .param frequency=2.441e9
-vlo lodrive 0 pulse(0 {vdd*(1-transmit)} 0 25p 25p {0.5/frequency-25p} {1/frequency})
+vlo lodrive 0 pulse(0 {vdd*(1-transmit)} 50p 25p 25p {0.5/frequency-25p} {1/frequency})
 rlo lodrive lo 300
 
 vpa pa tx 0
@@ -44,7 +44,7 @@ wrdata quiet.txt v(ant) i(vvdd)
 * receive, lo running: the match settles in 4 ns, then whole periods
 alterparam transmit = 0
 reset
-tran 2p 9n 0 5p
+tran 20p 9n 0 5p
 wrdata receive.txt v(ant)
 .endc
 .end

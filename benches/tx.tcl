@@ -57,11 +57,11 @@ proc write_deck {name title step values code frequency stop} {
         lappend lines "vtxp$bit txdrive$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}" \
             "rtxp$bit txdrive$bit txp$bit 1k"
     }
-    lappend lines "" "* the synthesizer's cmos buffer, 25 ps edges through 300 ohm; low at the operating point" \
-        "vlo lodrive 0 pulse(0 {vdd} 0 25p 25p {0.5/frequency-25p} {1/frequency})" "rlo lodrive lo 300" "" \
+    lappend lines "" "* the synthesizer's cmos buffer, 25 ps edges through 300 ohm; low at the operating point and first\n* rising 50 ps in, as an edge at t = 0 stalled the first step" \
+        "vlo lodrive 0 pulse(0 {vdd} 50p 25p 25p {0.5/frequency-25p} {1/frequency})" "rlo lodrive lo 300" "" \
         "vpa pa tx 0" "rant ant vss 50" "rout out vss 50" "" \
         ".options method=gear reltol=1e-3" ".control" "set wr_singlescale" "save [join $vectors]" \
-        "foreach value $values" "  alterparam $step = \$value" "  reset" "  tran 2p $stop 0 5p" \
+        "foreach value $values" "  alterparam $step = \$value" "  reset" "  tran 20p $stop 0 5p" \
         "  wrdata ${name}_\{\$value\}.txt [join $vectors]" "end" ".endc" ".end"
     return [spice::write_deck [file join $run $name.sp] $lines]
 }

@@ -3,12 +3,12 @@
 * lo gate, so that the chain rests while en is low
 * fanout near 2 from the synthesizer to the four nands, so that the chain's first edges stay fast at ss_hot
 * and 1.08 V; each stage's pmos to nmos ratio gives equal rise and fall delays at tt
-xpg1 lo_nand lo vdd vdd sg13_lv_pmos w=2.50u l=0.13u ng=2
-xpg2 lo_nand en vdd vdd sg13_lv_pmos w=2.50u l=0.13u ng=2
-xng1 lo_nand lo lo_stack vss sg13_lv_nmos w=2.26u l=0.13u ng=2
-xng2 lo_stack en vss vss sg13_lv_nmos w=2.26u l=0.13u ng=2
-xpx lo_gated lo_nand vdd vdd sg13_lv_pmos w=4.53u l=0.13u ng=3
-xnx lo_gated lo_nand vss vss sg13_lv_nmos w=2.60u l=0.13u ng=2
+xpg1 lo_nand lo vdd vdd sg13_lv_pmos w=3.50u l=0.13u ng=2
+xpg2 lo_nand en vdd vdd sg13_lv_pmos w=3.50u l=0.13u ng=2
+xng1 lo_nand lo lo_stack vss sg13_lv_nmos w=3.16u l=0.13u ng=2
+xng2 lo_stack en vss vss sg13_lv_nmos w=3.16u l=0.13u ng=2
+xpx lo_gated lo_nand vdd vdd sg13_lv_pmos w=6.36u l=0.13u ng=4
+xnx lo_gated lo_nand vss vss sg13_lv_nmos w=3.64u l=0.13u ng=2
 
 * segments: nand with the segment's enable, two inverters, output inverter, then the segment's mim onto drv
 * an off segment holds its plate low, so its mim divides the output as in a switched-capacitor stage;
@@ -29,56 +29,56 @@ xnx lo_gated lo_nand vss vss sg13_lv_nmos w=2.60u l=0.13u ng=2
 * plate faces drv, the mim's bottom plate with its substrate load sits on the driven segment output
 
 * base segment, on with en
-xpab base_nand lo_gated vdd vdd sg13_lv_pmos w=3.70u l=0.13u ng=2
-xpbb base_nand en vdd vdd sg13_lv_pmos w=3.70u l=0.13u ng=2
-xnab base_nand lo_gated base_stack vss sg13_lv_nmos w=3.34u l=0.13u ng=2
-xnbb base_stack en vss vss sg13_lv_nmos w=3.34u l=0.13u ng=2
-xpcb base_drive base_nand vdd vdd sg13_lv_pmos w=9.15u l=0.13u ng=5
-xncb base_drive base_nand vss vss sg13_lv_nmos w=4.92u l=0.13u ng=3
-xpdb base_gate base_drive vdd vdd sg13_lv_pmos w=22.32u l=0.13u ng=12
-xndb base_gate base_drive vss vss sg13_lv_nmos w=12.88u l=0.13u ng=7
+xpab base_nand lo_gated vdd vdd sg13_lv_pmos w=5.19u l=0.13u ng=3
+xpbb base_nand en vdd vdd sg13_lv_pmos w=5.19u l=0.13u ng=3
+xnab base_nand lo_gated base_stack vss sg13_lv_nmos w=4.68u l=0.13u ng=3
+xnbb base_stack en vss vss sg13_lv_nmos w=4.68u l=0.13u ng=3
+xpcb base_drive base_nand vdd vdd sg13_lv_pmos w=8.70u l=0.13u ng=5
+xncb base_drive base_nand vss vss sg13_lv_nmos w=4.68u l=0.13u ng=3
+xpdb base_gate base_drive vdd vdd sg13_lv_pmos w=18.70u l=0.13u ng=11
+xndb base_gate base_drive vss vss sg13_lv_nmos w=10.80u l=0.13u ng=6
 xpob base_out base_gate vdd vdd sg13_lv_pmos w=62.40u l=0.13u ng=48
 xnob base_out base_gate vss vss sg13_lv_nmos w=43.20u l=0.13u ng=48
 xcb drv base_out cap_cmim w=16.50u l=16.50u
 
 * code segment 0, on with txp0
-xpa0 code0_nand lo_gated vdd vdd sg13_lv_pmos w=0.68u l=0.13u ng=1
-xpb0 code0_nand txp0 vdd vdd sg13_lv_pmos w=0.68u l=0.13u ng=1
-xna0 code0_nand lo_gated code0_stack vss sg13_lv_nmos w=0.62u l=0.13u ng=1
-xnb0 code0_stack txp0 vss vss sg13_lv_nmos w=0.62u l=0.13u ng=1
-xpc0 code0_drive code0_nand vdd vdd sg13_lv_pmos w=1.69u l=0.13u ng=1
-xnc0 code0_drive code0_nand vss vss sg13_lv_nmos w=0.91u l=0.13u ng=1
-xpd0 code0_gate code0_drive vdd vdd sg13_lv_pmos w=4.11u l=0.13u ng=3
-xnd0 code0_gate code0_drive vss vss sg13_lv_nmos w=2.38u l=0.13u ng=2
+xpa0 code0_nand lo_gated vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
+xpb0 code0_nand txp0 vdd vdd sg13_lv_pmos w=2.30u l=0.13u ng=2
+xna0 code0_nand lo_gated code0_stack vss sg13_lv_nmos w=2.08u l=0.13u ng=2
+xnb0 code0_stack txp0 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=2
+xpc0 code0_drive code0_nand vdd vdd sg13_lv_pmos w=5.64u l=0.13u ng=4
+xnc0 code0_drive code0_nand vss vss sg13_lv_nmos w=3.02u l=0.13u ng=2
+xpd0 code0_gate code0_drive vdd vdd sg13_lv_pmos w=10.38u l=0.13u ng=6
+xnd0 code0_gate code0_drive vss vss sg13_lv_nmos w=6.00u l=0.13u ng=4
 xpo0 code0_out code0_gate vdd vdd sg13_lv_pmos w=7.80u l=0.13u ng=6
 xno0 code0_out code0_gate vss vss sg13_lv_nmos w=5.40u l=0.13u ng=6
-xc0 drv code0_out cap_cmim w=4.34u l=4.34u
+xc0 drv code0_out cap_cmim w=4.17u l=4.17u
 
 * code segment 1, on with txp1
-xpa1 code1_nand lo_gated vdd vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xpb1 code1_nand txp1 vdd vdd sg13_lv_pmos w=1.08u l=0.13u ng=1
-xna1 code1_nand lo_gated code1_stack vss sg13_lv_nmos w=0.98u l=0.13u ng=1
-xnb1 code1_stack txp1 vss vss sg13_lv_nmos w=0.98u l=0.13u ng=1
-xpc1 code1_drive code1_nand vdd vdd sg13_lv_pmos w=2.70u l=0.13u ng=2
-xnc1 code1_drive code1_nand vss vss sg13_lv_nmos w=1.44u l=0.13u ng=1
-xpd1 code1_gate code1_drive vdd vdd sg13_lv_pmos w=6.56u l=0.13u ng=4
-xnd1 code1_gate code1_drive vss vss sg13_lv_nmos w=3.78u l=0.13u ng=2
+xpa1 code1_nand lo_gated vdd vdd sg13_lv_pmos w=2.74u l=0.13u ng=2
+xpb1 code1_nand txp1 vdd vdd sg13_lv_pmos w=2.74u l=0.13u ng=2
+xna1 code1_nand lo_gated code1_stack vss sg13_lv_nmos w=2.50u l=0.13u ng=2
+xnb1 code1_stack txp1 vss vss sg13_lv_nmos w=2.50u l=0.13u ng=2
+xpc1 code1_drive code1_nand vdd vdd sg13_lv_pmos w=6.88u l=0.13u ng=4
+xnc1 code1_drive code1_nand vss vss sg13_lv_nmos w=3.66u l=0.13u ng=2
+xpd1 code1_gate code1_drive vdd vdd sg13_lv_pmos w=13.76u l=0.13u ng=8
+xnd1 code1_gate code1_drive vss vss sg13_lv_nmos w=7.95u l=0.13u ng=5
 xpo1 code1_out code1_gate vdd vdd sg13_lv_pmos w=15.60u l=0.13u ng=12
 xno1 code1_out code1_gate vss vss sg13_lv_nmos w=10.80u l=0.13u ng=12
-xc1 drv code1_out cap_cmim w=6.28u l=6.28u
+xc1 drv code1_out cap_cmim w=6.00u l=6.00u
 
 * code segment 2, on with txp2
-xpa2 code2_nand lo_gated vdd vdd sg13_lv_pmos w=2.02u l=0.13u ng=2
-xpb2 code2_nand txp2 vdd vdd sg13_lv_pmos w=2.02u l=0.13u ng=2
-xna2 code2_nand lo_gated code2_stack vss sg13_lv_nmos w=1.84u l=0.13u ng=1
-xnb2 code2_stack txp2 vss vss sg13_lv_nmos w=1.84u l=0.13u ng=1
-xpc2 code2_drive code2_nand vdd vdd sg13_lv_pmos w=5.04u l=0.13u ng=3
-xnc2 code2_drive code2_nand vss vss sg13_lv_nmos w=2.70u l=0.13u ng=2
-xpd2 code2_gate code2_drive vdd vdd sg13_lv_pmos w=12.25u l=0.13u ng=7
-xnd2 code2_gate code2_drive vss vss sg13_lv_nmos w=7.08u l=0.13u ng=4
+xpa2 code2_nand lo_gated vdd vdd sg13_lv_pmos w=3.24u l=0.13u ng=2
+xpb2 code2_nand txp2 vdd vdd sg13_lv_pmos w=3.24u l=0.13u ng=2
+xna2 code2_nand lo_gated code2_stack vss sg13_lv_nmos w=2.96u l=0.13u ng=2
+xnb2 code2_stack txp2 vss vss sg13_lv_nmos w=2.96u l=0.13u ng=2
+xpc2 code2_drive code2_nand vdd vdd sg13_lv_pmos w=7.75u l=0.13u ng=5
+xnc2 code2_drive code2_nand vss vss sg13_lv_nmos w=4.17u l=0.13u ng=3
+xpd2 code2_gate code2_drive vdd vdd sg13_lv_pmos w=16.02u l=0.13u ng=9
+xnd2 code2_gate code2_drive vss vss sg13_lv_nmos w=9.30u l=0.13u ng=5
 xpo2 code2_out code2_gate vdd vdd sg13_lv_pmos w=31.20u l=0.13u ng=24
 xno2 code2_out code2_gate vss vss sg13_lv_nmos w=21.60u l=0.13u ng=24
-xc2 drv code2_out cap_cmim w=9.06u l=9.06u
+xc2 drv code2_out cap_cmim w=8.88u l=8.88u
 
 * drv return
 * drv touches only mims and this resistor, so it swings about vss and holds vss while the stage is off;

@@ -299,3 +299,19 @@ Magic's plate capacitance
    0.116 dB and 1.88 dB. It is an estimate of the double count, as the top plate's feed and the plate's
    shielding of the routing are left as extracted. signoff's figure, with the double count, stays the figure of
    record.
+
+Segments held low on drv
+   The first driver joined every segment's output inverter to drv, so an off segment's pull-down took current
+   from the on pull-ups: 7.2 mW at tt at code 4 and 9.2 mW at code 0 (schematic driver on the extracted
+   switch). Each segment now reaches drv through its own MIM, a switched-capacitor stage, with a 15 kohm return
+   on drv: 4.33 mW at code 3 on the same bench.
+
+Driver chain after extraction
+   The extracted driver's code segments lagged the base segment by up to 141 ps at tt, and at ss and 1.08 V the
+   chain lost its swing (-26 dBm at the antenna at ss_hot), where the schematic gave 0.36 dBm. The driver's
+   nets carry 8 to 51 fF of wire. Four sizings are in ``doc/records/attempts/tx_driver.rst``; the rows
+   tx_output_power, tx_supply_power, tx_harmonic_2 and tx_code_span stay in ``signoff/pending``.
+
+First transient step of the transmit decks
+   The transmit decks stopped at 20 fs on a time step too small at two of eight codes with ``tran 2p``. They
+   now take ``tran 20p`` as the compression deck does, with lo first rising 50 ps in.

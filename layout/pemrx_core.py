@@ -95,17 +95,13 @@ BIAS_RESISTORS = [
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic
-DRIVER_LO_GATE = {"pg1": (2.5, 2), "pg2": (2.5, 2), "ng1": (2.26, 2), "ng2": (2.26, 2), "px": (4.53, 3),
-                  "nx": (2.6, 2)}
+DRIVER_LO_GATE = {"pg1": (3.5, 2), "pg2": (3.5, 2), "ng1": (3.16, 2), "ng2": (3.16, 2), "px": (6.36, 4),
+                  "nx": (3.64, 2)}
 DRIVER_SEGMENTS = {
-    "code0": {"pa": (0.68, 1), "pb": (0.68, 1), "na": (0.62, 1), "nb": (0.62, 1), "pc": (1.69, 1),
-              "nc": (0.91, 1), "pd": (4.11, 3), "nd": (2.38, 2), "po": (7.8, 6), "no": (5.4, 6)},
-    "code1": {"pa": (1.08, 1), "pb": (1.08, 1), "na": (0.98, 1), "nb": (0.98, 1), "pc": (2.7, 2),
-              "nc": (1.44, 1), "pd": (6.56, 4), "nd": (3.78, 2), "po": (15.6, 12), "no": (10.8, 12)},
-    "code2": {"pa": (2.02, 2), "pb": (2.02, 2), "na": (1.84, 1), "nb": (1.84, 1), "pc": (5.04, 3),
-              "nc": (2.7, 2), "pd": (12.25, 7), "nd": (7.08, 4), "po": (31.2, 24), "no": (21.6, 24)},
-    "base": {"pa": (3.7, 2), "pb": (3.7, 2), "na": (3.34, 2), "nb": (3.34, 2), "pc": (9.15, 5),
-             "nc": (4.92, 3), "pd": (22.32, 12), "nd": (12.88, 7), "po": (62.4, 48), "no": (43.2, 48)},
+    "code0": {"pa": (2.3, 2), "pb": (2.3, 2), "na": (2.08, 2), "nb": (2.08, 2), "pc": (5.64, 4), "nc": (3.02, 2), "pd": (10.38, 6), "nd": (6, 4), "po": (7.8, 6), "no": (5.4, 6)},
+    "code1": {"pa": (2.74, 2), "pb": (2.74, 2), "na": (2.5, 2), "nb": (2.5, 2), "pc": (6.88, 4), "nc": (3.66, 2), "pd": (13.76, 8), "nd": (7.95, 5), "po": (15.6, 12), "no": (10.8, 12)},
+    "code2": {"pa": (3.24, 2), "pb": (3.24, 2), "na": (2.96, 2), "nb": (2.96, 2), "pc": (7.75, 5), "nc": (4.17, 3), "pd": (16.02, 9), "nd": (9.3, 5), "po": (31.2, 24), "no": (21.6, 24)},
+    "base": {"pa": (5.19, 3), "pb": (5.19, 3), "na": (4.68, 3), "nb": (4.68, 3), "pc": (8.7, 5), "nc": (4.68, 3), "pd": (18.7, 11), "nd": (10.8, 6), "po": (62.4, 48), "no": (43.2, 48)},
 }
 DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
 # output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
@@ -119,7 +115,7 @@ DRIVER_ROWS = [
     [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
-DRIVER_MIMS = {"code0": 4.34, "code1": 6.28, "code2": 9.06, "base": 16.5}
+DRIVER_MIMS = {"code0": 4.17, "code1": 6.0, "code2": 8.88, "base": 16.5}
 # drv return resistor, w and l
 DRIVER_RETURN = (0.5, 28.8)
 # drain ends of the output devices to the bar that joins them, and the bar's height

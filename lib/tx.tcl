@@ -6,8 +6,8 @@ source [file join $here spice.tcl]
 namespace eval tx {
     variable channels {2.402e9 2.441e9 2.480e9}
     # settling of the match from the transmit operating point, then whole periods measured
-    variable settle 4e-9
-    variable periods 12
+    variable settle 3e-9
+    variable periods 8
     variable z0 50.0
     # switch devices as {drain gate source} in the core's switch instance
     variable switch_devices {

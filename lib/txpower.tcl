@@ -2,9 +2,10 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 namespace eval txpower {
     variable codes 8
     variable mid 4
-    # antenna power: 0 dBm at least, and at most 2 dBm into tx less the switch's least transmit loss
-    variable target 0.7
-    variable window 0.7
+    # antenna power from 0 to 0.9 dBm: at least 0 dBm, and low in the window for the transmit supply budget;
+    # 2 dBm into tx lies above it after the switch's least transmit loss
+    variable target 0.45
+    variable window 0.45
 }
 
 # power-versus-code curve as a dict code -> dBm at the antenna

@@ -7,7 +7,7 @@ set cases [file join $root tests cases]
 set curve [txpower::read_curve [file join $cases txpower_curve_linear.csv]]
 
 # the linear curve runs from -1.5 dBm at code 0 to 2.0 dBm at code 7, 0.5 dB a code; mid code 4 at 0.5 dBm
-test txpower-pick-on-curve {a part on the curve picks the code nearest 0.7 dBm} -body {
+test txpower-pick-on-curve {a part on the curve picks the code nearest 0.45 dBm} -body {
     lrange [txpower::pick $curve 0.5] 0 1
 } -result {4 0.5}
 test txpower-pick-high {a part 1 dB high moves two codes down, not up} -body {
@@ -34,8 +34,8 @@ test txpower-pick-nan {nan is refused} -body { txpower::pick $curve nan } -retur
 test txpower-pick-garbled {a garbled measurement is refused} -body { txpower::pick $curve 0.5dBm } \
     -returnCodes error -match glob -result *not\ a\ number*
 
-test txpower-accept-window {0 and 1.4 dBm are accepted, -0.1 and 1.5 dBm rejected} -body {
-    list [txpower::accepted 0.0] [txpower::accepted 1.4] [txpower::accepted -0.1] [txpower::accepted 1.5]
+test txpower-accept-window {0 and 0.9 dBm are accepted, -0.1 and 1.0 dBm rejected} -body {
+    list [txpower::accepted 0.0] [txpower::accepted 0.9] [txpower::accepted -0.1] [txpower::accepted 1.0]
 } -result {1 1 0 0}
 
 test txpower-read-missing {a missing curve fails} -body { txpower::read_curve [file join $cases no_such_curve.csv] } \

@@ -36,7 +36,7 @@ proc read_case {path} {
 # signoff corners, then the crossings; the part's own curve at the picked code must lie in the window
 foreach corner {tt ss_hot ss_cold ff_cold ss_bcs ff_hot ff_wcs} {
     set path [file join $cases txpower_$corner.csv]
-    test txpower-corner-$corner "picked code on the own curve of $corner lies within 0 to 1.4 dBm at the antenna" -body {
+    test txpower-corner-$corner "picked code on the own curve of $corner lies within 0 to 0.9 dBm at the antenna" -body {
         lassign [read_case $path] power_mid curve
         lassign [txpower::pick $typical $power_mid] code predicted clamp
         set power [dict get $curve $code]
