@@ -238,3 +238,61 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        measurement with status 1, and rejects a part whose predicted gain after trim lies outside 12 +/- 1 dB
        with status 3 and a plain message.
      - ``tests/unit/trim.test`` (the procedure and the script's status and message) and ``tests/unit/rf.test``
+   * - T1
+     - high
+     - A stage sized for 0 dBm at tt gives about -2 dBm at the antenna at ss_hot.
+     - A segmented switched-capacitor stage with a 3-bit power code picked at test (``trim/txpower.tcl``).
+     - tx_output_power at every corner and channel at the picked code. Open: -2.49 dBm at ss_bcs on the
+       extracted core, met at tt and ff_cold (``signoff sim signoff/pemrx.toml tx``, 2026-12-23); listed in
+       ``signoff/pending`` with the sizings in ``doc/records/attempts/tx_driver.rst``
+   * - T2
+     - high
+     - A shunt C on the stage loses C vdd^2 f and filters nothing; without a trap H3 reaches -16 to -20 dBm.
+     - Series coil first, the 3 f0 trap as the shunt arm, duty held near 50%, an off stage holds drv low.
+     - tx_harmonic_2 and tx_harmonic_3 from whole periods (``tests/unit/tx.test`` on a known waveform). H3 met
+       (-45.7 dBm worst, ff_cold); H2 open at -19.4 dBm at ss_bcs, where the drawn chain's duty drifts
+   * - T3
+     - high
+     - The substrate follow moves with the floorplan, and the device rows read the switch alone.
+     - The driver stays under the rated power; the device row reads every driver and switch device.
+     - tx_device_voltage at every corner: 1.565 V worst (ff_cold), tx_port_power 0.99 dBm worst (tt)
+   * - T4
+     - high
+     - A driver started with the arm's gate puts 1.3 to 2.9 V on the arm's devices.
+     - Sequenced edges with a one-shot.
+     - not built yet: ``transmit_mode_changes`` in ``signoff/pending``
+   * - T5
+     - medium
+     - A bias loop held off with kick free sinks 0.4 to 0.6 mA in transmit.
+     - txen turns the loop off, holds kick low and holds lna_g at vss (xoffn, xoffp, xoffk, xoffg).
+     - lna_power_tx: 5.0 uW at tt (spurious bench, extracted); fault ``tests/faults/kick_free.patch`` gives
+       541 uW. The receive settling row comes with the mode changes
+   * - R31
+     - high
+     - CI's CPU time leaves no room for transmit benches written like today's.
+     - The compression deck runs on KLU with a step limit per power (about 60% less CPU, every figure within
+       0.005 dB and 0.7 mV); the transmit benches start from the operating point and measure 8 whole periods
+       after 3 ns. ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` on 19f4717 took 1184 s and 5150 CPU-s here. The clean-clone run of the final commit was not
+       made in the same session, so the comparison is open
+   * - R32
+     - low
+     - The README's width gap was not the run's figure.
+     - The README gives 0.0017 dB and names run ci-7ec8770.
+     - README
+   * - R33
+     - medium
+     - The trim corner cases held the first drawn core.
+     - ``make trim-cases`` regenerated them on the drawn core with the driver.
+     - ``tests/unit/trim_corners.test``
+   * - R34
+     - high
+     - A fixed class-D stage spreads 3 dB against a 1.2 dB window.
+     - Segments of 48, 6, 12 and 24 units through MIMs split 1 : 0.07 : 0.15 : 0.30.
+     - tx_code_step 0.596 dB (met) and tx_code_span 3.49 dB (open, 3.5 dB) at tt;
+       ``tests/unit/txpower.test``; the corner cases are listed misses until ``make txpower-cases`` runs
+   * - R35
+     - medium
+     - The absolute maximum ratings mix ratings with operating conditions.
+     - Ratings from the kit's limits and a receive-power sweep.
+     - not built yet: ``datasheet_ratings`` in ``signoff/pending``
