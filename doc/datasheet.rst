@@ -288,6 +288,34 @@ so the curves there show only the trend.
 Receive IIP3 at tt, from two tones of -30 dBm at 2.440 and 2.450 GHz at mid code, is 4.09 dBm
 (``make iip3-record``, ``doc/records/iip3.txt``, run of 2026-12-23, extracted core).
 
+Transmit power code
+-------------------
+
+The driver's output stage has a base segment and three code segments, enabled by txp0, txp1 and txp2 (binary,
+txp2 the MSB). The code is set at production test by ``trim/txpower.tcl`` from one measurement of the antenna
+power at mid code 4 at 2.441 GHz, using the typical curve ``trim/txpower_curve_tt.csv``. It picks the code whose
+predicted power lies nearest 0.45 dBm, and rejects a part whose prediction lies outside 0 to 0.9 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Status
+     - Meaning
+   * - 0
+     - code picked, printed as ``code = N`` with the predicted antenna power
+   * - 1
+     - no pick: the measurement is not a finite number, or the curve is missing or garbled
+   * - 2
+     - usage
+   * - 3
+     - part rejected, with a plain reason
+
+The typical curve (extracted core, ``make txpower-curve``, 2026-12-23) runs from -1.20 dBm at code 0 to
+2.18 dBm at code 7 at the antenna. The transmit figures at every corner are in the README's transmit section;
+the table of device voltage at every code comes from ``make txpower-cases``, which has not been run on the
+final driver.
+
 Trim procedure
 --------------
 
