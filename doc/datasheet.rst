@@ -311,8 +311,8 @@ predicted power lies nearest 0.45 dBm, and rejects a part whose prediction lies 
    * - 3
      - part rejected, with a plain reason
 
-The typical curve (extracted core, ``make txpower-curve``, 2026-12-23) runs from -1.20 dBm at code 0 to
-2.18 dBm at code 7 at the antenna. The transmit figures at every corner are in the README's transmit section;
+The typical curve (extracted core, ``make txpower-curve``, 2026-12-23) runs from -1.23 dBm at code 0 to
+2.26 dBm at code 7 at the antenna. The transmit figures at every corner are in the README's transmit section;
 the table of device voltage at every code comes from ``make txpower-cases``, which has not been run on the
 final driver.
 
