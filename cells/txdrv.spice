@@ -1,8 +1,8 @@
 .subckt txdrv lo en txp2 txp1 txp0 drv vdd vss
 
 * lo gate, so that the chain rests while en is low
-* fanout near 2 from the synthesizer to the four nands, so that the chain's first edges stay fast at ss_hot
-* and 1.08 V; each stage's pmos to nmos ratio gives equal rise and fall delays at tt
+* 1.4 times the schematic sizing, as lo_gated carries 36 fF of wire to the four nands once drawn; each
+* stage's pmos to nmos ratio gives equal rise and fall delays at tt
 xpg1 lo_nand lo vdd vdd sg13_lv_pmos w=3.50u l=0.13u ng=2
 xpg2 lo_nand en vdd vdd sg13_lv_pmos w=3.50u l=0.13u ng=2
 xng1 lo_nand lo lo_stack vss sg13_lv_nmos w=3.16u l=0.13u ng=2
@@ -15,18 +15,17 @@ xnx lo_gated lo_nand vss vss sg13_lv_nmos w=3.64u l=0.13u ng=2
 * joined to drv directly, an off segment's pull-down would take current from the on pull-ups (3 to 6 mW at tt)
 
 * sizes
-* fanout 2 into the nand, 2.5 into the first inverter, 3 into the output stage, the slowest chain that still
-* reaches the rails at ss_hot; each stage's pmos to nmos ratio evens its rise and fall delays at tt, and the
-* output's duty cycle stays between 47 and 50% over the corners
+* sized on the extracted core, where each driver net carries 8 to 51 fF of wire: every stage before the output
+* is 1.4 times the chain that kept the segments within 15 ps of the base at tt; at ss and 1.08 V this chain
+* still loses swing, so the output power and the 2nd harmonic miss there (doc/records/attempts/tx_driver.rst)
+* each stage's pmos to nmos ratio follows the base chain, so that the segments switch together at every corner
+* the code segments' nand and first inverter are 1.25 to 5.2 times a plain copy of the base chain (the most in
+* code segment 0), as their wire load does not shrink with the segment
 * output stage in units of one 1.30 um pmos finger and one 0.90 um nmos finger: 48 units in the base segment,
 * 6, 12 and 24 in the code segments, about 1.6 times their share of the mims, so that an off segment holds
 * its plate against drv's edges and its pmos stays under 1.6 V at ff_cold
-* each code segment's chain keeps the base chain's pmos to nmos ratios, so that the segments stay in step at
-* every corner (chains tuned each on its own drifted 60 ps apart at ss_bcs and gave -27 dBm of 2nd harmonic);
-* the code chains are 1.5, 1.2 and 1.1 times wider than a plain copy, which lagged the base by up to 27 ps
-* at tt
-* mims of 0.62 pF in all, split 1 : 0.070 : 0.146 : 0.303 for steps under 0.6 dB over 3.5 dB at tt; the top
-* plate faces drv, the mim's bottom plate with its substrate load sits on the driven segment output
+* mims split 1 : 0.064 : 0.132 : 0.290 by area, for steps under 0.6 dB at tt; the top plate faces drv, the
+* mim's bottom plate with its substrate load sits on the driven segment output
 
 * base segment, on with en
 xpab base_nand lo_gated vdd vdd sg13_lv_pmos w=5.19u l=0.13u ng=3
