@@ -23,12 +23,18 @@ xrout out vss vss rppd w=1u l=7.7u b=0
 xcsn out snub cap_cmim w=8u l=8u
 xrsn snub vss vss rppd w=2u l=0.8u b=0
 
-* transmit match, series coil first, then the 3 f0 trap as the shunt arm (capacitive at f0), then the
-* series coil that takes up the tx port's reactance
+* transmit match, series coil first, then the shunt arm as two traps at 3 f0 and 2 f0, then the series coil
+* each trap is -j243 ohm at f0, so the two in parallel keep the single 3 f0 trap's -j121.5 ohm (0.99 nH with a
+* 17.8 um mim); the 2 f0 trap takes pam to 8 ohm at 2 f0, where the 3 f0 trap alone left -j38 ohm behind the
+* first coil's +j220 ohm, so the divider from drv to pam at 2 f0 falls by about 15 dB
+* the last coil, 2.9 nH where 3.47 nH takes up the tx port's reactance, loads the stage harder for more power at
+* every code, so that tt lands on code 2 with fewer segments running
 xlpa1 drv pam coil l=7.18n
-xlpat pam pat coil l=0.99n
-xcpat pat vss cap_cmim w=17.8u l=17.8u
-xlpa2 pam pa coil l=3.47n
+xlpat pam pat coil l=1.98n
+xcpat pat vss cap_cmim w=12.57u l=12.57u
+xlpah pam pah coil l=5.28n
+xcpah pah vss cap_cmim w=11.53u l=11.53u
+xlpa2 pam pa coil l=2.9n
 
 * body network of the switch, from the drawn contact rings around its four devices (ring_length and
 * ring_height in layout/pemrx_core.py, each summed over the rings) on a 20 ohm cm substrate, through

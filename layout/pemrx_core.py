@@ -95,27 +95,28 @@ BIAS_RESISTORS = [
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic
-DRIVER_LO_GATE = {"pg1": (3.5, 2), "pg2": (3.5, 2), "ng1": (3.16, 2), "ng2": (3.16, 2), "px": (6.36, 4),
-                  "nx": (3.64, 2)}
+DRIVER_ENABLE_GATES = {}
+for bit in range(3):
+    DRIVER_ENABLE_GATES.update({"pe%d" % bit: (1, 1), "pf%d" % bit: (1, 1), "ne%d" % bit: (1, 1), "nf%d" % bit: (1, 1),
+                                "pi%d" % bit: (1, 1), "ni%d" % bit: (0.5, 1)})
 DRIVER_SEGMENTS = {
-    "code0": {"pa": (2.3, 2), "pb": (2.3, 2), "na": (2.08, 2), "nb": (2.08, 2), "pc": (5.64, 4), "nc": (3.02, 2), "pd": (10.38, 6), "nd": (6, 4), "po": (7.8, 6), "no": (5.4, 6)},
-    "code1": {"pa": (2.74, 2), "pb": (2.74, 2), "na": (2.5, 2), "nb": (2.5, 2), "pc": (6.88, 4), "nc": (3.66, 2), "pd": (13.76, 8), "nd": (7.95, 5), "po": (15.6, 12), "no": (10.8, 12)},
-    "code2": {"pa": (3.24, 2), "pb": (3.24, 2), "na": (2.96, 2), "nb": (2.96, 2), "pc": (7.75, 5), "nc": (4.17, 3), "pd": (16.02, 9), "nd": (9.3, 5), "po": (31.2, 24), "no": (21.6, 24)},
-    "base": {"pa": (5.19, 3), "pb": (5.19, 3), "na": (4.68, 3), "nb": (4.68, 3), "pc": (8.7, 5), "nc": (4.68, 3), "pd": (18.7, 11), "nd": (10.8, 6), "po": (62.4, 48), "no": (43.2, 48)},
+    "code0": {"pa": (2.3, 2), "pb": (2.3, 2), "na": (2.08, 2), "nb": (2.08, 2), "pc": (5.64, 4), "nc": (3.02, 2), "pd": (12.96, 8), "nd": (6, 4), "po": (7.8, 6), "no": (5.4, 6)},
+    "code1": {"pa": (2.74, 2), "pb": (2.74, 2), "na": (2.5, 2), "nb": (2.5, 2), "pc": (6.88, 4), "nc": (3.66, 2), "pd": (17.2, 10), "nd": (7.95, 5), "po": (15.6, 12), "no": (10.8, 12)},
+    "code2": {"pa": (3.24, 2), "pb": (3.24, 2), "na": (2.96, 2), "nb": (2.96, 2), "pc": (7.75, 5), "nc": (4.17, 3), "pd": (20.02, 11), "nd": (9.3, 5), "po": (31.2, 24), "no": (21.6, 24)},
+    "base": {"pa": (5.19, 3), "pb": (5.19, 3), "na": (4.68, 3), "nb": (4.68, 3), "pc": (8.7, 5), "nc": (4.68, 3), "pd": (23.38, 14), "nd": (10.8, 6), "po": (62.4, 48), "no": (43.2, 48)},
 }
-DRIVER_ENABLES = {"code0": "txp0", "code1": "txp1", "code2": "txp2", "base": "tx_on"}
+DRIVER_ENABLES = {"code0": "en0", "code1": "en1", "code2": "en2", "base": "tx_on"}
 # output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
 # then the rows above them, by segment and device
 DRIVER_TIERS = [["code1", "base"], ["code0", "code2"]]
 DRIVER_ROWS = [
     [("code1", "pa"), ("code1", "pb"), ("code1", "na"), ("code1", "nb"), ("code1", "pc"), ("code1", "nc")],
     [("code0", "pa"), ("code0", "pb"), ("code0", "na"), ("code0", "nb"), ("code0", "pc"), ("code0", "nc")],
-    [("lo_gate", "pg1"), ("lo_gate", "pg2"), ("lo_gate", "ng1"), ("lo_gate", "ng2"), ("lo_gate", "px"),
-     ("lo_gate", "nx")],
+    [("enables", name) for name in DRIVER_ENABLE_GATES],
     [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
-DRIVER_MIMS = {"code0": 4.17, "code1": 6.0, "code2": 8.88, "base": 16.5}
+DRIVER_MIMS = {"code0": 4.22, "code1": 6.07, "code2": 8.93, "base": 16.5}
 # drv return resistor, w and l
 DRIVER_RETURN = (0.5, 28.8)
 # drain ends of the output devices to the bar that joins them, and the bar's height
@@ -625,21 +626,24 @@ def draw_switch(series_width):
 
 
 def driver_devices():
-    topology = {
-        ("lo_gate", "pg1"): ("pmos", "lo_nand", "lo", "vdd"),
-        ("lo_gate", "pg2"): ("pmos", "lo_nand", "tx_on", "vdd"),
-        ("lo_gate", "ng1"): ("nmos", "lo_nand", "lo", "lo_stack"),
-        ("lo_gate", "ng2"): ("nmos", "lo_stack", "tx_on", "vss"),
-        ("lo_gate", "px"): ("pmos", "lo_gated", "lo_nand", "vdd"),
-        ("lo_gate", "nx"): ("nmos", "lo_gated", "lo_nand", "vss"),
-    }
+    topology = {}
+    for bit in range(3):
+        nand, stack, enable = "en%d_n" % bit, "en%d_s" % bit, "en%d" % bit
+        topology.update({
+            ("enables", "pe%d" % bit): ("pmos", nand, "txp%d" % bit, "vdd"),
+            ("enables", "pf%d" % bit): ("pmos", nand, "tx_on", "vdd"),
+            ("enables", "ne%d" % bit): ("nmos", nand, "txp%d" % bit, stack),
+            ("enables", "nf%d" % bit): ("nmos", stack, "tx_on", "vss"),
+            ("enables", "pi%d" % bit): ("pmos", enable, nand, "vdd"),
+            ("enables", "ni%d" % bit): ("nmos", enable, nand, "vss"),
+        })
     for segment, enable in DRIVER_ENABLES.items():
         nand, stack, drive, gate, out = ("%s_%s" % (segment, net)
                                          for net in ("nand", "stack", "drive", "gate", "out"))
         topology.update({
-            (segment, "pa"): ("pmos", nand, "lo_gated", "vdd"),
+            (segment, "pa"): ("pmos", nand, "lo", "vdd"),
             (segment, "pb"): ("pmos", nand, enable, "vdd"),
-            (segment, "na"): ("nmos", nand, "lo_gated", stack),
+            (segment, "na"): ("nmos", nand, "lo", stack),
             (segment, "nb"): ("nmos", stack, enable, "vss"),
             (segment, "pc"): ("pmos", drive, nand, "vdd"),
             (segment, "nc"): ("nmos", drive, nand, "vss"),
@@ -648,7 +652,7 @@ def driver_devices():
             (segment, "po"): ("pmos", out, gate, "vdd"),
             (segment, "no"): ("nmos", out, gate, "vss"),
         })
-    sizes = {("lo_gate", name): size for name, size in DRIVER_LO_GATE.items()}
+    sizes = {("enables", name): size for name, size in DRIVER_ENABLE_GATES.items()}
     for segment, table in DRIVER_SEGMENTS.items():
         sizes.update({(segment, name): size for name, size in table.items()})
     return {key: (kind, sizes[key][0], 0.13, sizes[key][1], drain, gate, source)
