@@ -97,7 +97,7 @@ Ports
    * - lo
      - input
      - the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit
-       only
+       only; it meets the four segments' NAND inputs directly, on 44 fF of extracted wire
    * - vdd
      - supply
      - 1.08 to 1.32 V
@@ -311,10 +311,92 @@ predicted power lies nearest 0.45 dBm, and rejects a part whose prediction lies 
    * - 3
      - part rejected, with a plain reason
 
-The typical curve (extracted core, ``make txpower-curve``, 2026-12-23) runs from -1.23 dBm at code 0 to
-2.26 dBm at code 7 at the antenna. The transmit figures at every corner are in the README's transmit section;
-the table of device voltage at every code comes from ``make txpower-cases``, which has not been run on the
-final driver.
+The typical curve (extracted core, ``make txpower-curve``, 2026-12-23) runs from -0.91 dBm at code 0 to
+2.60 dBm at code 7 at the antenna, in steps of 0.58 dB at most. The transmit figures at every corner, at the
+picked code, are in the README's transmit section.
+
+Largest voltage across any terminal pair of a driver or switch device at every code, in V, at 2.441 GHz with pa
+joined to tx (``make txpower-cases``, txcode bench on the extracted core, 2026-12-23, kept in
+``doc/records/tx_codes.csv``). The row tx_device_voltage holds 1.6 V at the code that the power trim picks, code 0
+at ff_cold; there a code two or more above the pick puts more than the rated 2 dBm into tx and more than 1.6 V
+across a device, so the code is set by the power trim alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 11 11 11 11 11 11
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_bcs
+     - ff_hot
+     - ff_wcs
+   * - 0
+     - 1.415
+     - 1.241
+     - 1.247
+     - 1.573
+     - 1.243
+     - 1.266
+     - 1.270
+   * - 1
+     - 1.430
+     - 1.253
+     - 1.260
+     - 1.591
+     - 1.256
+     - 1.279
+     - 1.283
+   * - 2
+     - 1.446
+     - 1.266
+     - 1.274
+     - 1.609
+     - 1.270
+     - 1.293
+     - 1.297
+   * - 3
+     - 1.460
+     - 1.278
+     - 1.287
+     - 1.627
+     - 1.283
+     - 1.306
+     - 1.310
+   * - 4
+     - 1.478
+     - 1.291
+     - 1.300
+     - 1.649
+     - 1.295
+     - 1.322
+     - 1.327
+   * - 5
+     - 1.493
+     - 1.303
+     - 1.312
+     - 1.666
+     - 1.308
+     - 1.335
+     - 1.340
+   * - 6
+     - 1.508
+     - 1.316
+     - 1.325
+     - 1.684
+     - 1.321
+     - 1.349
+     - 1.354
+   * - 7
+     - 1.522
+     - 1.327
+     - 1.337
+     - 1.701
+     - 1.334
+     - 1.361
+     - 1.367
 
 Trim procedure
 --------------

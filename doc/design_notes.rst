@@ -309,8 +309,35 @@ Segments held low on drv
 Driver chain after extraction
    The extracted driver's code segments lagged the base segment by up to 141 ps at tt, and at ss and 1.08 V the
    chain lost its swing (-26 dBm at the antenna at ss_hot), where the schematic gave 0.36 dBm. The driver's
-   nets carry 8 to 51 fF of wire. Four sizings are in ``doc/records/attempts/tx_driver.rst``; the rows
-   tx_output_power, tx_supply_power, tx_harmonic_2 and tx_code_span stay in ``signoff/pending``.
+   nets carry 8 to 51 fF of wire. Four sizings missed tx_output_power, tx_supply_power, tx_harmonic_2 and
+   tx_code_span. The fifth (``doc/records/attempts/tx_driver.rst``) takes the lo gate out: lo meets the
+   segments' nand gates directly and three static gates make the code segments' enables, which removes two
+   stages and a 42 fF net from the chain. With the rest below, every transmit row is met at every corner on the
+   extracted core (``signoff sim signoff/pemrx.toml tx``, 2026-12-23): 0.18 dBm at the antenna at worst, at
+   ss_hot. lo now carries 44 fF and the four nand gates, which the synthesizer's buffer drives; in receive, with
+   the driver off, the lo tone reaches the antenna at -64 dBm where the lo gate held it to -79 dBm
+   (``signoff sim signoff/pemrx.toml spurious``, against -47 dBm).
+
+2nd harmonic of the drawn driver
+   The drawn chain's duty cycle drifted at ss and 1.08 V, and behind the 3 f0 trap alone the 2nd harmonic
+   reached -19.4 dBm at the antenna at ss_bcs (row 4 of the attempts). The 3 f0 trap left pam at -j38 ohm at
+   2 f0. A 2 f0 trap beside it, the two sized to keep the single trap's reactance at f0, now takes pam to 8 ohm
+   there: -43.7 dBm at worst (ss_bcs), and 3rd harmonic -41.0 dBm at worst (ff_cold), in the run of the fifth
+   row.
+
+Code span against code step
+   With binary weights the amplitude grows linearly with the code, so the steps in dB shrink from code 4 up and
+   the span is bounded by the largest step: with steps under 0.6 dB the span can reach about 3.55 dB, where 3.5
+   is asked. The mims of row 4 gave 0.596 and 3.486 dB. They were refitted on that run's curve with the segments'
+   measured weights: 0.579 and 3.505 dB at tt in the design as it stands (``make txpower-curve``). Both rows hold
+   with a margin of 0.02 dB and 0.005 dB; a refit goes with any change to the driver or the match.
+
+Supply at tt
+   The code segments cost more than their share: each runs a chain whose wire does not shrink with the segment,
+   so at tt code 1 took 0.70 mW over code 0 for 0.58 dB (``signoff sim signoff/pemrx.toml txcode --corner tt``
+   before the last coil changed), and tt at code 3 drew 5.08 mW. The match's last coil, 2.9 nH in place of 3.47 nH,
+   loads the stage harder and raises every code by 0.35 dB, so the power trim picks code 2 at tt, with one code
+   segment running: 4.62 mW.
 
 First transient step of the transmit decks
    The transmit decks stopped at 20 fs on a time step too small at two of eight codes with ``tran 2p``. They

@@ -242,20 +242,22 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - high
      - A stage sized for 0 dBm at tt gives about -2 dBm at the antenna at ss_hot.
      - A segmented switched-capacitor stage with a 3-bit power code picked at test (``trim/txpower.tcl``).
-     - tx_output_power at every corner and channel at the picked code. Open: -2.49 dBm at ss_bcs on the
-       extracted core, met at tt and ff_cold (``signoff sim signoff/pemrx.toml tx``, 2026-12-23); listed in
-       ``signoff/pending`` with the sizings in ``doc/records/attempts/tx_driver.rst``
+     - tx_output_power at every corner and channel at the picked code: met, 0.18 dBm at worst (ss_hot, code 7)
+       on the extracted core (``signoff sim signoff/pemrx.toml tx``, 2026-12-23), after five sizings in
+       ``doc/records/attempts/tx_driver.rst``; fault ``tests/faults/tx_base_enable_rail.patch``
    * - T2
      - high
      - A shunt C on the stage loses C vdd^2 f and filters nothing; without a trap H3 reaches -16 to -20 dBm.
-     - Series coil first, the 3 f0 trap as the shunt arm, duty held near 50%, an off stage holds drv low.
-     - tx_harmonic_2 and tx_harmonic_3 from whole periods (``tests/unit/tx.test`` on a known waveform). H3 met
-       (-45.7 dBm worst, ff_cold); H2 open at -19.4 dBm at ss_bcs, where the drawn chain's duty drifts
+     - Series coil first, then traps at 3 f0 and 2 f0 as the shunt arm, duty held near 50%, an off stage holds
+       drv low. The 2 f0 trap came in when the drawn chain's duty drifted at ss (H2 -19.4 dBm at ss_bcs).
+     - tx_harmonic_2 and tx_harmonic_3 from whole periods (``tests/unit/tx.test`` on a known waveform): met,
+       -43.7 dBm (ss_bcs) and -41.0 dBm (ff_cold) at worst (``signoff sim signoff/pemrx.toml tx``)
    * - T3
      - high
      - The substrate follow moves with the floorplan, and the device rows read the switch alone.
      - The driver stays under the rated power; the device row reads every driver and switch device.
-     - tx_device_voltage at every corner: 1.565 V worst (ff_cold), tx_port_power 0.99 dBm worst (tt)
+     - tx_device_voltage at every corner: 1.574 V worst (ff_cold, tx series device), tx_port_power 1.14 dBm
+       worst (ss_cold) (``signoff sim signoff/pemrx.toml tx``)
    * - T4
      - high
      - A driver started with the arm's gate puts 1.3 to 2.9 V on the arm's devices.
@@ -288,9 +290,10 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
    * - R34
      - high
      - A fixed class-D stage spreads 3 dB against a 1.2 dB window.
-     - Segments of 48, 6, 12 and 24 units through MIMs split 1 : 0.07 : 0.15 : 0.30.
-     - tx_code_step 0.596 dB (met) and tx_code_span 3.49 dB (open, 3.5 dB) at tt;
-       ``tests/unit/txpower.test``; the corner cases are listed misses until ``make txpower-cases`` runs
+     - Segments of 48, 6, 12 and 24 units through MIMs split by area 1 : 0.065 : 0.135 : 0.293.
+     - tx_code_step 0.579 dB and tx_code_span 3.505 dB at tt, both met (``make txpower-curve``), with the MIMs
+       refitted to 1 : 0.065 : 0.135 : 0.293; ``tests/unit/txpower.test`` and
+       ``tests/unit/txpower_corners.test`` on the corner cases of ``make txpower-cases``
    * - R35
      - medium
      - The absolute maximum ratings mix ratings with operating conditions.

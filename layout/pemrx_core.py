@@ -862,7 +862,7 @@ def draw_driver():
     assert high.x + 1.0 < max(plate.right for plate in lowest)
     box("topmetal1", 0, 0, max(plate.right for plate in lowest), strap_top)
 
-    # nand gates and the first two inverters, and the lo gate
+    # nand gates and the first inverters, and the enable gates
     for line in DRIVER_ROWS:
         row = Row("driver", driver_rows[-1].channel_top + 4.0, True)
         row.widest_stub = 1.0

@@ -198,3 +198,36 @@ proc trim::share_within {values centre half} {
     }
     return [expr {double($inside) / [llength $values]}]
 }
+
+# a production trim command from its arguments: one measurement at mid code and an optional curve file; spec
+# holds ns (the namespace with read_curve, pick, accepted, target and window), usage, curve (the default curve),
+# figure (the printed name of the prediction), unit, last (the highest code), digits (of the window) and what
+# (the prediction in the reject message); returns the exit status: 0 picked, 1 no pick (bad measurement or
+# curve), 2 usage, 3 part rejected
+proc trim::command {argv spec} {
+    dict with spec {}
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: $usage"
+        return 2
+    }
+    set file [expr {[llength $argv] == 2 ? [lindex $argv 1] : $curve}]
+    if {[catch {
+        lassign [${ns}::pick [${ns}::read_curve $file] [lindex $argv 0]] code predicted clamp
+    } message]} {
+        puts stderr "$ns: $message"
+        return 1
+    }
+    set target [set ${ns}::target]
+    puts "code = $code"
+    puts [format "%s = %.3f" $figure $predicted]
+    switch $clamp {
+        high {puts "note: target $target $unit lies above the curve, code clamped to $last"}
+        low {puts "note: target $target $unit lies below the curve, code clamped to 0"}
+    }
+    if {![${ns}::accepted $predicted]} {
+        puts stderr [format "reject: %s, %.3f %s, lies outside %.*f +/- %.*f %s" $what $predicted $unit \
+            $digits $target $digits [set ${ns}::window] $unit]
+        return 3
+    }
+    return 0
+}

@@ -28,27 +28,27 @@ The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (t
 
 ![pemrx_core](doc/pemrx_core.png)
 
-The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series device lies between its two 75 um rfcmim capacitors, with drain and source brought out on opposite sides, each shunt lies beside its port-side MIM, and each of the four devices has its own contact ring (net sub). The bias and gate resistors lie beside the rings on vss's substrate, and a metal1 plate on vss over the substrate beside each port column holds sub against the transmit swing, which sets the isolation. The same script draws the switch alone at any series width for the width bench (`klayout -zz -rd cell=trsw -rd series_width=W -rd out=FILE -r layout/pemrx_core.py`). The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. The transmit driver lies in the lower left corner beside the tx port's MIM column, under its own DIGITALID marker. Its output stage is drawn in two tiers, the base segment and code segment 1 at the bottom and code segments 0 and 2 above them. In each tier a segment's nmos and pmos face each other across a short metal bar that is the segment's output, and the segment's cmim lies directly below its bar, with the bottom plate joined to the bar on Metal5. The top plates are joined on TopMetal1 to a strap along the bottom edge, which is the drv port beside tx. The final inverters sit over each tier, and the NAND gates, the first inverters and the lo gate in rows above. The lower tier's supplies and inputs rise to the upper tier's row in a channel at the driver's left edge, so that no spine crosses the upper tier. Nets of the driver alone take spine columns that start above it, and lo and txp2 to txp0 are labelled on their spines like the other ports. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
+The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make layout-png`. The switch is drawn as an RF floorplan at the bottom, with ant, tx and rxsw on the bottom edge. Each series device lies between its two 75 um rfcmim capacitors, with drain and source brought out on opposite sides, each shunt lies beside its port-side MIM, and each of the four devices has its own contact ring (net sub). The bias and gate resistors lie beside the rings on vss's substrate, and a metal1 plate on vss over the substrate beside each port column holds sub against the transmit swing, which sets the isolation. The same script draws the switch alone at any series width for the width bench (`klayout -zz -rd cell=trsw -rd series_width=W -rd out=FILE -r layout/pemrx_core.py`). The LNA input device, the 3 by 29 cascode array (common-centroid from one unit, with dummies), the bias mirror and loop, the drivers and the trim buffers with their bypass MIMs lie in the upper region under the kit's DIGITALID marker, so that extraction keeps their bodies on vss apart from sub. The transmit driver lies in the lower left corner beside the tx port's MIM column, under its own DIGITALID marker. Its output stage is drawn in two tiers, the base segment and code segment 1 at the bottom and code segments 0 and 2 above them. In each tier a segment's nmos and pmos face each other across a short metal bar that is the segment's output, and the segment's cmim lies directly below its bar, with the bottom plate joined to the bar on Metal5. The top plates are joined on TopMetal1 to a strap along the bottom edge, which is the drv port beside tx. The final inverters sit over each tier, and the NAND gates and first inverters, and the three enable gates, in rows above. The lower tier's supplies and inputs rise to the upper tier's row in a channel at the driver's left edge, so that no spine crosses the upper tier. Nets of the driver alone take spine columns that start above it, and lo and txp2 to txp0 are labelled on their spines like the other ports. `signoff run signoff/pemrx_core.toml` holds its DRC, LVS, extraction and the one row on the core alone, and a planted fault (tests/faults/layout_base_gate_rail.patch, the base cascode gates joined to vss) must fail its LVS.
 
 ## Transmit
 
-In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, through a NAND gate on tx_on, so the chain rests in receive. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2) each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, the 3 f0 trap as the shunt arm, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
+In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2) each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From `signoff sim signoff/pemrx.toml tx`, `txcode` and `spurious` on the extracted core (2026-12-23, final sizing), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
+From `signoff sim signoff/pemrx.toml tx` and `spurious` on the extracted core (2026-12-23, the design of commit 5a38f19), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs | Limit |
 |---|---|---|---|---|---|---|
-| picked code | 3 | 7 | 7 | 0 | 7 | |
-| output power at ant (dBm) | 0.32 | -1.55 | -2.42 | 0.21 | -2.49 | at least 0 |
-| power into tx (dBm) | 0.99 | -0.03 | -0.54 | 0.78 | -0.63 | at most 2 |
-| 2nd harmonic at ant (dBm) | -48.0 | -26.8 | -25.2 | -35.4 | -19.4 | at most -30 |
-| 3rd harmonic at ant (dBm) | -53.0 | -61.1 | -60.4 | -45.7 | -52.0 | at most -30 |
-| largest device voltage (V) | 1.452 | 1.301 | 1.290 | 1.565 | 1.285 | at most 1.6 |
-| supply power in transmit (mW) | 5.42 | | | | | at most 5 at tt |
-| lo harmonics at ant in receive (dBm) | -79.2 | -79.5 | -79.7 | -79.0 | -79.6 | at most -47 |
+| picked code | 2 | 7 | 7 | 0 | 7 | |
+| output power at ant (dBm) | 0.20 | 0.18 | 0.45 | 0.49 | 0.40 | at least 0 |
+| power into tx (dBm) | 0.81 | 0.91 | 1.14 | 1.03 | 0.99 | at most 2 |
+| 2nd harmonic at ant (dBm) | -52.7 | -48.5 | -48.0 | -45.0 | -43.7 | at most -30 |
+| 3rd harmonic at ant (dBm) | -52.9 | -63.4 | -64.4 | -41.0 | -42.9 | at most -30 |
+| largest device voltage (V) | 1.446 | 1.329 | 1.340 | 1.574 | 1.334 | at most 1.6 |
+| supply power in transmit (mW) | 4.62 | | | | | at most 5 at tt |
+| lo harmonics at ant in receive (dBm) | -65.2 | -66.0 | -66.1 | -64.3 | -66.0 | at most -47 |
 | LNA, bias and idle driver in transmit (uW) | 5.0 | | | | | at most 50 at tt |
 
-With lo held still in transmit every tone at the antenna lies below -170 dBm at every corner. At tt the power code steps by 0.596 dB at most over 3.49 dB. The output power at the slow corners, the transmit supply power, the 2nd harmonic at the slow corners and the span miss their rows on the drawn driver, whose nets carry 8 to 51 fF of wire; they stand in signoff/pending, and doc/records/attempts/tx_driver.rst keeps the four sizings tried. The results table below predates the driver and comes from run ci-7ec8770; no clean-clone run of the driver's commit has been recorded yet.
+With lo held still in transmit every tone at the antenna lies below -170 dBm at every corner. At tt the power code steps by 0.579 dB at most over 3.505 dB (`make txpower-curve`, the txcode bench at tt). The supply power misses its aim of 4 mW, and the 3rd harmonic meets its aim of -41 dBm by 0.05 dB at ff_cold. doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
 
 ## Model
 
@@ -65,7 +65,7 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 | txen | input | 1 selects transmit, 0 selects receive |
 | trim4 to trim0 | input | gain code, binary, trim4 is the MSB, mid code 15 |
 | txp2 to txp0 | input | transmit power code, binary, txp2 is the MSB, mid code 4, set at test |
-| lo | input | the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit only |
+| lo | input | the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit only; loads the synthesizer with 44 fF of wire and four NAND inputs |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
