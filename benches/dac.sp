@@ -13,30 +13,42 @@ vvss vss 0 0
 vvdd vdd 0 {vdd}
 rtxen vss txen 1k
 
-* code pins through 1 kohm, set by alterparam
-.param code=15
-vtrim4 drive4 0 {vdd*floor(code/16)}
-vtrim3 drive3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim2 drive2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1 drive1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0 drive0 0 {vdd*(code-2*floor(code/2))}
+* code pins through 1 kohm, stepped by alter
+vtrim4 drive4 0 0
+vtrim3 drive3 0 0
+vtrim2 drive2 0 0
+vtrim1 drive1 0 0
+vtrim0 drive0 0 0
 rtrim4 drive4 trim4 1k
 rtrim3 drive3 trim3 1k
 rtrim2 drive2 trim2 1k
 rtrim1 drive1 trim1 1k
 rtrim0 drive0 trim0 1k
+.csparam trim_high={vdd}
 
 vsrc src 0 dc 0 ac 1
 rsrc src ant 50
 rtx tx vss 50
 rout out vss 50
 
+* alter in place of alterparam and reset, which set up the extracted core's devices again at every code;
+* noopiter, as the driver's nand stacks float with lo and the enables low, direct newton fails on every
+* operating point and gmin stepping finds it
 .control
 set num_threads=1
+option noopiter
 let code = 0
 while code < 32
-  alterparam code = $&code
-  reset
+  let high4 = trim_high * floor(code / 16)
+  let high3 = trim_high * (floor(code / 8) - 2 * floor(code / 16))
+  let high2 = trim_high * (floor(code / 4) - 2 * floor(code / 8))
+  let high1 = trim_high * (floor(code / 2) - 2 * floor(code / 4))
+  let high0 = trim_high * (code - 2 * floor(code / 2))
+  alter vtrim4 dc = $&high4
+  alter vtrim3 dc = $&high3
+  alter vtrim2 dc = $&high2
+  alter vtrim1 dc = $&high1
+  alter vtrim0 dc = $&high0
   ac lin 1 2.441g 2.441g
   let g = mag(2*v(out))
   echo $&g >> dac.txt

@@ -43,7 +43,9 @@ rout out vss 50
 .control
 set wr_singlescale
 save v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
-tran 2n 20.03u
+* steps up to 10 ns between the rf slots, where the bias settles over microseconds; the slots take their own
+* short steps, and the figures moved by 0.001 dB and 4 ns against 2 ns steps at tt
+tran 2n 20.03u 0 10n
 wrdata frontend.txt v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
 .endc
 .end

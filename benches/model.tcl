@@ -22,17 +22,20 @@ proc fail {message} {
 }
 
 # receive at each code: gain and input noise at the three channels, code pins through 1 kohm
+# noopiter: with lo and the enables low, the driver's nand stacks float and direct newton fails on every
+# operating point before gmin stepping finds it, so gmin stepping starts at once
 proc receive_deck {name codes} {
     global run header netlist pemrx
     set lines [list "pemrx receive, codes $codes" \
         ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss param]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
-        "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" "set wr_singlescale"
+        "rtx tx vss 50" "rout out vss 50 noisy=0" ".csparam trim_high={vdd}" "" ".control" "set wr_singlescale" \
+        "option noopiter"
     set count 0
     foreach code $codes {
         incr count
-        lappend lines "alterparam code = $code" "reset" \
+        lappend lines {*}[spice::code_alters $code] \
             "ac lin 3 2.402g 2.480g" "let gain = db(2 * v(out))" "wrdata ${name}_${code}_ac.txt gain" \
             "noise v(out) vant lin 3 2.402g 2.480g" "setplot noise[expr {2 * $count - 1}]" \
             "wrdata ${name}_${code}_noise.txt inoise_spectrum"

@@ -46,7 +46,7 @@ proc spice::ran_extracted {text} {
 }
 
 # pemrx at the top of a deck with its supply, txen (vss or high) and the trim pins through 1 kohm; code is
-# a number, or "param" for pins driven from .param code so that alterparam can step it
+# a number, or "param" for pins driven from sources vtrim4 to vtrim0 that spice::code_alters can step
 proc spice::pemrx_lines {txen code} {
     if {$txen ni {vss high}} { error "txen must be vss or high, not '$txen'" }
     if {$code ne "param" && (![string is integer -strict $code] || $code < 0 || $code > 31)} {
@@ -64,6 +64,17 @@ proc spice::pemrx_lines {txen code} {
         } else {
             lappend lines "rtrim$bit [expr {($code >> $bit) & 1 ? "high" : "vss"}] trim$bit 1k"
         }
+    }
+    return $lines
+}
+
+# control lines that set the vtrim sources of spice::pemrx_lines to a code without a reset, which would
+# set up the extracted core's devices again; the deck exports vdd as trim_high with .csparam
+proc spice::code_alters {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "code '$code' is not 0 to 31" }
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? {$&trim_high} : 0}]"
     }
     return $lines
 }

@@ -75,4 +75,13 @@ test pemrx-lines-code-range {code 32 fails} -body { spice::pemrx_lines vss 32 } 
 test pemrx-lines-txen {a txen other than vss or high fails} -body { spice::pemrx_lines vdd 3 } \
     -returnCodes error -match glob -result *txen*
 
+test code-alters {each source at the bit's level, msb first} -body {
+    spice::code_alters 18
+} -result {{alter vtrim4 dc = $&trim_high} {alter vtrim3 dc = 0} {alter vtrim2 dc = 0} {alter vtrim1 dc = $&trim_high} {alter vtrim0 dc = 0}}
+test code-alters-ends {codes 0 and 31} -body {
+    list [lindex [spice::code_alters 0] 0] [lindex [spice::code_alters 31] end]
+} -result {{alter vtrim4 dc = 0} {alter vtrim0 dc = $&trim_high}}
+test code-alters-range {code 32 fails} -body { spice::code_alters 32 } -returnCodes error -match glob -result *not*
+test code-alters-garbled {a code that is no number fails} -body { spice::code_alters 1x } -returnCodes error -match glob -result *not*
+
 cleanupTests
