@@ -270,6 +270,15 @@ Isolation through the substrate
    plate on vss over the substrate beside each port column, about 330 fF from sub to vss, gives 29.17 dB at
    ss_bcs for 0.037 dB more loss there (70 um MIMs, before the entry below).
 
+Isolation with the LNA powered down
+   The isolation rows rose from 30.49 dB at tt (``.ci/run`` on 7ec8770) to 41.63 dB (``.ci/run`` on 4281d05)
+   once txen powered the LNA down. With the four power-down devices of the bias cell taken out of the extracted
+   netlist, the switch bench gave 30.74 dB again at tt and 0.009 dB more loss (``signoff sim signoff/pemrx.toml
+   switch --corner tt`` on the extracted core of 4281d05, netlist edited by hand, 2026-12-23). The LNA's input
+   device, off with its gate held at vss, no longer takes real power from the rx port, which is the power that
+   the row reads. The switch floorplan's substrate leak is unchanged; isolation_floorplan keeps its 29 dB limit,
+   now met by 11 dB.
+
 MIM size at the ff_hot crossing
    With 70 um MIMs, ``make crossings`` gave 1.1058 dB of transmit loss at ff_hot (ff transistors, bcs
    passives, 1.08 V, 85 C) against the floorplan's 1.10 dB, while every signoff corner was met (worst 1.0823 dB
@@ -329,8 +338,11 @@ Code span against code step
    With binary weights the amplitude grows linearly with the code, so the steps in dB shrink from code 4 up and
    the span is bounded by the largest step: with steps under 0.6 dB the span can reach about 3.55 dB, where 3.5
    is asked. The mims of row 4 gave 0.596 and 3.486 dB. They were refitted on that run's curve with the segments'
-   measured weights: 0.579 and 3.505 dB at tt in the design as it stands (``make txpower-curve``). Both rows hold
-   with a margin of 0.02 dB and 0.005 dB; a refit goes with any change to the driver or the match.
+   measured weights: 0.579 and 3.505 dB at tt (``make txpower-curve``). Once the driver was drawn with fewer
+   fingers (below) the span fell to 3.456 dB. A fit of the three code weights against the base on that curve,
+   with the curve's own bend kept, put the most span at about 3% more area on every code mim, and the mims
+   of 4.28, 6.16 and 9.06 um give 0.588 and 3.535 dB at tt (``make txpower-curve``). A refit goes with any
+   change to the driver or the match.
 
 Supply at tt
    The code segments cost more than their share: each runs a chain whose wire does not shrink with the segment,
@@ -342,3 +354,16 @@ Supply at tt
 First transient step of the transmit decks
    The transmit decks stopped at 20 fs on a time step too small at two of eight codes with ``tran 2p``. They
    now take ``tran 20p`` as the compression deck does, with lo first rising 50 ps in.
+
+CI time with the driver
+   ``.ci/run`` on a clean clone took 6238 s of CPU on 19f4717, before the driver, and 10494 s on 4281d05 (both
+   on this 8-core machine, run alone). Magic extracts one device for each finger, and the driver's 180 output
+   fingers and 63 in the stages before them took the extracted core from 294 to 623 MOS devices, so every
+   bench on the core ran about twice as long. The code benches also reset the deck at each of 32 codes, which
+   set up every device again (1.8 s a time at tt), and each operating point failed direct Newton iteration
+   before gmin stepping found it, as the driver's nand stacks float with lo and the enables low. The code
+   benches now step the code by ``alter``, start each operating point at gmin stepping (``noopiter``), and the
+   frontend transient takes up to 10 ns steps between its rf slots: the figures at tt did not move (dac and
+   model) or moved by 0.001 dB and 4 ns (frontend). The driver is drawn four units to a finger in its output
+   stages and about two in the stages before them, at the same widths and lengths, which takes the core to 460
+   devices.

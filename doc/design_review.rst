@@ -290,9 +290,9 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
    * - R34
      - high
      - A fixed class-D stage spreads 3 dB against a 1.2 dB window.
-     - Segments of 48, 6, 12 and 24 units through MIMs split by area 1 : 0.065 : 0.135 : 0.293.
-     - tx_code_step 0.579 dB and tx_code_span 3.505 dB at tt, both met (``make txpower-curve``), with the MIMs
-       refitted to 1 : 0.065 : 0.135 : 0.293; ``tests/unit/txpower.test`` and
+     - Segments of 48, 6, 12 and 24 units through MIMs split by area 1 : 0.067 : 0.139 : 0.302.
+     - tx_code_step 0.588 dB and tx_code_span 3.535 dB at tt, both met (``make txpower-curve``), with the MIMs
+       refitted once the driver was drawn with fewer fingers; ``tests/unit/txpower.test`` and
        ``tests/unit/txpower_corners.test`` on the corner cases of ``make txpower-cases``
    * - R35
      - medium

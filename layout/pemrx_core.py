@@ -100,10 +100,10 @@ for bit in range(3):
     DRIVER_ENABLE_GATES.update({"pe%d" % bit: (1, 1), "pf%d" % bit: (1, 1), "ne%d" % bit: (1, 1), "nf%d" % bit: (1, 1),
                                 "pi%d" % bit: (1, 1), "ni%d" % bit: (0.5, 1)})
 DRIVER_SEGMENTS = {
-    "code0": {"pa": (2.3, 2), "pb": (2.3, 2), "na": (2.08, 2), "nb": (2.08, 2), "pc": (5.64, 4), "nc": (3.02, 2), "pd": (12.96, 8), "nd": (6, 4), "po": (7.8, 6), "no": (5.4, 6)},
-    "code1": {"pa": (2.74, 2), "pb": (2.74, 2), "na": (2.5, 2), "nb": (2.5, 2), "pc": (6.88, 4), "nc": (3.66, 2), "pd": (17.2, 10), "nd": (7.95, 5), "po": (15.6, 12), "no": (10.8, 12)},
-    "code2": {"pa": (3.24, 2), "pb": (3.24, 2), "na": (2.96, 2), "nb": (2.96, 2), "pc": (7.75, 5), "nc": (4.17, 3), "pd": (20.02, 11), "nd": (9.3, 5), "po": (31.2, 24), "no": (21.6, 24)},
-    "base": {"pa": (5.19, 3), "pb": (5.19, 3), "na": (4.68, 3), "nb": (4.68, 3), "pc": (8.7, 5), "nc": (4.68, 3), "pd": (23.38, 14), "nd": (10.8, 6), "po": (62.4, 48), "no": (43.2, 48)},
+    "code0": {"pa": (2.3, 2), "pb": (2.3, 2), "na": (2.08, 2), "nb": (2.08, 2), "pc": (5.64, 4), "nc": (3.02, 2), "pd": (12.96, 4), "nd": (6, 2), "po": (7.8, 2), "no": (5.4, 2)},
+    "code1": {"pa": (2.74, 2), "pb": (2.74, 2), "na": (2.5, 2), "nb": (2.5, 2), "pc": (6.88, 4), "nc": (3.66, 2), "pd": (17.2, 5), "nd": (7.95, 3), "po": (15.6, 3), "no": (10.8, 3)},
+    "code2": {"pa": (3.24, 2), "pb": (3.24, 2), "na": (2.96, 2), "nb": (2.96, 2), "pc": (7.75, 5), "nc": (4.17, 3), "pd": (20.02, 7), "nd": (9.3, 3), "po": (31.2, 6), "no": (21.6, 6)},
+    "base": {"pa": (5.19, 3), "pb": (5.19, 3), "na": (4.68, 3), "nb": (4.68, 3), "pc": (8.7, 5), "nc": (4.68, 3), "pd": (23.38, 7), "nd": (10.8, 3), "po": (62.4, 12), "no": (43.2, 12)},
 }
 DRIVER_ENABLES = {"code0": "en0", "code1": "en1", "code2": "en2", "base": "tx_on"}
 # output tiers from the bottom edge up, segments left to right, with the base segment nearest the drv port;
@@ -116,7 +116,7 @@ DRIVER_ROWS = [
     [("code2", "pa"), ("code2", "pb"), ("code2", "na"), ("code2", "nb"), ("code2", "pc"), ("code2", "nc")],
     [("base", "pa"), ("base", "pb"), ("base", "na"), ("base", "nb"), ("base", "pc"), ("base", "nc")],
 ]
-DRIVER_MIMS = {"code0": 4.22, "code1": 6.07, "code2": 8.93, "base": 16.5}
+DRIVER_MIMS = {"code0": 4.28, "code1": 6.16, "code2": 9.06, "base": 16.5}
 # drv return resistor, w and l
 DRIVER_RETURN = (0.5, 28.8)
 # drain ends of the output devices to the bar that joins them, and the bar's height
@@ -718,13 +718,15 @@ def body_tap(kind, x, edge, sign, length=1.6):
 
 def output_tier(segments, bottom, devices, vss_from, channel):
     mim_top = bottom + max(DRIVER_MIMS[segment] for segment in segments)
-    edge_n = mim_top + 3.6
+    finger_n, finger_p = (max(devices[segment, name][1] / devices[segment, name][3] for segment in segments)
+                          for name in ("no", "po"))
+    edge_n = mim_top + 2.7 + finger_n
     edge_p = edge_n + 2 * DRAIN_GAP + BAR_HEIGHT
     bar = (edge_n + DRAIN_GAP, edge_p - DRAIN_GAP)
 
     # final inverters over the output stage, with a gap for each segment's gate line; a column is
     # widened where its output devices or its mim need more than the row
-    gates = Row("driver gates", edge_p + 6.0, True)
+    gates = Row("driver gates", edge_p + 4.7 + finger_p, True)
     gates.widest_stub = 1.0
     gates.gap(channel)
     gates.tap("ptap1", "vss")
