@@ -40,6 +40,9 @@ rant antemf ant 50
 
 rout out vss 50
 
+* rshunt gives the driver's nand stacks, which float with lo and the enables low, a path to ground: without
+* it ss_hot took 2 ns steps and nine times as long after the txen edge
+.options rshunt=1e12
 .control
 set wr_singlescale
 save v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)

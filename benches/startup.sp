@@ -20,7 +20,9 @@ xholdp xdut.x5.pgate holdp vcore vcore sg13_lv_pmos w=4u l=0.13u
 vholdn holdn 0 pwl(0 0 130u 0 131u {vdd} 135u {vdd} 135.1u 0)
 vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 131u 0 135u 0 135.1u {vdd})
 
-.options method=gear reltol=1e-4
+* rshunt gives the driver's nand stacks, which float with lo and the enables low, a path to ground: without
+* it the ramp stopped on a time step too small at ss_bcs with the start-up devices taken out
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 op
 let normal = v(xdut.x5.nres)
