@@ -349,7 +349,7 @@ Supply at tt
    so at tt code 1 took 0.70 mW over code 0 for 0.58 dB (``signoff sim signoff/pemrx.toml txcode --corner tt``
    before the last coil changed), and tt at code 3 drew 5.08 mW. The match's last coil, 2.9 nH in place of 3.47 nH,
    loads the stage harder and raises every code by 0.35 dB, so the power trim picks code 2 at tt, with one code
-   segment running: 4.62 mW.
+   segment running: 4.62 mW, and 4.53 mW once the driver was drawn with fewer fingers (run ci-3f360d1).
 
 First transient step of the transmit decks
    The transmit decks stopped at 20 fs on a time step too small at two of eight codes with ``tran 2p``. They
@@ -366,4 +366,14 @@ CI time with the driver
    frontend transient takes up to 10 ns steps between its rf slots: the figures at tt did not move (dac and
    model) or moved by 0.001 dB and 4 ns (frontend). The driver is drawn four units to a finger in its output
    stages and about two in the stages before them, at the same widths and lengths, which takes the core to 460
-   devices.
+   devices. ``.ci/run`` on 3f360d1 then took 7020 s of CPU, 13% over the start, where the transmit benches and
+   their two faults take about 1600 s by their run times. The CPU budget of the transmit work is missed.
+
+Floating nand stacks in long transients
+   With the fewer fingers, the start-up deck of the no_startup fault stopped at ss_bcs on a time step too small
+   at 92.6 us of the ramp (node tx_on), so the fault caught nothing, and the frontend deck at ss_hot took 2 ns
+   steps after the txen edge and 1215 s where the other corners took 130 s (``.ci/run`` on 8794452). The nand
+   stacks of the driver float whenever lo and the enables are low. Both decks now set ``rshunt=1e12``, which
+   puts 1 Tohm from every node to ground: the fault's ramp then runs through and fails the row (current ratio
+   -5e-7 at ss_bcs), the frontend at ss_hot takes 154 s with the same figures to 0.005 us, and the start-up
+   deck gives a current ratio of 1 at every corner, about 20% slower.

@@ -242,22 +242,23 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - high
      - A stage sized for 0 dBm at tt gives about -2 dBm at the antenna at ss_hot.
      - A segmented switched-capacitor stage with a 3-bit power code picked at test (``trim/txpower.tcl``).
-     - tx_output_power at every corner and channel at the picked code: met, 0.18 dBm at worst (ss_hot, code 7)
-       on the extracted core (``signoff sim signoff/pemrx.toml tx``, 2026-12-23), after five sizings in
-       ``doc/records/attempts/tx_driver.rst``; fault ``tests/faults/tx_base_enable_rail.patch``
+     - tx_output_power at every corner and channel at the picked code: met, 0.21 dBm at worst (tt, code 2)
+       on the extracted core (``.ci/run`` on 3f360d1), after five sizings in
+       ``doc/records/attempts/tx_driver.rst``; fault ``tests/faults/tx_base_enable_rail.patch``, caught in the
+       same run
    * - T2
      - high
      - A shunt C on the stage loses C vdd^2 f and filters nothing; without a trap H3 reaches -16 to -20 dBm.
      - Series coil first, then traps at 3 f0 and 2 f0 as the shunt arm, duty held near 50%, an off stage holds
        drv low. The 2 f0 trap came in when the drawn chain's duty drifted at ss (H2 -19.4 dBm at ss_bcs).
      - tx_harmonic_2 and tx_harmonic_3 from whole periods (``tests/unit/tx.test`` on a known waveform): met,
-       -43.7 dBm (ss_bcs) and -41.0 dBm (ff_cold) at worst (``signoff sim signoff/pemrx.toml tx``)
+       -42.4 dBm (ss_bcs) and -41.2 dBm (ff_cold) at worst (``.ci/run`` on 3f360d1)
    * - T3
      - high
      - The substrate follow moves with the floorplan, and the device rows read the switch alone.
      - The driver stays under the rated power; the device row reads every driver and switch device.
-     - tx_device_voltage at every corner: 1.574 V worst (ff_cold, tx series device), tx_port_power 1.14 dBm
-       worst (ss_cold) (``signoff sim signoff/pemrx.toml tx``)
+     - tx_device_voltage at every corner: 1.572 V worst (ff_cold, tx series device), tx_port_power 1.12 dBm
+       worst (ss_hot) (``.ci/run`` on 3f360d1)
    * - T4
      - high
      - A driver started with the arm's gate puts 1.3 to 2.9 V on the arm's devices.
@@ -267,16 +268,20 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - medium
      - A bias loop held off with kick free sinks 0.4 to 0.6 mA in transmit.
      - txen turns the loop off, holds kick low and holds lna_g at vss (xoffn, xoffp, xoffk, xoffg).
-     - lna_power_tx: 5.0 uW at tt (spurious bench, extracted); fault ``tests/faults/kick_free.patch`` gives
-       541 uW. The receive settling row comes with the mode changes
+     - lna_power_tx: 5.0 uW at tt (spurious bench, extracted, ``.ci/run`` on 3f360d1); fault
+       ``tests/faults/kick_free.patch`` gives 541 uW and is caught in the same run. The receive settling row
+       comes with the mode changes
    * - R31
      - high
      - CI's CPU time leaves no room for transmit benches written like today's.
      - The compression deck runs on KLU with a step limit per power (about 60% less CPU, every figure within
        0.005 dB and 0.7 mV); the transmit benches start from the operating point and measure 8 whole periods
-       after 3 ns. ``.ci/run`` prints its wall and CPU time.
-     - ``.ci/run`` on 19f4717 took 1184 s and 5150 CPU-s here. The clean-clone run of the final commit was not
-       made in the same session, so the comparison is open
+       after 3 ns. The driver is drawn four output units to a finger (623 to 460 extracted devices), the code
+       benches step the code by alter and start at gmin stepping, and the frontend takes 10 ns steps between
+       its rf slots. ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` on clean clones, each run alone on the same 8-core machine: 6238 CPU-s (1147 s wall) on
+       19f4717, 10494 CPU-s on 4281d05 and 7020 CPU-s (1444 s wall) on 3f360d1. Missed: 13% over the start,
+       where the transmit benches and their two faults take about 1600 CPU-s by their run times
    * - R32
      - low
      - The README's width gap was not the run's figure.

@@ -22,7 +22,7 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
 
 The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn rings around the four switch devices (inner sides summed to 69.92 by 38.14 um, 20 ohm cm, 925 ohm).
 
-The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-7ec8770, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-3f360d1, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
 
 ## Layout
 
@@ -32,23 +32,23 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 ## Transmit
 
-In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2) each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
+In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From `signoff sim signoff/pemrx.toml tx` and `spurious` on the extracted core (2026-12-23, the design of commit 5a38f19), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
+From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit 3f360d1 (run ci-3f360d1, extracted core), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs | Limit |
 |---|---|---|---|---|---|---|
-| picked code | 2 | 7 | 7 | 0 | 7 | |
-| output power at ant (dBm) | 0.20 | 0.18 | 0.45 | 0.49 | 0.40 | at least 0 |
-| power into tx (dBm) | 0.81 | 0.91 | 1.14 | 1.03 | 0.99 | at most 2 |
-| 2nd harmonic at ant (dBm) | -52.7 | -48.5 | -48.0 | -45.0 | -43.7 | at most -30 |
-| 3rd harmonic at ant (dBm) | -52.9 | -63.4 | -64.4 | -41.0 | -42.9 | at most -30 |
-| largest device voltage (V) | 1.446 | 1.329 | 1.340 | 1.574 | 1.334 | at most 1.6 |
-| supply power in transmit (mW) | 4.62 | | | | | at most 5 at tt |
+| picked code | 2 | 7 | 6 | 0 | 6 | |
+| output power at ant (dBm) | 0.21 | 0.39 | 0.29 | 0.46 | 0.31 | at least 0 |
+| power into tx (dBm) | 0.83 | 1.12 | 0.97 | 0.98 | 0.89 | at most 2 |
+| 2nd harmonic at ant (dBm) | -52.3 | -43.8 | -46.0 | -46.6 | -42.4 | at most -30 |
+| 3rd harmonic at ant (dBm) | -52.3 | -57.8 | -59.9 | -41.2 | -42.7 | at most -30 |
+| largest device voltage (V) | 1.447 | 1.334 | 1.333 | 1.572 | 1.331 | at most 1.6 |
+| supply power in transmit (mW) | 4.53 | | | | | at most 5 at tt |
 | lo harmonics at ant in receive (dBm) | -65.2 | -66.0 | -66.1 | -64.3 | -66.0 | at most -47 |
 | LNA, bias and idle driver in transmit (uW) | 5.0 | | | | | at most 50 at tt |
 
-With lo held still in transmit every tone at the antenna lies below -170 dBm at every corner. At tt the power code steps by 0.579 dB at most over 3.505 dB (`make txpower-curve`, the txcode bench at tt). The supply power misses its aim of 4 mW, and the 3rd harmonic meets its aim of -41 dBm by 0.05 dB at ff_cold. doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
+With lo held still in transmit every tone at the antenna lies below -170 dBm at every corner. At tt the power code steps by 0.588 dB at most over 3.535 dB (the txcode bench of the same run, and `make txpower-curve`). The supply power misses its aim of 4 mW, and the 3rd harmonic meets its aim of -41 dBm by 0.2 dB at ff_cold. doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
 
 ## Model
 
@@ -71,62 +71,76 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-23, run by `.ci/run` on a clean clone of commit 7ec8770 with an empty HOME). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-7ec8770, and `make tables RUN=ci-7ec8770` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs. In the same run the three planted faults (no_startup, unit_slip and crossed_trim_bits) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (376 passed, 0 failed).
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit 3f360d1 with an empty HOME). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-3f360d1, and `make tables RUN=ci-3f360d1` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs, and the power trim code 2, 7, 6, 0 and 6. In the same run the five planted faults (no_startup, unit_slip, crossed_trim_bits, tx_base_enable_rail and kick_free) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (454 passed, 0 failed).
 
 <!-- results table start -->
 
-Generated by `make tables RUN=ci-7ec8770` (doc/tables.tcl) from the signoff values of run ci-7ec8770, kept in doc/records/runs/ci-7ec8770.
+Generated by `make tables RUN=ci-3f360d1` (doc/tables.tcl) from the signoff values of run ci-3f360d1, kept in doc/records/runs/ci-3f360d1.
 
 | Row | Limit | Least | tt | Greatest | Worst corner | Source | Result |
 |---|---|---|---|---|---|---|---|
-| gain | 11 to 13 dB | 11.931 dB | 12.151 dB | 12.152 dB | 12.152 dB (ss_bcs) | extracted layout | met |
-| noise_figure | at most 6 dB | 2.369 dB | 2.72 dB | 3.152 dB | 3.152 dB (ss_hot) | extracted layout | met |
-| return_loss | at most -7 dB | -17.948 dB | -15.656 dB | -14.35 dB | -14.35 dB (ff_cold) | extracted layout | met |
-| insertion_loss | at most 1.8 dB | 0.9518 dB | 0.9649 dB | 1.0495 dB | 1.0495 dB (ss_bcs) | extracted layout | met |
-| isolation | at least 20 dB | 29.505 dB | 30.485 dB | 30.675 dB | 29.505 dB (ss_bcs) | extracted layout | met |
-| compression | at least 5 dBm | 19.568 dBm | 20.676 dBm | 21.055 dBm | 19.568 dBm (ss_bcs) | extracted layout | met |
+| gain | 11 to 13 dB | 11.932 dB | 12.152 dB | 12.153 dB | 12.153 dB (ss_bcs) | extracted layout | met |
+| noise_figure | at most 6 dB | 2.373 dB | 2.725 dB | 3.157 dB | 3.157 dB (ss_hot) | extracted layout | met |
+| return_loss | at most -7 dB | -17.781 dB | -15.535 dB | -14.244 dB | -14.244 dB (ff_cold) | extracted layout | met |
+| insertion_loss | at most 1.8 dB | 0.9503 dB | 0.9626 dB | 1.0454 dB | 1.0454 dB (ss_bcs) | extracted layout | met |
+| isolation | at least 20 dB | 40.672 dB | 41.623 dB | 43.899 dB | 40.672 dB (ss_bcs) | extracted layout | met |
+| compression | at least 5 dBm | 19.425 dBm | 20.653 dBm | 21.04 dBm | 19.425 dBm (ss_bcs) | extracted layout | met |
 | power | at most 10 mW | 7.733 mW | 7.733 mW | 7.733 mW | tt only | extracted layout | met |
-| iip3 | at least -10 dBm | 4.09 dBm | 4.09 dBm | 4.09 dBm | tt only | extracted layout | stretch, met |
-| trim_range_up | at least 3 dB | 3.438 dB | 3.5079 dB | 3.5944 dB | 3.438 dB (ss_hot) | extracted layout | met |
-| trim_range_down | at least 3 dB | 4.8952 dB | 4.91 dB | 4.9356 dB | 4.8952 dB (ff_cold) | extracted layout | met |
-| trim_step | at most 0.5 dB | 0.422 dB | 0.4253 dB | 0.4292 dB | 0.4292 dB (ss_cold) | extracted layout | met |
-| trim_step_mismatch | at most 0.5 dB | 0.4208 dB | 0.4346 dB (tt sample 16) | 0.4346 dB | tt only | extracted layout | met |
-| gain_untrimmed | none | 10.762 dB | 12.385 dB | 13.437 dB | 10.762 to 13.437 dB | extracted layout | reported |
-| gain_untrimmed_mismatch | none | 0.20686 dB | 0.20686 dB | 0.20686 dB | tt only | extracted layout | reported |
+| iip3 | at least -10 dBm | 4.07 dBm | 4.07 dBm | 4.07 dBm | tt only | extracted layout | stretch, met |
+| trim_range_up | at least 3 dB | 3.4393 dB | 3.5095 dB | 3.5965 dB | 3.4393 dB (ss_hot) | extracted layout | met |
+| trim_range_down | at least 3 dB | 4.8969 dB | 4.9114 dB | 4.9367 dB | 4.8969 dB (ff_cold) | extracted layout | met |
+| trim_step | at most 0.5 dB | 0.4221 dB | 0.4255 dB | 0.4294 dB | 0.4294 dB (ss_cold) | extracted layout | met |
+| trim_step_mismatch | at most 0.5 dB | 0.4159 dB | 0.4334 dB (tt sample 7) | 0.4334 dB | tt only | extracted layout | met |
+| gain_untrimmed | none | 10.763 dB | 12.386 dB | 13.438 dB | 10.763 to 13.438 dB | extracted layout | reported |
+| gain_untrimmed_mismatch | none | 0.17878 dB | 0.17878 dB | 0.17878 dB | tt only | extracted layout | reported |
 | switch_width | at most 0.1 dB | 0.0017 dB | 0.0017 dB | 0.0017 dB | tt only | extracted layout | met |
-| function_tt | 9 to 15 dB | 12.165 dB | 12.165 dB | 12.165 dB | tt only | extracted layout | met |
-| function | 9 to 15 dB | 10.483 dB | 12.165 dB | 13.281 dB | 10.483 dB (ss_hot) | extracted layout | met |
+| function_tt | 9 to 15 dB | 12.164 dB | 12.164 dB | 12.164 dB | tt only | extracted layout | met |
+| function | 9 to 15 dB | 10.477 dB | 12.164 dB | 13.284 dB | 10.477 dB (ss_hot) | extracted layout | met |
 | stability | at least 1 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
 | startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 (tt) | extracted layout | met |
-| model_gain | at most 0.5 dB | 0.0859 dB | 0.0945 dB | 0.1069 dB | 0.1069 dB (ff_cold) | model against extracted layout | met |
-| compression_hot_low | at least 5 dBm | 18.424 dBm | 19.738 dBm (tt temp=85 vdd=1.08) | 19.824 dBm | 18.424 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
-| switch_device_voltage | at most 1.6 V | 1.4372 V | 1.56 V | 1.6813 V | 1.6813 V (ff_cold) | extracted layout | missed, pending |
-| rated_power_device_voltage | at most 1.6 V | 1.3319 V | 1.454 V | 1.5749 V | 1.5749 V (ff_cold) | extracted layout | met |
-| insertion_loss_floorplan | at most 1.10 dB | 0.9518 dB | 0.9649 dB | 1.0495 dB | 1.0495 dB (ss_bcs) | extracted layout | met |
-| isolation_floorplan | at least 29 dB | 29.505 dB | 30.485 dB | 30.675 dB | 29.505 dB (ss_bcs) | extracted layout | met |
+| model_gain | at most 0.5 dB | 0.087 dB | 0.096 dB | 0.1089 dB | 0.1089 dB (ff_cold) | model against extracted layout | met |
+| compression_hot_low | at least 5 dBm | 18.29 dBm | 19.604 dBm (tt temp=85 vdd=1.08) | 19.705 dBm | 18.29 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
+| switch_device_voltage | at most 1.6 V | 1.4416 V | 1.5645 V | 1.686 V | 1.686 V (ff_cold) | extracted layout | missed, pending |
+| rated_power_device_voltage | at most 1.6 V | 1.3351 V | 1.4572 V | 1.5781 V | 1.5781 V (ff_cold) | extracted layout | met |
+| insertion_loss_floorplan | at most 1.10 dB | 0.9503 dB | 0.9626 dB | 1.0454 dB | 1.0454 dB (ss_bcs) | extracted layout | met |
+| isolation_floorplan | at least 29 dB | 40.672 dB | 41.623 dB | 43.899 dB | 40.672 dB (ss_bcs) | extracted layout | met |
 | switch_width_bracket | at least 1.5 | 1.686 | 1.686 | 1.686 | tt only | extracted layout | met |
 | switch_width_step | at most 1.1 | 1.0501 | 1.0501 | 1.0501 | tt only | extracted layout | met |
 | switch_width_model | at most 0.1 dB | 0.0018 dB | 0.0018 dB | 0.0018 dB | tt only | extracted layout | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 | 1 | tt only | schematic | met |
-| function_margin | 9.75 to 14.25 dB | 10.483 dB | 12.165 dB | 13.281 dB | 10.483 dB (ss_hot) | extracted layout | met |
+| function_margin | 9.75 to 14.25 dB | 10.477 dB | 12.164 dB | 13.284 dB | 10.477 dB (ss_hot) | extracted layout | met |
 | power_margin | at most 9.0 mW | 7.733 mW | 7.733 mW | 7.733 mW | tt only | extracted layout | met |
 | stability_margin | at least 1.01 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
-| trim_range_up_margin | at least 3.3 dB | 3.438 dB | 3.5079 dB | 3.5944 dB | 3.438 dB (ss_hot) | extracted layout | met |
-| core_insertion_loss | at most 1.8 dB | 0.96007 dB | 0.96007 dB | 1.0094 dB | 1.0094 dB (ss_hot) | extracted layout | met |
+| trim_range_up_margin | at least 3.3 dB | 3.4393 dB | 3.5095 dB | 3.5965 dB | 3.4393 dB (ss_hot) | extracted layout | met |
+| tx_output_power | at least 0 dBm | 0.2081 dBm | 0.2081 dBm | 0.5003 dBm | 0.2081 dBm (tt) | extracted layout | met |
+| tx_port_power | at most 2 dBm | 0.7445 dBm | 0.8271 dBm | 1.1156 dBm | 1.1156 dBm (ss_hot) | extracted layout | met |
+| tx_device_voltage | at most 1.6 V | 1.3295 V | 1.4469 V | 1.5721 V | 1.5721 V (ff_cold) | extracted layout | met |
+| tx_supply_power | at most 5 mW | 4.4919 mW | 4.5288 mW | 4.5288 mW | tt only | extracted layout | met |
+| tx_supply_power_aim | at most 4 mW | 4.4919 mW | 4.5288 mW | 4.5288 mW | tt only | extracted layout | stretch, missed |
+| tx_harmonic_2 | at most -30 dBm | -55.831 dBm | -52.307 dBm | -42.375 dBm | -42.375 dBm (ss_bcs) | extracted layout | met |
+| tx_harmonic_3 | at most -30 dBm | -75.51 dBm | -52.305 dBm | -41.208 dBm | -41.208 dBm (ff_cold) | extracted layout | met |
+| tx_harmonic_2_aim | at most -41 dBm | -55.831 dBm | -52.307 dBm | -42.375 dBm | -42.375 dBm (ss_bcs) | extracted layout | stretch, met |
+| tx_harmonic_3_aim | at most -41 dBm | -75.51 dBm | -52.305 dBm | -41.208 dBm | -41.208 dBm (ff_cold) | extracted layout | stretch, met |
+| tx_code_step | at most 0.6 dB | 0.5884 dB | 0.5884 dB | 0.5884 dB | tt only | extracted layout | met |
+| tx_code_span | at least 3.5 dB | 3.5345 dB | 3.5345 dB | 3.5345 dB | tt only | extracted layout | met |
+| tx_quiet | at most -60 dBm | -170 dBm | -170 dBm | -170 dBm | -170 dBm (tt) | extracted layout | met |
+| rx_spurious | at most -47 dBm | -66.1 dBm | -65.15 dBm | -64.31 dBm | -64.31 dBm (ff_cold) | extracted layout | met |
+| lna_power_tx | at most 50 uW | 4.995 uW | 4.995 uW | 4.995 uW | tt only | extracted layout | met |
+| core_insertion_loss | at most 1.8 dB | 0.95949 dB | 0.95949 dB | 1.0085 dB | 1.0085 dB (ss_hot) | extracted layout | met |
 
 <!-- results table end -->
 
-Every row is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.6813 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.333 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
+Every row is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.686 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.333 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
 
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
-From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.987 dB at tt, and after a txen edge the LNA gate settles within 5 mV in 4.4 us at tt and 4.5 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 500 by 696 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 857 s on this 8-core machine.
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.982 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.76 us at tt and 4.97 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 698 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1444 s of wall time and 7020 s of CPU (user and system, as it prints them) on this 8-core machine, against 1147 s and 6238 s for the same run on a clean clone of 19f4717, before the transmit mode, on the same machine. The CPU budget of the transmit work, no more than before it, is missed by 13% (design notes, CI time with the driver).
 
-The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core with the 75 um MIMs (2026-12-23, before the start-up deck took 50 ns steps). Every row printed there is met, the project's insertion_loss_floorplan at ff_hot too (1.074 dB), which the 70 um MIMs had missed by 0.006 dB.
+The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of 3f360d1 (2026-12-24). Every row printed there is met, the project's insertion_loss_floorplan at ff_hot too (1.069 dB), which the 70 um MIMs had missed by 0.006 dB. The transmit rows at ff_hot and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
 ## Sweeps
 
-`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-23 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner.
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-24 on the design of 3f360d1 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
 
 ![receive gain and noise figure over the band](doc/plots/rx_band.png)
 
