@@ -42,7 +42,8 @@ rout out vss 50
 
 * rshunt gives the driver's nand stacks, which float with lo and the enables low, a path to ground: without
 * it ss_hot took 2 ns steps and nine times as long after the txen edge
-.options rshunt=1e12
+* klu solves the transient steps in about a third less cpu than the default solver, with the same time points
+.options rshunt=1e12 klu
 .control
 set wr_singlescale
 save v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)

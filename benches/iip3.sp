@@ -30,6 +30,8 @@ rant antemf ant 50
 rtx tx vss 50
 rout out vss 50
 
+* klu solves the transient steps in about a third less cpu than the default solver, with the same time points
+.options klu
 .control
 set wr_singlescale
 save v(out) v(antemf)
