@@ -27,10 +27,10 @@ proc fail {message} {
 proc receive_deck {name codes} {
     global run header netlist pemrx
     set lines [list "pemrx receive, codes $codes" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss param]]
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss stepped]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
-        "rtx tx vss 50" "rout out vss 50 noisy=0" ".csparam trim_high={vdd}" "" ".control" "set wr_singlescale" \
+        "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" "set wr_singlescale" \
         "option noopiter"
     set count 0
     foreach code $codes {

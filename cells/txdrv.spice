@@ -37,7 +37,8 @@ xni2 en2 en2_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * output stage in units of 1.30 um of pmos and 0.90 um of nmos: 48 units in the base segment,
 * 6, 12 and 24 in the code segments, about 1.6 times their share of the mims, so that an off segment holds
 * its plate against drv's edges and its pmos stays under 1.6 V at ff_cold; drawn four units to a finger
-* (three in code segment 0), as every finger is one more device in the extracted core's benches
+* (three in code segment 0), and the second inverters at about 3 um a finger, as every finger is one more
+* device in the extracted core's benches
 * mims split 1 : 0.0673 : 0.1394 : 0.3015 by area, fitted to the typical curve so that every step stays under
 * 0.6 dB over a span of 3.5 dB; with three binary bits the steps shrink from code 3 up, so that is near the
 * most span these two limits leave; the top plate faces drv, the mim's bottom plate with its substrate load sits

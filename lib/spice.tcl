@@ -46,21 +46,19 @@ proc spice::ran_extracted {text} {
 }
 
 # pemrx at the top of a deck with its supply, txen (vss or high) and the trim pins through 1 kohm; code is
-# a number, or "param" for pins driven from sources vtrim4 to vtrim0 that spice::code_alters can step
+# a number, or "stepped" for pins driven from sources vtrim4 to vtrim0, which spice::code_alters sets
 proc spice::pemrx_lines {txen code} {
     if {$txen ni {vss high}} { error "txen must be vss or high, not '$txen'" }
-    if {$code ne "param" && (![string is integer -strict $code] || $code < 0 || $code > 31)} {
-        error "code '$code' is neither 0 to 31 nor param"
+    if {$code ne "stepped" && (![string is integer -strict $code] || $code < 0 || $code > 31)} {
+        error "code '$code' is neither 0 to 31 nor stepped"
     }
     set lines [list "xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx" \
         "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k" \
         "rlo vss lo 300" "rtxp2 vss txp2 1k" "rtxp1 vss txp1 1k" "rtxp0 vss txp0 1k" "rpa pa vss 50"]
-    if {$code eq "param"} { lappend lines ".param code=15" }
+    if {$code eq "stepped"} { lappend lines ".csparam trim_high={vdd}" }
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        if {$code eq "param"} {
-            set weight [expr {1 << $bit}]
-            lappend lines "vtrim$bit drive$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}" \
-                "rtrim$bit drive$bit trim$bit 1k"
+        if {$code eq "stepped"} {
+            lappend lines "vtrim$bit drive$bit 0 0" "rtrim$bit drive$bit trim$bit 1k"
         } else {
             lappend lines "rtrim$bit [expr {($code >> $bit) & 1 ? "high" : "vss"}] trim$bit 1k"
         }
@@ -69,7 +67,7 @@ proc spice::pemrx_lines {txen code} {
 }
 
 # control lines that set the vtrim sources of spice::pemrx_lines to a code without a reset, which would
-# set up the extracted core's devices again; the deck exports vdd as trim_high with .csparam
+# set up the extracted core's devices again
 proc spice::code_alters {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "code '$code' is not 0 to 31" }
     set lines {}

@@ -66,10 +66,10 @@ test pemrx-lines-code {code 5 ties trim2 and trim0 high and the rest to vss} -bo
 test pemrx-lines-transmit {txen high in transmit} -body {
     lsearch -inline [spice::pemrx_lines high 15] rtxen*
 } -result {rtxen high txen 1k}
-test pemrx-lines-param {param drives each pin from code, the msb by code/16} -body {
-    set lines [spice::pemrx_lines vss param]
-    list [lsearch -inline $lines .param*] [lsearch -inline $lines vtrim4*]
-} -result {{.param code=15} {vtrim4 drive4 0 {vdd*(floor(code/16)-2*floor(code/32))}}}
+test pemrx-lines-stepped {stepped drives each pin from a source at 0 V and exports the high level} -body {
+    set lines [spice::pemrx_lines vss stepped]
+    list [lsearch -inline $lines .csparam*] [lsearch -inline $lines vtrim4*] [lsearch -inline $lines rtrim0*]
+} -result {{.csparam trim_high={vdd}} {vtrim4 drive4 0 0} {rtrim0 drive0 trim0 1k}}
 test pemrx-lines-code-range {code 32 fails} -body { spice::pemrx_lines vss 32 } \
     -returnCodes error -match glob -result *neither*
 test pemrx-lines-txen {a txen other than vss or high fails} -body { spice::pemrx_lines vdd 3 } \
