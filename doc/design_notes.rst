@@ -366,8 +366,13 @@ CI time with the driver
    frontend transient takes up to 10 ns steps between its rf slots: the figures at tt did not move (dac and
    model) or moved by 0.001 dB and 4 ns (frontend). The driver is drawn four units to a finger in its output
    stages and about two in the stages before them, at the same widths and lengths, which takes the core to 460
-   devices. ``.ci/run`` on 3f360d1 then took 7020 s of CPU, 13% over the start, where the transmit benches and
-   their two faults take about 1600 s by their run times. The CPU budget of the transmit work is missed.
+   devices. ``.ci/run`` on 3f360d1 then took 7020 s of CPU, 13% over the start. The transmit, spurious,
+   frontend, two-tone and power decks now solve with klu, as the compression deck did: their figures at tt and
+   the transmit figures at every corner did not move, and the frontend's gain moved by 0.002 dB at ff_cold and
+   ss_bcs. klu took a third less time on the transmit deck but stopped the start-up deck on a time step too
+   small at ss_bcs when its hold came in, so that deck keeps the default solver, and klu made the operating
+   points of the code benches take about 1100 iterations, so they keep it too. ``.ci/run`` on 8c24403 took
+   5390 s of CPU and 1011 s of wall time, 14% under the start.
 
 Floating nand stacks in long transients
    With the fewer fingers, the start-up deck of the no_startup fault stopped at ss_bcs on a time step too small

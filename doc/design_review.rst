@@ -243,7 +243,7 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - A stage sized for 0 dBm at tt gives about -2 dBm at the antenna at ss_hot.
      - A segmented switched-capacitor stage with a 3-bit power code picked at test (``trim/txpower.tcl``).
      - tx_output_power at every corner and channel at the picked code: met, 0.21 dBm at worst (tt, code 2)
-       on the extracted core (``.ci/run`` on 3f360d1), after five sizings in
+       on the extracted core (``.ci/run`` on 8c24403), after five sizings in
        ``doc/records/attempts/tx_driver.rst``; fault ``tests/faults/tx_base_enable_rail.patch``, caught in the
        same run
    * - T2
@@ -252,13 +252,13 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - Series coil first, then traps at 3 f0 and 2 f0 as the shunt arm, duty held near 50%, an off stage holds
        drv low. The 2 f0 trap came in when the drawn chain's duty drifted at ss (H2 -19.4 dBm at ss_bcs).
      - tx_harmonic_2 and tx_harmonic_3 from whole periods (``tests/unit/tx.test`` on a known waveform): met,
-       -42.4 dBm (ss_bcs) and -41.2 dBm (ff_cold) at worst (``.ci/run`` on 3f360d1)
+       -42.4 dBm (ss_bcs) and -41.2 dBm (ff_cold) at worst (``.ci/run`` on 8c24403)
    * - T3
      - high
      - The substrate follow moves with the floorplan, and the device rows read the switch alone.
      - The driver stays under the rated power; the device row reads every driver and switch device.
      - tx_device_voltage at every corner: 1.572 V worst (ff_cold, tx series device), tx_port_power 1.12 dBm
-       worst (ss_hot) (``.ci/run`` on 3f360d1)
+       worst (ss_hot) (``.ci/run`` on 8c24403)
    * - T4
      - high
      - A driver started with the arm's gate puts 1.3 to 2.9 V on the arm's devices.
@@ -268,7 +268,7 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - medium
      - A bias loop held off with kick free sinks 0.4 to 0.6 mA in transmit.
      - txen turns the loop off, holds kick low and holds lna_g at vss (xoffn, xoffp, xoffk, xoffg).
-     - lna_power_tx: 5.0 uW at tt (spurious bench, extracted, ``.ci/run`` on 3f360d1); fault
+     - lna_power_tx: 5.0 uW at tt (spurious bench, extracted, ``.ci/run`` on 8c24403); fault
        ``tests/faults/kick_free.patch`` gives 541 uW and is caught in the same run. The receive settling row
        comes with the mode changes
    * - R31
@@ -277,15 +277,16 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - The compression deck runs on KLU with a step limit per power (about 60% less CPU, every figure within
        0.005 dB and 0.7 mV); the transmit benches start from the operating point and measure 8 whole periods
        after 3 ns. The driver is drawn four output units to a finger (623 to 460 extracted devices), the code
-       benches step the code by alter and start at gmin stepping, and the frontend takes 10 ns steps between
-       its rf slots. ``.ci/run`` prints its wall and CPU time.
+       benches step the code by alter and start at gmin stepping, the frontend takes 10 ns steps between its
+       rf slots, and every transient deck but the start-up deck solves with klu. ``.ci/run`` prints its wall
+       and CPU time.
      - ``.ci/run`` on clean clones, each run alone on the same 8-core machine: 6238 CPU-s (1147 s wall) on
-       19f4717, 10494 CPU-s on 4281d05 and 7020 CPU-s (1444 s wall) on 3f360d1. Missed: 13% over the start,
-       where the transmit benches and their two faults take about 1600 CPU-s by their run times
+       19f4717, 10494 CPU-s on 4281d05, 7020 CPU-s on 3f360d1 and 5390 CPU-s (1011 s wall) on 8c24403,
+       14% under the start
    * - R32
      - low
      - The README's width gap was not the run's figure.
-     - The README gives 0.0017 dB and names run ci-7ec8770.
+     - The README gives 0.0017 dB and names its run, ci-8c24403.
      - README
    * - R33
      - medium

@@ -22,7 +22,7 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
 
 The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn rings around the four switch devices (inner sides summed to 69.92 by 38.14 um, 20 ohm cm, 925 ohm).
 
-The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-3f360d1, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-8c24403, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
 
 ## Layout
 
@@ -34,7 +34,7 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit 3f360d1 (run ci-3f360d1, extracted core), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
+From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit 8c24403 (run ci-8c24403, extracted core), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs | Limit |
 |---|---|---|---|---|---|---|
@@ -71,11 +71,11 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit 3f360d1 with an empty HOME). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-3f360d1, and `make tables RUN=ci-3f360d1` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs, and the power trim code 2, 7, 6, 0 and 6. In the same run the five planted faults (no_startup, unit_slip, crossed_trim_bits, tx_base_enable_rail and kick_free) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (454 passed, 0 failed).
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit 8c24403 with an empty HOME and ../shared beside it). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-8c24403, and `make tables RUN=ci-8c24403` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs, and the power trim code 2, 7, 6, 0 and 6. In the same run the five planted faults (no_startup, unit_slip, crossed_trim_bits, tx_base_enable_rail and kick_free) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (454 passed, 0 failed).
 
 <!-- results table start -->
 
-Generated by `make tables RUN=ci-3f360d1` (doc/tables.tcl) from the signoff values of run ci-3f360d1, kept in doc/records/runs/ci-3f360d1.
+Generated by `make tables RUN=ci-8c24403` (doc/tables.tcl) from the signoff values of run ci-8c24403, kept in doc/records/runs/ci-8c24403.
 
 | Row | Limit | Least | tt | Greatest | Worst corner | Source | Result |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +95,7 @@ Generated by `make tables RUN=ci-3f360d1` (doc/tables.tcl) from the signoff valu
 | gain_untrimmed_mismatch | none | 0.17878 dB | 0.17878 dB | 0.17878 dB | tt only | extracted layout | reported |
 | switch_width | at most 0.1 dB | 0.0017 dB | 0.0017 dB | 0.0017 dB | tt only | extracted layout | met |
 | function_tt | 9 to 15 dB | 12.164 dB | 12.164 dB | 12.164 dB | tt only | extracted layout | met |
-| function | 9 to 15 dB | 10.477 dB | 12.164 dB | 13.284 dB | 10.477 dB (ss_hot) | extracted layout | met |
+| function | 9 to 15 dB | 10.477 dB | 12.164 dB | 13.282 dB | 10.477 dB (ss_hot) | extracted layout | met |
 | stability | at least 1 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
 | startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 (tt) | extracted layout | met |
 | model_gain | at most 0.5 dB | 0.087 dB | 0.096 dB | 0.1089 dB | 0.1089 dB (ff_cold) | model against extracted layout | met |
@@ -108,7 +108,7 @@ Generated by `make tables RUN=ci-3f360d1` (doc/tables.tcl) from the signoff valu
 | switch_width_step | at most 1.1 | 1.0501 | 1.0501 | 1.0501 | tt only | extracted layout | met |
 | switch_width_model | at most 0.1 dB | 0.0018 dB | 0.0018 dB | 0.0018 dB | tt only | extracted layout | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 | 1 | tt only | schematic | met |
-| function_margin | 9.75 to 14.25 dB | 10.477 dB | 12.164 dB | 13.284 dB | 10.477 dB (ss_hot) | extracted layout | met |
+| function_margin | 9.75 to 14.25 dB | 10.477 dB | 12.164 dB | 13.282 dB | 10.477 dB (ss_hot) | extracted layout | met |
 | power_margin | at most 9.0 mW | 7.733 mW | 7.733 mW | 7.733 mW | tt only | extracted layout | met |
 | stability_margin | at least 1.01 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
 | trim_range_up_margin | at least 3.3 dB | 3.4393 dB | 3.5095 dB | 3.5965 dB | 3.4393 dB (ss_hot) | extracted layout | met |
@@ -134,7 +134,7 @@ Every row is met but switch_device_voltage. At 5 dBm the largest device voltage 
 
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
-From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.982 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.76 us at tt and 4.97 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 698 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1444 s of wall time and 7020 s of CPU (user and system, as it prints them) on this 8-core machine, against 1147 s and 6238 s for the same run on a clean clone of 19f4717, before the transmit mode, on the same machine. The CPU budget of the transmit work, no more than before it, is missed by 13% (design notes, CI time with the driver).
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.982 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.77 us at tt and 4.97 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 698 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1011 s of wall time and 5390 s of CPU (user and system, as it prints them) on this 8-core machine, against 1147 s and 6238 s for the same run on a clean clone of 19f4717, before the transmit mode, on the same machine (design notes, CI time with the driver).
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of 3f360d1 (2026-12-24). Every row printed there is met, the project's insertion_loss_floorplan at ff_hot too (1.069 dB), which the 70 um MIMs had missed by 0.006 dB. The transmit rows at ff_hot and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
