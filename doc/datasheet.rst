@@ -328,8 +328,8 @@ predicted power lies nearest 0.45 dBm, and rejects a part whose prediction lies 
      - part rejected, with a plain reason
 
 The typical curve (extracted core, ``make txpower-curve``, 2026-12-23, the design of commit 8794452) runs from
--0.90 dBm at code 0 to 2.63 dBm at code 7 at the antenna, in steps of 0.59 dB at most. The transmit figures at every corner, at the
-picked code, are in the README's transmit section.
+-0.90 dBm at code 0 to 2.63 dBm at code 7 at the antenna, in steps of 0.59 dB at most. The transmit figures
+at every corner, at the picked code, are in the README's transmit section.
 
 Largest voltage across any terminal pair of a driver or switch device at every code, in V, at 2.441 GHz with pa
 joined to tx (``make txpower-cases``, txcode bench on the extracted core, 2026-12-23, design of 8794452, kept in
@@ -425,8 +425,8 @@ code whose gain on the typical curve, shifted by the measured offset, lies neare
     tclsh trim/trim.tcl GAIN_AT_MID_DB
 
 The typical curve ``trim/gain_curve_tt.csv`` comes from the dac bench at tt on the extracted core
-(``make trim-curve``, regenerated on the core with the driver, design of 8794452). Where 12 dB lies beyond the curve, the procedure clamps
-to code 0 or 31 and says so. In run ci-8c24403 it picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold
+(``make trim-curve``, regenerated on the core with the driver, design of 8794452). Where 12 dB lies beyond
+the curve, the procedure clamps to code 0 or 31 and says so. In run ci-8c24403 it picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold
 and 16 at ss_bcs.
 
 The test floor reads the exit status:
@@ -720,13 +720,12 @@ Runs
      - the crossings ff_hot, ff_wcs, ss_cold and ss_bcs, every row met
 
 The band record and both trims' typical curves and corner cases (``make trim-curve``, ``make trim-cases``,
-``make txpower-curve``, ``make txpower-cases``) were made on the design of the CI run (8794452, 3f360d1 and 8c24403 differ only in decks' options, a comment and
-documents), as were
-the crossings. p1db-full, iip3, model, trim yield, width and mim-removal were made on the design of commit
-7c4c8b9 (75 um MIMs), the receive front end before the transmit driver, its power-down and the power code.
-The CI run's receive rows differ from run ci-7ec8770 on that design by at most 0.2 dB (return loss) and 0.15
-dB (compression); its isolation rows rose by 11 to 14 dB, since the LNA is powered down in transmit (design
-notes).
+``make txpower-curve``, ``make txpower-cases``) were made on the design of the CI run (8794452, 3f360d1 and
+8c24403 differ only in decks' options, a comment and documents), as were the crossings. p1db-full, iip3, model,
+trim yield, width and mim-removal were made on the design of commit 7c4c8b9 (75 um MIMs), the receive front end
+before the transmit driver, its power-down and the power code. The CI run's receive rows differ from run
+ci-7ec8770 on that design by at most 0.2 dB (return loss) and 0.15 dB (compression); its isolation rows rose by
+11 to 14 dB, since the LNA is powered down in transmit (design notes).
 
 Not run for this datasheet: supply outside 1.08 to 1.32 V, temperature outside -20 to 85 C,
 ``signoff run --release``, and any measurement of silicon.
