@@ -10,7 +10,7 @@ TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
 .PHONY: sim unit check layout layout-png trim-curve trim-cases txpower-curve txpower-cases trim-yield crossings iip3 iip3-record p1db-full \
-	plot-p1db noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model mim-removal
+	plot-p1db rx-ratings noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model mim-removal
 
 sim: layout
 	$(SIGNOFF) sim signoff/pemrx.toml frontend --corner tt
@@ -63,6 +63,11 @@ iip3-record: layout
 P1DB_FULL_ARGS ?=
 p1db-full: layout
 	$(TCLSH) studies/p1db_full.tcl $(P1DB_FULL_ARGS)
+
+# about 25 min at five corners, two runs at once; RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv" narrows it
+RX_RATINGS_ARGS ?=
+rx-ratings: layout
+	$(TCLSH) studies/rx_ratings.tcl $(RX_RATINGS_ARGS)
 
 plot-p1db:
 	cd doc/plots && $(GNUPLOT) compression.gp && $(GNUPLOT) device_voltage.gp
