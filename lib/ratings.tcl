@@ -73,9 +73,11 @@ proc ratings::worst {devices} {
     return $best
 }
 
-# rows of a receive sweep record: corner, power, largest voltage, cell, device and pair
-proc ratings::read_record {file} {
-    set header {corner ant_dbm gain_db device_voltage cell device pair}
+# rows of a receive sweep record as {corner power volts cell device pair}: the largest over every device, or with
+# part switch the largest over the switch's devices
+proc ratings::read_record {file {part all}} {
+    if {$part ni {all switch}} { error "part '$part' is neither all nor switch" }
+    set header {corner ant_dbm gain_db device_voltage cell device pair switch_voltage switch_device switch_pair}
     set rows {}
     set seen [dict create]
     foreach line [split [rf::read_text $file] \n] {
@@ -84,18 +86,23 @@ proc ratings::read_record {file} {
         if {$line eq [join $header ,]} { set header ""; continue }
         if {$header ne ""} { error "$file has no header [join $header ,]" }
         set fields [split $line ,]
-        if {[llength $fields] != 7} { error "$file has a garbled row: $line" }
-        lassign $fields corner power gain volts cell device pair
-        foreach word [list $corner $cell $device] {
+        if {[llength $fields] != 10} { error "$file has a garbled row: $line" }
+        lassign $fields corner power gain volts cell device pair switch_volts switch_device switch_pair
+        foreach word [list $corner $cell $device $switch_device] {
             if {![regexp {^\w+$} $word]} { error "$file has a garbled row: $line" }
         }
-        if {$pair ni {vgs vgd vgb vds vdb vsb}} { error "$file has a garbled row: $line" }
+        foreach word [list $pair $switch_pair] {
+            if {$word ni {vgs vgd vgb vds vdb vsb}} { error "$file has a garbled row: $line" }
+        }
         set power [expr {double([rf::number $power "power in $file"])}]
-        rf::number $gain "gain in $file"
-        rf::number $volts "voltage in $file"
+        foreach number [list $gain $volts $switch_volts] { rf::number $number "field in $file" }
         if {[dict exists $seen $corner $power]} { error "$file holds $corner at $power dBm twice" }
         dict set seen $corner $power 1
-        lappend rows [list $corner $power $volts $cell $device $pair]
+        if {$part eq "switch"} {
+            lappend rows [list $corner $power $switch_volts trsw $switch_device $switch_pair]
+        } else {
+            lappend rows [list $corner $power $volts $cell $device $pair]
+        }
     }
     if {$header ne ""} { error "$file has no header [join $header ,]" }
     if {![llength $rows]} { error "$file holds no rows" }

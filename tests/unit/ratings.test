@@ -87,6 +87,15 @@ test record-pair {an unknown terminal pair fails} -body {
 test record-twice {a point given twice fails} -body {
     record rx_ratings_twice.csv
 } -returnCodes error -match glob -result *twice*
+test record-switch {the switch's columns as the switch's rows} -body {
+    lrange [ratings::read_record [file join $cases rx_ratings_record.csv] switch] 2 3
+} -result {{tt -16.0 1.50 trsw xmts1 vgd} {tt -14.0 1.90 trsw xmrs1 vgs}}
+test record-part {an unknown part fails} -body {
+    ratings::read_record [file join $cases rx_ratings_record.csv] lna
+} -returnCodes error -match glob -result *neither*
+test record-short {a row without the switch's columns fails} -body {
+    record rx_ratings_short.csv
+} -returnCodes error -match glob -result *garbled*
 test record-missing {a missing record fails} -body {
     record rx_ratings_none.csv
 } -returnCodes error -match glob -result *no\ file*
@@ -99,7 +108,16 @@ test crossings-known {tt halfway from -18 to -16 dBm, ff_cold halfway from -20 t
         lappend result $corner [format %.3f $power] $cell $device $pair
     }
     set result
-} -result {tt -17.000 lna xb1 vdb ff_cold -19.000 trsw xmts1 vgd}
+} -result {tt -17.000 lna xb1 vdb ff_cold -19.000 lna xs3_1 vgb}
+test crossings-switch {the switch alone at tt a quarter of the way from -16 to -14 dBm, none at ff_cold up to -18 dBm} -body {
+    set result {}
+    foreach crossing [ratings::crossings [ratings::read_record [file join $cases rx_ratings_record.csv] switch] {tt ff_cold} 1.6] {
+        lassign $crossing corner power cell device pair
+        if {$power ne ""} { set power [format %.3f $power] }
+        lappend result $corner $power $cell $device $pair
+    }
+    set result
+} -result {tt -15.500 trsw xmrs1 vgs ff_cold {} top -18.0 {}}
 test crossings-top {a corner that never passes gives no power and the top of its sweep} -body {
     ratings::crossings [record rx_ratings_record.csv] {tt} 2.0
 } -result {{tt {} top -14.0 {}}}
