@@ -64,7 +64,7 @@ P1DB_FULL_ARGS ?=
 p1db-full: layout
 	$(TCLSH) studies/p1db_full.tcl $(P1DB_FULL_ARGS)
 
-# about 25 min at five corners, two runs at once; RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv" narrows it
+# about 17 min and 31 cpu-minutes at five corners, two runs at once; RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv" narrows it
 RX_RATINGS_ARGS ?=
 rx-ratings: layout
 	$(TCLSH) studies/rx_ratings.tcl $(RX_RATINGS_ARGS)

@@ -109,8 +109,8 @@ The ports of pemrx are in the order ant, tx, out, pa, txen, trim4 to trim0, txp2
 core (``cells/pemrx_core.spice``) has the ports ant, tx, rxsw, lna_g, lna_s, lna_d, txen, trim4 to trim0, lo,
 txp2 to txp0, drv, vdd, vss and sub, in that order, and the layout keeps that order.
 
-Operating conditions
---------------------
+Recommended operating conditions
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -580,30 +580,140 @@ switch bench gives 0.965 dB at tt with the LNA's input as the rx port's load.
 Absolute maximum ratings
 ------------------------
 
+Stress beyond these ratings may damage the part, and operation is specified only within the recommended
+operating conditions. The ratings come from the kit's limits for its 1.2 V MOS. The kit's MOS model library for
+ngspice (IHP SG13G2 model parameters, low-voltage MOS) sets the safe-operating-area parameters VGS_MAX, VGD_MAX,
+VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX of sg13_lv_nmos and sg13_lv_pmos to 1.6 V. The extracted core holds no
+other transistor, so the 3.0 V that the same library gives the 3.3 V MOS does not apply, and it holds no HBT
+and no diode. The core has no ESD protection. The kit's ESD library holds diode models for pad protection
+(diodevdd_2kv, diodevdd_4kv and their vss counterparts), but the core uses none of them, so no pin carries an
+ESD rating and the die must be handled as unprotected.
+
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16
+   :widths: 30 12 12 10 36
 
-   * - Rating
-     - Value
+   * - Pin
+     - Min
+     - Max
      - Unit
-   * - supply vdd, operating
-     - 1.32
+     - Condition
+   * - vdd, to vss
+     -
+     - 1.6
      - V
-   * - rated transmit power, available at tx, every corner
+     - DC, no signal
+   * - txen, trim4 to trim0, txp2 to txp0, lo, to vss
+     - vdd - 1.6
+     - 1.6
+     - V
+     - any level or edge at the pin
+   * - ant, receive
+     -
+     - -19
+     - dBm
+     - available from 50 ohm at 2.441 GHz, mid code 15, every corner
+   * - tx, transmit
+     -
      - 2
      - dBm
+     - available from 50 ohm, every corner
+   * - out
+     -
+     - not derived
+     -
+     - an output, not to be driven
+   * - pa
+     -
+     - not derived
+     -
+     - an output, joined to tx in transmit
+
+Supply
+~~~~~~
+
+At DC every node of the core lies between vss and vdd, and several devices carry the whole supply on one pair:
+the steering cascodes whose gates sit at vdd, gate to body, the cascodes' drains at lna_d, drain to body, and
+the off series switch device, whose channel sits at vdd. At 1.6 V these devices reach the limit with no signal.
+``signoff sim studies/pemrx_studies.toml rx_ratings --corner tt,ff_cold --at vdd=1.6 --at power_dbm=-60``
+(2026-12-24, design of 8c24403, extracted core) gives 1.600 V from gate to body of a steering cascode at both
+corners, and 1.598 V on the switch. A supply below vss would forward-bias the pMOS wells to the substrate, for
+which the kit states no limit, so no minimum is rated.
+
+Digital pins
+~~~~~~~~~~~~
+
+In the extracted core each of txen, trim4 to trim0, txp2 to txp0 and lo reaches only the gates of CMOS stages.
+txen drives the first inverter of the switch driver, each trim pin its buffer in the trim DAC, each power-code
+pin its enable gate and lo the NAND inputs of the four driver segments. No resistor or clamp lies on chip, so
+the 1 kohm and 300 ohm drives of the benches carry no DC current and the pin voltage is the gate voltage. Each
+nMOS gate has its body at vss and its source and drain between vss and vdd, and each pMOS gate has its body at
+vdd, so a pin holds every pair when it stays at most 1.6 V above vss and at least 1.6 V below vdd. The low limit
+is -0.28 V at 1.32 V and 0 V at the supply's rating of 1.6 V. These limits are derived from the extracted
+netlist and the kit's limits, and were not simulated. Overshoot of lo's square wave counts against them.
+
+Receive power at ant
+~~~~~~~~~~~~~~~~~~~~
+
+``make rx-ratings`` (``studies/rx_ratings.tcl``, ``doc/records/rx_ratings.csv``, 2026-12-24, extracted core of
+commit a6da28e, whose design is that of 8c24403) sweeps the power available from a 50 ohm source at ant at
+2.441 GHz in receive, at mid code 15, with tx and out into 50 ohm. It starts at -30 dBm in 2 dB steps, goes on
+at a corner until a device passes 1.6 V, to a top of 15 dBm, and then fills the 2 dB step that passes in
+0.5 dB steps. Each point is one short transient: the tone starts at 0.2 ns, the coils settle for 5 ns, and the
+largest of VGS, VGD, VGB, VDS, VDB and VSB is read over the next 8 whole periods, over every device of the
+switch (body on sub), the LNA (input fingers, base and steering cascodes) and the bias (the replica on the gate
+feed, the loop, the mirror and the start-up). The crossing is interpolated linearly in volts between the two
+swept powers around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 32
+
+   * - Corner
+     - First power past 1.6 V (dBm)
+     - Device and pair
+     - Largest switch voltage at the top of the sweep (V)
+   * - tt
+     - -14.12
+     - base cascode, drain to body
+     - 1.270 at -10 dBm
+   * - ss_hot
+     - -9.49
+     - base cascode, drain to body
+     - 1.329 at 2 dBm
+   * - ss_cold
+     - -10.38
+     - base cascode, drain to body
+     - 1.147 at -10 dBm
+   * - ff_cold
+     - -18.64
+     - base cascode, drain to body
+     - 1.392 at -10 dBm
+   * - ff_hot
+     - -11.98
+     - base cascode, drain to body
+     - 1.151 at -10 dBm
+
+ff_cold comes first, at -18.64 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of swing
+before they stand 1.6 V above their body at vss. The device named is the base cascode xb1. Every base and
+steering cascode on lna_d shares that drain and body, so all of them pass together. The rating at ant in
+receive is the highest whole dBm below every corner's crossing, -19 dBm, where ff_cold reaches 1.587 V. There
+the LNA itself delivers about -5.6 dBm into 50 ohm at out (13.37 dB of gain). The switch stays within
+1.392 V at every swept point. Three things were not covered. A trimmed code above 15 raises the gain by up to
+3.6 dB (trim_range_up) and lowers the crossing by about as much. A tone held for longer than the 8.5 ns of each
+run shifts the gate's DC through the 8 kohm gate feed, whose time constant on the 8.4 pF port MIM of the
+switch is estimated near 70 ns, and the short runs do not show that. Power at tx in receive and at ant in transmit was not swept.
+
+Transmit power at tx
+~~~~~~~~~~~~~~~~~~~~
 
 The rated transmit power is the highest whole dBm at tx at which it and every lower swept power keep every
-switch device within 1.6 V on every terminal pair at every corner. The kit rates its 1.2 V MOS to 1.6 V on
-each terminal pair: the safe-operating-area parameters VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX
-of sg13_lv_nmos are 1.6 V in the kit's MOS model library for ngspice (IHP SG13G2 model parameters, low-voltage
-MOS). With the specified bias the on tx series device's gate sits at the supply and follows the swing while the
-substrate follows about a third of it, so this device, from gate to body, is the first past 1.6 V at every
-corner. The row rated_power_device_voltage holds the four devices to 1.6 V at the rated power at every
-corner, and a transmit driver must stay under it. From ``make p1db-full`` (run of 2026-12-23, extracted core
-without the driver, design of 7c4c8b9),
-interpolated linearly between its 1 dB steps:
+switch device within 1.6 V on every terminal pair at every corner. With the specified bias the on tx series
+device's gate sits at the supply and follows the swing while the substrate follows about a third of it, so this
+device, from gate to body, is the first past 1.6 V at every corner. The row rated_power_device_voltage holds the
+four devices to 1.6 V at the rated power at every corner, and a transmit driver must stay under it. From
+``make p1db-full`` (run of 2026-12-23, extracted core without the driver, design of 7c4c8b9), interpolated
+linearly between its 1 dB steps:
 
 .. list-table::
    :header-rows: 1
@@ -645,7 +755,17 @@ in ``signoff/pending`` as out of reach inside the specified bias, after the thre
 ``doc/records/attempts`` (1.6227 V on the first floorplan, 1.654 and 1.6867 V on the rf floorplan without and
 with its vss plate, 1.6813 V once its MIMs grew to 75 um, 1.686 V with the driver drawn beside the tx port
 (run ci-3f360d1), and 1.6065 V with 300 fF from each antenna-side node
-to sub, which misses the floorplan's loss and isolation rows). Supply above 1.32 V was not simulated.
+to sub, which misses the floorplan's loss and isolation rows).
+
+out and pa
+~~~~~~~~~~
+
+out and pa are outputs, and no bench drives them from outside, so no rating is derived for them. A signal driven
+into out would reach lna_d through the output MIM, where the cascodes' drains have 1.6 V less the supply of
+headroom to their body, 0.28 V at 1.32 V. pa is joined to tx in transmit, where the row tx_device_voltage holds
+every driver and switch device within 1.6 V at the picked code (1.572 V at ff_cold, run ci-8c24403), and in
+receive each driver segment holds its plate low. MIMs block DC at ant, tx, out and pa, and the kit's model
+library states no voltage rating for them, so no DC rating is given for those pins.
 
 Logic
 -----
@@ -700,6 +820,10 @@ Runs
    * - ``make p1db-full`` at five corners, 2026-12-23 (``doc/records/p1db_full.csv``)
      - extracted layout
      - compression curves, device voltages, substrate follow, rated transmit power
+   * - ``make rx-ratings`` at five corners, 2026-12-24 (``doc/records/rx_ratings.csv``), and the no-signal
+       check at 1.6 V, ``signoff sim studies/pemrx_studies.toml rx_ratings`` at tt and ff_cold, 2026-12-24
+     - extracted layout
+     - the receive power rating at ant and the supply rating
    * - ``make iip3-record``, 2026-12-23 (``doc/records/iip3.txt``)
      - extracted layout
      - receive IIP3
@@ -727,5 +851,5 @@ before the transmit driver, its power-down and the power code. The CI run's rece
 ci-7ec8770 on that design by at most 0.2 dB (return loss) and 0.15 dB (compression); its isolation rows rose by
 11 to 14 dB, since the LNA is powered down in transmit (design notes).
 
-Not run for this datasheet: supply outside 1.08 to 1.32 V, temperature outside -20 to 85 C,
+Not run for this datasheet: supply outside 1.08 to 1.32 V apart from the no-signal check at 1.6 V, temperature outside -20 to 85 C,
 ``signoff run --release``, and any measurement of silicon.

@@ -304,4 +304,5 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - medium
      - The absolute maximum ratings mix ratings with operating conditions.
      - Ratings from the kit's limits and a receive-power sweep.
-     - not built yet: ``datasheet_ratings`` in ``signoff/pending``
+     - the datasheet's absolute maximum ratings, with the recommended operating conditions apart;
+       ``make rx-ratings`` (``doc/records/rx_ratings.csv``) and ``tests/unit/ratings.test``

@@ -150,6 +150,8 @@ The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs pa
 
 ![insertion loss against series width](doc/plots/width.png)
 
+`make rx-ratings` sweeps the power available at ant in receive at 2.441 GHz and mid code 15 on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot (studies/rx_ratings.tcl, the bench rx_ratings of studies/pemrx_studies.toml). Each point is one short transient, 5 ns of settling and then 8 whole periods, over which it takes the largest of VGS, VGD, VGB, VDS, VDB and VSB over every device of the switch, the LNA and the bias. The sweep runs from -30 dBm in 2 dB steps until a device passes 1.6 V, then fills that step in 0.5 dB steps, and the crossing is interpolated linearly in volts. The run of 2026-12-24 on the design of 8c24403 (commit a6da28e) is kept in doc/records/rx_ratings.csv. At every corner the cascodes' drains at lna_d pass first, drain to body, at -14.12 dBm at tt, -9.49 at ss_hot, -10.38 at ss_cold, -18.64 at ff_cold and -11.98 at ff_hot, while the switch stays within 1.392 V over the sweep. The datasheet rates ant in receive at -19 dBm from this run. It took 17.3 min of wall time and 31.4 CPU-minutes, with two runs at once.
+
 ## Use
 
 The main job draws the core and runs the whole front end (supply ramp, transmit slot, txen edge and a receive tone at mid code) and the trim procedure at the typical corner:
@@ -179,6 +181,7 @@ Other targets:
 | `make iip3-record` | runs the two-tone bench at tt and writes doc/records/iip3.txt |
 | `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ss_bcs on the extracted core, written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
+| `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 17 min and 31 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
 | `make noise-check` | one rppd resistor in .noise |
 | `make mim-removal` | the extracted switch at tt with and without Magic's plate capacitance under each rfcmim, an estimate of the double count |
 | `make rfmode` | the kit's RF test and the input device in four forms |
@@ -205,7 +208,7 @@ Other targets:
 | trim/ | the trim procedure, the typical gain curve it uses, and the scripts behind the curve, the corner cases and the yield |
 | signoff/ | the configurations (pemrx.toml, and pemrx_core.toml for DRC, LVS and the core alone), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
-| studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`, `make p1db-full`, `make mim-removal`), the configuration that extracts the switch alone at one width for the width bench, and the record scripts of p1db-full and iip3-record |
+| studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`, `make p1db-full`, `make rx-ratings`, `make mim-removal`), the configuration that extracts the switch alone at one width for the width bench, and the record scripts of p1db-full, rx-ratings and iip3-record |
 | tests/ | unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
 | doc/ | the datasheet, design review, design notes, crossing results, the plot of the drawn core, and the scripts behind the records, plots and results tables |
 | doc/records/ | generated records of the sweeps, and the signoff values of named runs (doc/records/runs) |
