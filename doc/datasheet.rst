@@ -694,15 +694,21 @@ swept powers around it.
      - base cascode, drain to body
      - 1.151 at -10 dBm
 
-ff_cold comes first, at -18.64 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of swing
-before they stand 1.6 V above their body at vss. The device named is the base cascode xb1. Every base and
-steering cascode on lna_d shares that drain and body, so all of them pass together. The rating at ant in
-receive is the highest whole dBm below every corner's crossing, -19 dBm, where ff_cold reaches 1.587 V. There
-the LNA itself delivers about -5.6 dBm into 50 ohm at out (13.37 dB of gain). The switch stays within
-1.392 V at every swept point. Three things were not covered. A trimmed code above 15 raises the gain by up to
-3.6 dB (trim_range_up) and lowers the crossing by about as much. A tone held for longer than the 8.5 ns of each
-run shifts the gate's DC through the 8 kohm gate feed, whose time constant on the 8.4 pF port MIM of the
-switch is estimated near 70 ns, and the short runs do not show that. Power at tx in receive and at ant in transmit was not swept.
+ff_cold comes first, at -18.64 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of
+swing before they stand 1.6 V above their body at vss. The device named is the base cascode xb1. Every base and
+steering cascode on lna_d shares that drain and body, so all of them pass together. The rating at ant in receive
+is the highest whole dBm below every corner's crossing, -19 dBm, where ff_cold reaches 1.587 V. There the LNA
+itself delivers about -5.6 dBm into 50 ohm at out (13.37 dB of gain). The switch stays within 1.392 V at every
+swept point.
+
+The rating holds at mid code. A code above 15 raises the gain and lowers the crossing. A one-off run of the same
+deck with trim4 high (code 31) at ff_cold (``signoff sim`` at -24 to -18 dBm, 2026-12-24, extracted core of
+a6da28e, deck not kept) gave 17.0 dB of gain and the same device and pair past 1.6 V at -21.92 dBm, 3.3 dB below
+mid code. In run ci-8c24403 the trim procedure picked code 10 at ff_cold, below mid code, and codes up to 20 at
+the slow corners, which cross 8.6 dB or more above the rating at mid code. Two things were not covered. A tone
+held for longer than the 8.5 ns of each run shifts the gate's DC through the 8 kohm gate feed, whose time
+constant on the 8.4 pF port MIM of the switch is estimated near 70 ns, and the short runs do not show that. Power
+at tx in receive and at ant in transmit was not swept.
 
 Transmit power at tx
 ~~~~~~~~~~~~~~~~~~~~
