@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 GNUPLOT ?= gnuplot
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-BAND_CORNERS := tt ss_hot ss_cold ff_cold ss_bcs
+BAND_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 

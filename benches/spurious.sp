@@ -5,7 +5,9 @@ pemrx transmit with lo held still, and receive with lo running
 xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
 xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board
 vvss vss 0 0
-vvdd vdd 0 {vdd}
+* the supply rises by the fraction kick to vdd over 50 ps at 0.1 ns, a kick for the still transmit stage
+.param kick=0
+vvdd vdd 0 pwl(0 {vdd*(1-kick)} 100p {vdd*(1-kick)} 150p {vdd})
 vhigh high 0 {vdd}
 
 * mode from .param transmit, mid gain code, every power segment on
@@ -36,11 +38,19 @@ rout out vss 50
 set wr_singlescale
 save v(ant) i(vvdd)
 
-* transmit, lo still: 20 ns for any oscillation to grow, supply from the last 10 ns
+* transmit, lo still, kicked by a 5 % supply step: the ant ringing just after it, then 20 ns for any
+* oscillation to grow
 alterparam transmit = 1
+alterparam kick = 0.05
 reset
 tran 10p 20n 0 10p
-wrdata quiet.txt v(ant) i(vvdd)
+wrdata quiet.txt v(ant)
+
+* transmit, lo still, from the operating point without the kick: supply from the last 10 ns
+alterparam kick = 0
+reset
+tran 10p 20n 0 10p
+wrdata idle.txt i(vvdd)
 
 * receive, lo running: the match settles in 4 ns, then whole periods
 alterparam transmit = 0

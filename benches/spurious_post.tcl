@@ -7,15 +7,18 @@ set frequency 2.441e9
 # every harmonic of lo up to 12.75 GHz
 set orders {1 2 3 4 5}
 
-set rows [rf::read_columns [file join $env(SIGNOFF_DIR) quiet.txt] 3]
-set antenna {}
+# the kick must reach the antenna above the row's -60 dBm, or the quiet figure after it could not fail
+set antenna [rf::read_columns [file join $env(SIGNOFF_DIR) quiet.txt] 2]
+set kick [tx::quiet_dbm $antenna 0.15e-9 2e-9]
+if {$kick < -60} { error [format "the supply step reached ANT at %.2f dBm only" $kick] }
+puts [format "kick_dbm = %.2f" $kick]
+puts [format "quiet_dbm = %.2f" [tx::quiet_dbm $antenna 10e-9 20e-9]]
+
 set supply {}
-foreach row $rows {
-    lassign $row time volts amps
-    lappend antenna [list $time $volts]
+foreach row [rf::read_columns [file join $env(SIGNOFF_DIR) idle.txt] 2] {
+    lassign $row time amps
     lappend supply [list $time $vdd [expr {-$amps}]]
 }
-puts [format "quiet_dbm = %.2f" [tx::quiet_dbm $antenna 10e-9 20e-9]]
 set watts [tx::mean_product $supply 10e-9 20e-9]
 if {$watts <= 0} { error "the supply delivers no power in transmit" }
 puts [format "idle_power_uw = %.3f" [expr {$watts * 1e6}]]

@@ -4,8 +4,13 @@ source [file join $root lib trim.tcl]
 source [file join $root lib rf_noise.tcl]
 source [file join $root lib spice.tcl]
 
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        puts stderr "trim: $name is not set"
+        exit 1
+    }
+}
 set run $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set pemrx [file join $root cells pemrx.spice]
 set curve_file [file join $root trim gain_curve_tt.csv]
@@ -17,32 +22,34 @@ proc fail {message} {
 }
 
 # receive deck at one code, txen low and trim pins through 1 kohm
-proc write_deck {name code analyses} {
-    global run header netlist pemrx
+proc write_deck {name header code analyses} {
+    global run netlist pemrx
     set lines [list "pemrx receive at code $code" \
         ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss $code]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
-        "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" $analyses ".endc" ".end"
-    set path [file join $run $name.sp]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-    return $path
+        "rtx tx vss 50" "rout out vss 50 noisy=0" [spice::readback_source] "" \
+        ".control" "op" {*}[spice::readback_lines] $analyses ".endc" ".end"
+    return [spice::write_deck [file join $run $name.sp] $lines]
 }
 
-proc simulate {deck} {
-    if {[catch {spice::run $deck} message]} { fail $message }
+# a run voids on a log problem, and on a temperature or supply other than the one it was written for
+proc simulate {deck temp vdd} {
+    if {[catch {spice::check_readback [spice::run $deck] $temp $vdd} conditions]} { fail $conditions }
+    return $conditions
 }
 
-# one gain measurement at mid code
+# one gain measurement at mid code at the test condition
+if {[catch {spice::write_test_header $env(SIGNOFF_HEADER) [file join $run test_header.spice]} test_header]} {
+    fail $test_header
+}
 set analyses [join {
     "set wr_singlescale"
     "ac lin 1 2.441g 2.441g"
     "let gain = db(2 * v(out))"
     "wrdata mid.txt gain"
 } "\n"]
-simulate [write_deck mid 15 $analyses]
+set test_conditions [simulate [write_deck mid $test_header 15 $analyses] $spice::test_temp $spice::test_vdd]
 if {[catch {
     set rows [rf::read_columns [file join $run mid.txt]]
     set gain_mid [lindex $rows 0 end]
@@ -55,7 +62,7 @@ if {$clamp ne "none"} {
     puts "note: target gain lies outside the curve, code clamped to $code"
 }
 
-# channels at the picked code
+# channels at the picked code, at the corner's own supply and temperature
 set analyses [join {
     "set wr_singlescale"
     "ac lin 3 2.402g 2.480g"
@@ -66,7 +73,7 @@ set analyses [join {
     "setplot noise1"
     "wrdata picked_noise.txt inoise_spectrum"
 } "\n"]
-simulate [write_deck picked $code $analyses]
+set run_conditions [simulate [write_deck picked $env(SIGNOFF_HEADER) $code $analyses] $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]
 if {[catch {
     set ac [rf::read_columns [file join $run picked_ac.txt]]
     set noise [rf::read_columns [file join $run picked_noise.txt]]
@@ -84,6 +91,11 @@ if {[catch {
 
 puts [format "gain_mid_db = %.3f" $gain_mid]
 puts "code = $code"
+puts [format "predicted_gain_db = %.3f" $predicted]
+puts [format "test_temp_c = %g" [lindex $test_conditions 0]]
+puts [format "test_vdd_v = %g" [lindex $test_conditions 1]]
+puts [format "run_temp_c = %g" [lindex $run_conditions 0]]
+puts [format "run_vdd_v = %g" [lindex $run_conditions 1]]
 foreach {name value} $figures {
     puts [format "%s = %.3f" $name $value]
 }

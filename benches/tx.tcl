@@ -1,19 +1,21 @@
 set root [pwd]
 source [file join $root lib tx.tcl]
 source [file join $root lib txpower.tcl]
+source [file join $root lib spice.tcl]
 
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "pick"}]
 if {$mode ni {pick curve}} {
     puts stderr "usage: tclsh benches/tx.tcl ?pick|curve?"
     exit 2
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)]} {
         puts stderr "tx: $name is not set"
         exit 1
     }
 }
 set run $env(SIGNOFF_DIR)
+set temp [rf::number $env(SIGNOFF_TEMP) temperature]
 set vdd [rf::number $env(SIGNOFF_VDD) supply]
 set pemrx [file join $root cells pemrx.spice]
 
@@ -33,11 +35,11 @@ if {[catch {
     foreach {- terminals} $tx::switch_devices { lappend switch_nets {*}$terminals }
     set switch_probes [tx::probes $switch_nets {sub} {sub} 1 $extracted]
 } message]} { fail $message }
-set vectors {v(ant) v(tx) i(vpa) i(vvdd)}
-set columns [dict create ant 1 tx 2 ipa 3 ivdd 4]
+set vectors {v(ant) v(tx) i(vpa) i(vvdd) v(readback_temp) v(vdd)}
+set columns [dict create ant 1 tx 2 ipa 3 ivdd 4 readback_temp 5 vdd 6]
 foreach probes [list $driver_probes $switch_probes] {
     dict for {net probe} $probes {
-        if {$probe in {vdd vss} || [dict exists $columns $probe]} continue
+        if {$probe eq "vss" || [dict exists $columns $probe]} continue
         dict set columns $probe [expr {[llength $vectors] + 1}]
         lappend vectors "v($probe)"
     }
@@ -45,9 +47,9 @@ foreach probes [list $driver_probes $switch_probes] {
 
 # transmit with pa joined to tx; the loop steps one parameter, code or frequency
 # klu solves the transient steps in about a third less cpu than the default solver, with the same time points
-proc write_deck {name title step values code frequency stop} {
+proc write_deck {name title header step values code frequency stop} {
     global run pemrx vectors env
-    set lines [list $title ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$env(SIGNOFF_NETLIST)\"" ".include \"$pemrx\"" "" \
+    set lines [list $title ".include \"$header\"" ".include \"$env(SIGNOFF_NETLIST)\"" ".include \"$pemrx\"" "" \
         "xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core" \
         "xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board" \
         "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen high txen 1k" \
@@ -60,20 +62,24 @@ proc write_deck {name title step values code frequency stop} {
     }
     lappend lines "" "* the synthesizer's cmos buffer, 25 ps edges through 300 ohm; low at the operating point and first\n* rising 50 ps in, as an edge at t = 0 stalled the first step" \
         "vlo lodrive 0 pulse(0 {vdd} 50p 25p 25p {0.5/frequency-25p} {1/frequency})" "rlo lodrive lo 300" "" \
-        "vpa pa tx 0" "rant ant vss 50" "rout out vss 50" "" \
-        ".options method=gear reltol=1e-3 klu" ".control" "set wr_singlescale" "save [join $vectors]" \
+        "vpa pa tx 0" "rant ant vss 50" "rout out vss 50" [spice::readback_source] "" \
+        "* the operating point starts with gmin stepping: the plain newton start met a singular matrix at the receive\n* arm's antenna-side channel at ff, 27 C and 1.2 V, and a nodeset there moved the failure to other nodes at ss_hot" \
+        ".options method=gear reltol=1e-3 klu noopiter" ".control" "set wr_singlescale" "save [join $vectors]" \
         "foreach value $values" "  alterparam $step = \$value" "  reset" "  tran 20p $stop 0 5p" \
+        {*}[lmap line [spice::readback_lines] {string cat "  " $line}] \
         "  wrdata ${name}_\{\$value\}.txt [join $vectors]" "end" ".endc" ".end"
     return [spice::write_deck [file join $run $name.sp] $lines]
 }
 
-proc simulate {deck} {
-    if {[catch {spice::run $deck} message]} { fail $message }
+# a run voids on a log problem, and on a temperature or supply other than the one it was written for
+proc simulate {deck temp vdd} {
+    if {[catch {spice::check_readback [spice::run $deck] $temp $vdd} conditions]} { fail $conditions }
+    return $conditions
 }
 
 # figures of one run: antenna, into tx, harmonics, supply, largest device voltage
-proc measure {file frequency} {
-    global columns driver driver_probes switch_probes vdd
+proc measure {file frequency vdd} {
+    global columns driver driver_probes switch_probes
     set rows [rf::read_columns $file [expr {[dict size $columns] + 1}]]
     set stop [lindex $rows end 0]
     lassign [tx::window $stop $frequency $tx::periods] t0 t1
@@ -106,13 +112,13 @@ proc measure {file frequency} {
     foreach device $driver {
         set terminals {}
         foreach net [lrange $device 1 4] { lappend terminals [dict get $driver_probes $net] }
-        dict set stresses [lindex $device 0] [device_stress $steady $terminals]
+        dict set stresses [lindex $device 0] [device_stress $steady $terminals $vdd]
     }
     foreach {name nets} $tx::switch_devices {
         set terminals {}
         foreach net $nets { lappend terminals [dict get $switch_probes $net] }
         lappend terminals [dict get $switch_probes sub]
-        dict set stresses $name [device_stress $steady $terminals]
+        dict set stresses $name [device_stress $steady $terminals $vdd]
     }
     lassign [p1db::largest $stresses] worst voltage
     dict set figures device_voltage $voltage
@@ -120,8 +126,8 @@ proc measure {file frequency} {
     return $figures
 }
 
-proc device_stress {rows terminals} {
-    global columns vdd
+proc device_stress {rows terminals vdd} {
+    global columns
     set samples {}
     foreach row $rows {
         set sample {}
@@ -150,38 +156,50 @@ set stop [expr {$tx::settle + $tx::periods / [lindex $tx::channels 0]}]
 if {$mode eq "curve"} {
     # every code at the middle channel: the curve that the power trim uses, and its steps
     set codes {0 1 2 3 4 5 6 7}
-    simulate [write_deck curve "pemrx transmit, every power code" code $codes 0 $middle $stop]
+    set conditions [simulate [write_deck curve "pemrx transmit, every power code" $env(SIGNOFF_HEADER) code $codes 0 $middle $stop] $temp $vdd]
     if {[catch {
         set curve [dict create]
         foreach code $codes {
-            set figures [measure [file join $run curve_$code.txt] $middle]
+            set figures [measure [file join $run curve_$code.txt] $middle $vdd]
             report $figures _code_$code
             dict set curve $code [dict get $figures ant_dbm]
         }
         lassign [txpower::steps $curve] step span
     } message]} { fail $message }
+    puts [format "run_temp_c = %g" [lindex $conditions 0]]
+    puts [format "run_vdd_v = %g" [lindex $conditions 1]]
     puts [format "code_step_db = %.4f" $step]
     puts [format "code_span_db = %.4f" $span]
     exit 0
 }
 
-# one measurement at mid code, the code picked as at test, then the three channels at that code
-simulate [write_deck mid "pemrx transmit at mid code" code $txpower::mid $txpower::mid $middle $stop]
+# one measurement at mid code at the test condition, the code picked there as at test, then the three
+# channels at that code at the corner's own supply and temperature
+if {[catch {spice::write_test_header $env(SIGNOFF_HEADER) [file join $run test_header.spice]} test_header]} {
+    fail $test_header
+}
+set test_conditions [simulate [write_deck mid "pemrx transmit at mid code, test condition" $test_header \
+    code $txpower::mid $txpower::mid $middle $stop] $spice::test_temp $spice::test_vdd]
 if {[catch {
-    set mid [measure [file join $run mid_$txpower::mid.txt] $middle]
+    set mid [measure [file join $run mid_$txpower::mid.txt] $middle $spice::test_vdd]
     set curve [txpower::read_curve [file join $root trim txpower_curve_tt.csv]]
     lassign [txpower::pick $curve [dict get $mid ant_dbm]] code predicted clamp
 } message]} { fail $message }
 puts [format "ant_dbm_mid = %.4f" [dict get $mid ant_dbm]]
 puts "tx_code = $code"
 puts [format "predicted_ant_dbm = %.4f (clamp %s)" $predicted $clamp]
+puts [format "test_temp_c = %g" [lindex $test_conditions 0]]
+puts [format "test_vdd_v = %g" [lindex $test_conditions 1]]
 
-simulate [write_deck channels "pemrx transmit at code $code, three channels" frequency $tx::channels $code $middle $stop]
+set run_conditions [simulate [write_deck channels "pemrx transmit at code $code, three channels" $env(SIGNOFF_HEADER) \
+    frequency $tx::channels $code $middle $stop] $temp $vdd]
 if {[catch {
     foreach frequency $tx::channels {
-        lappend results [measure [file join $run channels_$frequency.txt] $frequency]
+        lappend results [measure [file join $run channels_$frequency.txt] $frequency $vdd]
     }
 } message]} { fail $message }
+puts [format "run_temp_c = %g" [lindex $run_conditions 0]]
+puts [format "run_vdd_v = %g" [lindex $run_conditions 1]]
 foreach frequency $tx::channels figures $results {
     puts [format "channel: %.3f GHz" [expr {$frequency / 1e9}]]
     report $figures ""

@@ -3,7 +3,7 @@ cd $root
 set config crossings/pemrx_crossings.toml
 set output [file join $root doc crossings.rst]
 
-# slow and cold is the configuration's own corner ss_cold
+# slow and cold, and fast and hot at low supply, are the included corners ss_cold and ff_hot
 set crossings {
     ss_cold "slow and cold"
     ff_hot "fast and hot at low supply"
@@ -175,9 +175,10 @@ lappend lines "Each block's shortest bench was run once at the crossings of proc
 that the specified ranges allow and that the signoff corners do not pair. The corners are defined in\
 crossings/pemrx_crossings.toml, which includes signoff/pemrx.toml, so CI never runs them. Each figure\
 comes from one ``signoff sim`` run of that configuration at that corner, named in the table, and is judged\
-by signoff against the specification's row. The circuit has not been changed to meet a crossing. The startup deck's hold, which stalled the run at ss_bcs when it came in over 100 ns, now comes in over 1 us (see the design notes), and ss_bcs is kept as a corner of signoff/pemrx.toml, so CI runs it.\
-Slow and cold is the signoff corner ss_cold, which already takes the low supply and the wcs passives,\
-and it is run here again so that the table holds every crossing. The comment beside each corner in the\
+by signoff against the specification's row. The circuit has not been changed to meet a crossing. The startup deck's hold, which stalled the run at ss_bcs when it came in over 100 ns, now comes in over 1 us (see the design notes).\
+Slow and cold is the signoff corner ss_cold, which already takes the low supply and the wcs passives, and fast\
+and hot at low supply is the signoff corner ff_hot, and both are run here again so that the table holds every\
+crossing. The comment beside each corner in the\
 configuration gives the reason for its supply and temperature." ""
 lappend lines ".. csv-table:: Crossing corners" "   :header: Corner, Crossing, MOS, Supply (V), Temperature (C), Passives" ""
 foreach {corner description} $crossings {
@@ -194,8 +195,10 @@ foreach result $results {
     lappend lines "   [join [lmap field $result {cell $field}] {, }]"
 }
 lappend lines ""
-lappend lines "The trim bench measures the gain at mid code and picks its code from the typical curve, as in production." ""
-lappend lines ".. csv-table:: Trim code at each crossing" "   :header: Corner, Gain at mid code (dB), Picked code, Run, Netlist" ""
+lappend lines "The trim bench measures the gain at mid code at the test condition, the corner's process and passives at\
+27 C and 1.2 V, picks its code there from the typical curve, as in production, and judges the gain at that code\
+at the corner's own supply and temperature." ""
+lappend lines ".. csv-table:: Trim code at each crossing" "   :header: Corner, Gain at mid code at 27 C and 1.2 V (dB), Picked code, Run, Netlist" ""
 foreach pick $picks {
     lappend lines "   [join [lmap field $pick {cell $field}] {, }]"
 }

@@ -76,3 +76,97 @@ proc spice::code_alters {code} {
     }
     return $lines
 }
+
+# the production test condition: the part's own process and passives at 27 C and 1.2 V
+namespace eval spice {
+    variable test_temp 27
+    variable test_vdd 1.2
+}
+
+# the .temp value and the .param vdd= value of a header, each on exactly one line of its own
+proc spice::header_conditions {text} {
+    set temps [regexp -all -inline -line -nocase {^\s*\.temp\s+(\S+)\s*$} $text]
+    set supplies [regexp -all -inline -line -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $text]
+    if {[llength $temps] != 2} {
+        error "header has [expr {[llength $temps] / 2}] .temp lines, not one"
+    }
+    if {[llength $supplies] != 2} {
+        error "header has [expr {[llength $supplies] / 2}] .param vdd= lines, not one"
+    }
+    set temp [lindex $temps 1]
+    set vdd [lindex $supplies 1]
+    if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+        error "header has a garbled .temp '$temp' or .param vdd= '$vdd'"
+    }
+    return [list $temp $vdd]
+}
+
+# the header text with its temperature and supply replaced, everything else kept as it is
+proc spice::header_at {text temp vdd} {
+    spice::header_conditions $text
+    foreach value [list $temp $vdd] {
+        if {![string is double -strict $value]} { error "'$value' is not a number" }
+    }
+    regsub -line -nocase {^\s*\.temp\s+\S+\s*$} $text ".temp $temp" text
+    regsub -line -nocase {^\s*\.param\s+vdd\s*=\s*\S+\s*$} $text ".param vdd=$vdd" text
+    return $text
+}
+
+# a copy of a corner's header at the test condition
+proc spice::write_test_header {header path} {
+    variable test_temp
+    variable test_vdd
+    if {![file readable $header]} { error "no header $header" }
+    set channel [open $header]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [spice::header_at $text $test_temp $test_vdd]
+    close $channel
+    return $path
+}
+
+# a source on the simulator's own temperature; the supply is read on the deck's vdd node
+proc spice::readback_source {} {
+    return "breadback readback_temp 0 v=temper"
+}
+
+# control lines after an op or tran that print the run's temperature and supply into the log
+proc spice::readback_lines {} {
+    return [list "let readback_temp = mean(v(readback_temp))" "let readback_vdd = mean(v(vdd))" \
+        {echo readback: temp $&readback_temp vdd $&readback_vdd}]
+}
+
+# every {temp vdd} that a log's runs printed; a log without one, or with a garbled one, fails
+proc spice::readbacks {text} {
+    set runs {}
+    foreach line [split $text \n] {
+        if {![string match "readback:*" [string trim $line]]} continue
+        if {![regexp {^\s*readback: temp (\S+) vdd (\S+)\s*$} $line -> temp vdd] ||
+            ![string is double -strict $temp] || ![string is double -strict $vdd]} {
+            error "garbled read-back line '[string trim $line]'"
+        }
+        lappend runs [list $temp $vdd]
+    }
+    if {![llength $runs]} { error "the log holds no read-back of temperature and supply" }
+    return $runs
+}
+
+# the {temp vdd} of a log's runs, once each has been found at the expected temperature and supply
+proc spice::check_readback {log temp vdd} {
+    if {![file readable $log]} { error "no ngspice log $log" }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    foreach value [list $temp $vdd] {
+        if {![string is double -strict $value]} { error "expected condition '$value' is not a number" }
+    }
+    set runs [spice::readbacks $text]
+    foreach run $runs {
+        lassign $run run_temp run_vdd
+        if {abs($run_temp - $temp) > 0.01 || abs($run_vdd - $vdd) > 1e-4} {
+            error "a run in $log read back $run_temp C and $run_vdd V, not $temp C and $vdd V"
+        }
+    }
+    return [lindex $runs 0]
+}

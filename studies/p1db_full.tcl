@@ -6,7 +6,7 @@ source [file join $root lib p1db.tcl]
 set config studies/pemrx_studies.toml
 set out build/signoff/p1db_full
 set output [file join $root doc records p1db_full.csv]
-set corners {tt ss_hot ss_cold ff_cold ss_bcs}
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
 set powers {-10 -8 -6 -4 -2}
 for {set p 0} {$p <= 25} {incr p} { lappend powers $p }
 set jobs 3

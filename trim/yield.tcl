@@ -12,7 +12,7 @@ proc fail {message} {
 
 if {$argc != 2} { fail "usage: tclsh trim/yield.tcl RUN_NAME VALUES_CSV" }
 lassign $argv run_name values_file
-set corners {tt ss_hot ss_cold ff_cold ss_bcs}
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
 set channels {2.402 2.441 2.480}
 set parts 1000
 set seed 1

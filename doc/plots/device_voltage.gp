@@ -19,7 +19,7 @@ set label "kit limit 1.6 V" at graph 0.98, first limit offset 0, 0.7 right
 # first power past the limit from the summary lines
 marks(corner) = sprintf("< awk -F, 'BEGIN {print \"power,volts\"} $1 == \"# summary\" && $2 == \"%s\" && $5 ~ /^-?[0-9.]+$/ {print $5 \",\" %g}' %s", corner, limit, record)
 
-corners = "tt ss_hot ss_cold ff_cold ss_bcs"
+corners = "tt ss_hot ss_cold ff_cold ff_hot"
 colors = "#1f77b4 #ff7f0e #2ca02c #d62728 #9467bd"
 rated = real(system(sprintf("awk -F, '$1 == \"# rated\" {print $2}' %s", record)))
 set arrow from rated, graph 0 to rated, graph 1 nohead lw 1.5 dt 3 lc rgb "#555555"

@@ -2,7 +2,7 @@ set terminal pngcairo size 640,420 font "sans,9" noenhanced
 set output "doc/plots/rx_band.png"
 set datafile separator ","
 set datafile columnheaders
-corners = "tt ss_hot ss_cold ff_cold ss_bcs"
+corners = "tt ss_hot ss_cold ff_cold ff_hot"
 colours = "#000000 #d62728 #1f77b4 #2ca02c #9467bd"
 
 # bluetooth band, 2.402 to 2.480 GHz

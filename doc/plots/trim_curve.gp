@@ -2,7 +2,7 @@ set terminal pngcairo size 640,420 font "sans,9" noenhanced
 set output "doc/plots/trim_curve.png"
 set datafile separator ","
 set datafile columnheaders
-corners = "tt ss_hot ss_cold ff_cold ss_bcs"
+corners = "tt ss_hot ss_cold ff_cold ff_hot"
 colours = "#000000 #d62728 #1f77b4 #2ca02c #9467bd"
 
 # every third row from the second is 2.441 GHz; points are the extracted core, lines the model

@@ -84,4 +84,97 @@ test code-alters-ends {codes 0 and 31} -body {
 test code-alters-range {code 32 fails} -body { spice::code_alters 32 } -returnCodes error -match glob -result *not*
 test code-alters-garbled {a code that is no number fails} -body { spice::code_alters 1x } -returnCodes error -match glob -result *not*
 
+# header at the test condition
+proc read_case {name} {
+    global cases
+    set channel [open [file join $cases $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+test header-conditions {a corner's header gives its temperature and supply} -body {
+    spice::header_conditions [read_case header_corner.spice]
+} -result {85 1.08}
+test header-at {the two lines take the test condition and the kit lines stay} -body {
+    set text [spice::header_at [read_case header_corner.spice] 27 1.2]
+    list [spice::header_conditions $text] [regexp -line {^\.lib \S+cornerMOSlv\.lib mos_ff$} $text] \
+        [regexp -line {^\.lib \S+cornerRES\.lib res_bcs$} $text] [llength [split [string trim $text] \n]]
+} -result {{27 1.2} 1 1 6}
+test header-write-test {the written copy sits at 27 C and 1.2 V, the corner's header untouched} -body {
+    set copy [spice::write_test_header [file join $cases header_corner.spice] [file join $scratch test_header.spice]]
+    set channel [open $copy]
+    set text [read $channel]
+    close $channel
+    list [spice::header_conditions $text] [spice::header_conditions [read_case header_corner.spice]]
+} -result {{27 1.2} {85 1.08}}
+test header-no-temp {a header without .temp fails} -body {
+    spice::write_test_header [file join $cases header_no_temp.spice] [file join $scratch no_temp.spice]
+} -returnCodes error -match glob -result {*0 .temp lines*}
+test header-no-vdd {a header without .param vdd= fails} -body {
+    spice::write_test_header [file join $cases header_no_vdd.spice] [file join $scratch no_vdd.spice]
+} -returnCodes error -match glob -result {*0 .param vdd= lines*}
+test header-two-temps {a header with two .temp lines fails} -body {
+    spice::header_at [read_case header_two_temps.spice] 27 1.2
+} -returnCodes error -match glob -result {*2 .temp lines*}
+test header-garbled {a temperature that is no number fails} -body {
+    spice::header_at [read_case header_garbled.spice] 27 1.2
+} -returnCodes error -match glob -result {*garbled .temp 'hot'*}
+test header-missing {a missing header fails} -body {
+    spice::write_test_header [file join $cases header_none.spice] [file join $scratch none.spice]
+} -returnCodes error -match glob -result {no header*}
+
+# read-back of temperature and supply
+test readback-runs {every run's temperature and supply is read} -body {
+    spice::readbacks [read_case ngspice_readback.log]
+} -result {{27 1.2} {27 1.2}}
+test readback-test {runs at 27 C and 1.2 V pass at the test condition} -body {
+    spice::check_readback [file join $cases ngspice_readback.log] 27 1.2
+} -result {27 1.2}
+test readback-cold {a cold run passes at its own condition} -body {
+    spice::check_readback [file join $cases ngspice_readback_cold.log] -20 1.32
+} -result {-20 1.32}
+test readback-sign {a cold run fails where 20 C was expected} -body {
+    spice::check_readback [file join $cases ngspice_readback_cold.log] 20 1.32
+} -returnCodes error -match glob -result {*read back -20 C and 1.32 V, not 20 C*}
+test readback-half-supply {a run at 1.2 V fails where 0.6 V was expected} -body {
+    spice::check_readback [file join $cases ngspice_readback.log] 27 0.6
+} -returnCodes error -match glob -result {*read back 27 C and 1.2 V, not 27 C and 0.6 V*}
+test readback-second-wrong {a second run at the corner fails the test condition} -body {
+    spice::check_readback [file join $cases ngspice_readback_second_wrong.log] 27 1.2
+} -returnCodes error -match glob -result {*read back 85 C and 1.08 V*}
+test readback-first-wrong {a first run at the corner fails the test condition} -body {
+    spice::check_readback [file join $cases ngspice_readback_first_wrong.log] 27 1.2
+} -returnCodes error -match glob -result {*read back 85 C and 1.08 V*}
+test readback-none {a log without a read-back fails} -body {
+    spice::check_readback [file join $cases ngspice_clean.log] 27 1.2
+} -returnCodes error -match glob -result {*no read-back*}
+test readback-garbled {a read-back without its temperature fails} -body {
+    spice::check_readback [file join $cases ngspice_readback_garbled.log] 27 1.2
+} -returnCodes error -match glob -result {garbled read-back line*}
+test readback-missing {a missing log fails} -body {
+    spice::check_readback [file join $cases no_such.log] 27 1.2
+} -returnCodes error -match glob -result {no ngspice log*}
+test readback-expected-garbled {an expected condition that is no number fails} -body {
+    spice::check_readback [file join $cases ngspice_readback.log] 27 high
+} -returnCodes error -match glob -result {*'high' is not a number}
+
+# ngspice reads back what the header set, and the override of a copied header takes
+proc readback_deck {name header} {
+    global scratch
+    set lines [list "readback at $name" ".include \"$header\"" "vvdd vdd 0 {vdd}" "rload vdd 0 1k" \
+        [spice::readback_source] ".control" "op" {*}[spice::readback_lines] ".endc" ".end"]
+    return [spice::write_deck [file join $scratch $name.sp] $lines]
+}
+test readback-ngspice {a deck on the copied header reads back 27 C and 1.2 V, on the corner's 85 C and 1.08 V} -setup {
+    set channel [open [file join $scratch corner_header.spice] w]
+    puts $channel "* corner\n.temp 85\n.param vdd=1.08"
+    close $channel
+} -body {
+    set corner [spice::run [readback_deck corner [file join $scratch corner_header.spice]]]
+    set test_header [spice::write_test_header [file join $scratch corner_header.spice] [file join $scratch test_header.spice]]
+    set test [spice::run [readback_deck test $test_header]]
+    list [spice::check_readback $corner 85 1.08] [spice::check_readback $test 27 1.2] \
+        [catch {spice::check_readback $corner 27 1.2}]
+} -result {{85 1.08} {27 1.2} 1}
+
 cleanupTests

@@ -6,7 +6,8 @@ source [file join $root lib trim.tcl]
 set cases [file join $root tests cases]
 set typical [trim::read_curve [file join $root trim gain_curve_tt.csv]]
 
-# corner case as {gain_mid curve}; anything short or garbled is an error
+# corner case as {gain_mid curve}: the mid-code gain of the corner's process at the test condition, and
+# the corner's own curve at its supply and temperature; anything short or garbled is an error
 proc read_case {path} {
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
@@ -47,7 +48,7 @@ proc expected_clamp {typical gain_mid} {
     return none
 }
 
-# signoff corners, then the crossings
+# signoff corners, then the crossings; picked as at test, judged where the part runs
 foreach corner {tt ss_hot ss_cold ff_cold ff_hot ss_bcs ff_wcs} {
     set path [file join $cases trim_$corner.csv]
 

@@ -6,7 +6,8 @@ source [file join $root lib txpower.tcl]
 set cases [file join $root tests cases]
 set typical [txpower::read_curve [file join $root trim txpower_curve_tt.csv]]
 
-# corner case as {power_mid curve}; anything short or garbled is an error
+# corner case as {power_mid curve}: the mid-code antenna power of the corner's process at the test
+# condition, and the corner's own curve at its supply and temperature; anything short or garbled is an error
 proc read_case {path} {
     set channel [open $path r]
     set lines [split [string trim [read $channel]] "\n"]
@@ -34,7 +35,7 @@ proc read_case {path} {
 }
 
 # signoff corners, then the crossings; the part's own curve at the picked code must lie in the window
-foreach corner {tt ss_hot ss_cold ff_cold ss_bcs ff_hot ff_wcs} {
+foreach corner {tt ss_hot ss_cold ff_cold ff_hot ss_bcs ff_wcs} {
     set path [file join $cases txpower_$corner.csv]
     test txpower-corner-$corner "picked code on the own curve of $corner lies within 0 to 0.9 dBm at the antenna" -body {
         lassign [read_case $path] power_mid curve

@@ -1,0 +1,4 @@
+* ff_hot without its supply
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.option seed=1 method=gear reltol=1e-4
+.temp 85

@@ -1,0 +1,6 @@
+* ff_hot with two temperatures
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.option seed=1 method=gear reltol=1e-4
+.temp 85
+.temp 27
+.param vdd=1.08
