@@ -1,4 +1,4 @@
-.subckt lna lna_g lna_s lna_d sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
+.subckt lna lna_g lna_s lna_d vcas sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vdd vss
 * input device, 80 fingers of 5 um, 6.4 mA at tt from the bias replica
 * written finger by finger as extraction returns it, in rfmode 1 for the gate resistance and nqs charge
 xm1_1 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
@@ -83,25 +83,25 @@ xm1_79 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 xm1_80 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 * base cascode, 19 units, so code 15 to 31 spans 3.35 dB and the code-0 step is 0.45 dB
 * every cascode is one unit of l 0.3 um, for 4% current spread or less
-xb1 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb2 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb3 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb4 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb5 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb6 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb7 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb8 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb9 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb10 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb11 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb12 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb13 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb14 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb15 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb16 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb17 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb18 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
-xb19 lna_d vdd casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb1 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb2 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb3 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb4 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb5 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb6 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb7 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb8 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb9 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb10 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb11 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb12 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb13 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb14 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb15 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb16 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb17 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb18 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
+xb19 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 * steering pair 0, 1 units each side
 xs0_1 lna_d sel0 casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xd0_1 vdd selb0 casc vss sg13_lv_nmos w=4u l=0.3u ng=1

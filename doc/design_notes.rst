@@ -382,3 +382,62 @@ Floating nand stacks in long transients
    puts 1 Tohm from every node to ground: the fault's ramp then runs through and fails the row (current ratio
    -5e-7 at ss_bcs), the frontend at ss_hot takes 154 s with the same figures to 0.005 us, and the start-up
    deck gives a current ratio of 1 at every corner, about 20% slower.
+
+Gain over supply and temperature at a code set at test
+   Production sets the gain code once, at 27 C and 1.2 V, and the part then runs from 1.08 to 1.32 V and from
+   -20 to 85 C at that code. On the extracted core of f684cb6 at tt and code 14 (2.441 GHz), the gain moved
+   from 11.55 dB at 1.08 V to 12.58 dB at 1.32 V at 27 C, and from 12.21 dB at -20 C to 11.91 dB at 85 C at
+   1.2 V. With lna_g held at its 1.2 V value through a 1 H coil, the supply term fell to 0.61 dB (11.80 to
+   12.41 dB), with the input device's drain moving from 0.473 to 0.677 V and the current through Ld from 3.82
+   to 4.34 mA. That share is the input device's drain, which sat one cascode gate-source drop below vdd while
+   its replica was diode-connected. The other 0.42 dB was the loop, where lna_g rose from 551 to 563 mV and the
+   supply current from 5.66 to 7.20 mA, as xn2's drain followed vdd through pgate while xn1's did not. With
+   lna_g held, the gain rose 1.09 dB from -20 to 85 C, so the loop's gm hold cancels most of the temperature
+   term. After a pick at the test condition with the typical curve, the gain at tt lay between 11.29 dB (85 C,
+   1.08 V, 2.402 GHz) and 12.70 dB (-20 C, 1.32 V, 2.480 GHz).
+
+   The bias block now makes a cascode gate level vcas that does not follow vdd. A fourth mirror leg drives
+   xcg, one cascode finger at the LNA's cascode density, diode-connected over rc, and vcas is that level
+   through an 8 kohm and 8.4 pF filter. The base cascode gates and the high level of the trim buffers take
+   vcas, so every cascode gate sits at one level. The replica stands under a cascode finger on vcas at the same density, so its drain follows the
+   input device's drain. xn1 and xn2 sit under cascodes from the same level, and the pmos mirror is 64 um wide
+   for a low vdsat, so that the fourth leg keeps its headroom at 85 C and 1.08 V. Every new device is powered
+   down in transmit with the rest of the loop, and vcas then sits at vss. The input device now carries 6.6 mA
+   at tt.
+
+   On the extracted core of the new design at tt and code 14 (2.441 GHz), the supply term at 27 C is 0.30 dB
+   (11.88 to 12.18 dB) and the temperature term at 1.2 V is 0.24 dB (12.12 to 11.88 dB). The input device's
+   drain stays between 0.28 and 0.31 V at 27 C. The loop current still moves 2.5% over supply at 27 C and
+   2.9% at 85 C, and vcn moves 49 mV at 85 C, where xp4 keeps 0.18 V at 1.08 V. The gain after a pick at the
+   test condition, over -20, 27 and 85 C by 1.08, 1.2 and 1.32 V and the three channels:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process
+        - Picked code
+        - Least gain
+        - Greatest gain
+        - Spread
+      * - tt
+        - 14
+        - 11.62 dB (85 C, 1.08 V, 2.402 GHz)
+        - 12.26 dB (-20 C, 1.32 V, 2.480 GHz)
+        - 0.64 dB
+      * - ss, wcs passives
+        - 16
+        - 11.62 dB (85 C, 1.08 V, 2.402 GHz)
+        - 12.23 dB (-20 C, 1.32 V, 2.441 GHz)
+        - 0.61 dB
+      * - ff, bcs passives
+        - 13
+        - 11.69 dB (85 C, 1.08 V, 2.402 GHz)
+        - 12.36 dB (-20 C, 1.32 V, 2.480 GHz)
+        - 0.68 dB
+
+   These come from a trial command bench outside the project, run through ``signoff sim`` on the extracted
+   core at the corners tt, ss_hot and ff_hot, which rewrites the header's temperature and supply for each point,
+   reads them back from the run, and picks with ``trim::pick`` and the regenerated trim/gain_curve_tt.csv from
+   the gain at code 15 at 27 C and 1.2 V. The planted fault tests/faults/trim_buffer_rail.patch leaves the trim
+   buffers on vdd. The same bench on a patched copy picks code 22 at tt and gives 13.09 to 13.41 dB over the
+   grid, 13.41 dB at 85 C, 1.08 V and 2.480 GHz.

@@ -69,30 +69,38 @@ CASCODE_MAP = [
     "x b b d4 d4 d2 s3 b b d4 d4 d1 s2 s3 b d4 d3 s1 s4 s4 d3 d4 d4 s2 s4 s4 d3 d4 x",
 ]
 
-# bias: pmos mirror 1:1:1 and the nmos loop, one unit each, common centroid with dummies
-BIAS_PMOS_UNIT = (4, 1.0)
-BIAS_PMOS_MAP = ("x p1 p2 p3 p3 p2 p1 p1 p2 p3 p3 p2 p1 "
-                 "p1 p2 p3 p3 p2 p1 p1 p2 p3 p3 p2 p1 x")
-BIAS_PMOS_NETS = {"p1": ("ngate", "pgate"), "p2": ("pgate", "pgate"), "p3": ("vmir", "pgate")}
+# bias: pmos mirror 1:1:1:1 and the nmos loop, one unit each, common centroid with dummies
+BIAS_PMOS_UNIT = (8, 1.0)
+BIAS_PMOS_MAP = ("x p1 p2 p3 p4 p4 p3 p2 p1 p1 p2 p3 p4 p4 p3 p2 p1 "
+                 "p1 p2 p3 p4 p4 p3 p2 p1 p1 p2 p3 p4 p4 p3 p2 p1 x")
+BIAS_PMOS_NETS = {"p1": ("ngate", "pgate"), "p2": ("pgate", "pgate"), "p3": ("vmir", "pgate"),
+                  "p4": ("vcn", "pgate")}
 # nmos unit is the input device's finger
 BIAS_NMOS_UNIT = (5, 0.13)
 BIAS_NMOS_MAP = "x n2 n2 n2 n2 n2 n2 n2 n2 n1 n2 n2 n2 n2 n2 n2 n2 n2 x"
-BIAS_NMOS_NETS = {"n1": ("ngate", "ngate", "vss"), "n2": ("pgate", "ngate", "nres")}
+BIAS_NMOS_NETS = {"n1": ("ndiode", "ngate", "vss"), "n2": ("ndrain", "ngate", "nres")}
 BIAS_OTHERS = [
     ("mps", "pmos", 0.5, 10, 1, "kick", "vss", "vdd"),
     ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "vss"),
     ("mst", "nmos", 1, 0.13, 1, "pgate", "kick", "vss"),
-    ("mmr", "nmos", 5, 0.13, 1, "vmir", "vmir", "vss"),
+    ("mcn1", "nmos", 2.5, 0.3, 1, "ngate", "vcn", "ndiode"),
+    ("mcn2", "nmos", 10, 0.3, 1, "pgate", "vcn", "ndrain"),
+    ("mcg", "nmos", 2.5, 0.3, 1, "vcn", "vcn", "ncg"),
+    ("mcr", "nmos", 2.5, 0.3, 1, "vmir", "vcas", "vrep"),
+    ("mmr", "nmos", 5, 0.13, 1, "vrep", "vmir", "vss"),
     ("moffn", "nmos", 1, 0.13, 1, "ngate", "tx_on", "vss"),
     ("moffp", "pmos", 2, 0.13, 1, "pgate", "rx_on", "vdd"),
     ("moffk", "nmos", 1, 0.13, 1, "kick", "tx_on", "vss"),
     ("moffg", "nmos", 1, 0.13, 1, "vmir", "tx_on", "vss"),
+    ("moffc", "nmos", 1, 0.13, 1, "vcn", "tx_on", "vss"),
 ]
 BIAS_RESISTORS = [
     ("r1", "rppd", 2, 14, "vss", "nres"),
     ("rg", "rppd", 1, 30, "vmir", "lna_g"),
+    ("rc", "rppd", 1, 13, "vss", "ncg"),
+    ("rf", "rppd", 1, 30, "vcn", "vcas"),
 ]
-BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss")]
+BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss"), ("cv", "cmim", 75, "vcas", "vss")]
 
 # transmit driver, w in um and fingers of each device as in its schematic
 DRIVER_ENABLE_GATES = {}
@@ -896,9 +904,9 @@ if CELL == "pemrx_core":
     buffers = []
     for bit in range(4, -1, -1):
         buffers += [
-            ("pb%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vdd"),
+            ("pb%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vcas"),
             ("nb%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "selb%d" % bit, "trim%d" % bit, "vss"),
-            ("ps%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vdd"),
+            ("ps%d" % bit, "pmos", BUFFER_PMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vcas"),
             ("ns%d" % bit, "nmos", BUFFER_NMOS, 0.13, 1, "sel%d" % bit, "selb%d" % bit, "vss"),
         ]
     mos_row(new_row("logic", True), DRIVERS + buffers)
@@ -937,7 +945,7 @@ if CELL == "pemrx_core":
     mos_row(new_row("input", True), INPUT, tap_every=1)
 
     # cascode array
-    unit_nets = {"b": ("lna_d", "vdd"), "x": ("vss", "vss")}
+    unit_nets = {"b": ("lna_d", "vcas"), "x": ("vss", "vss")}
     for bit in range(5):
         unit_nets["s%d" % bit] = ("lna_d", "sel%d" % bit)
         unit_nets["d%d" % bit] = ("vdd", "selb%d" % bit)

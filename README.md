@@ -22,7 +22,7 @@ PEMRX is the 2.4 GHz receive front end of a Bluetooth-class radio on IHP SG13G2,
 
 The core (cells/pemrx_core.spice) holds the switch, its drivers, the LNA transistors, the trim DAC and the bias, and is drawn by layout/pemrx_core.py from the kit's PCells. The coils Lg, Ls and Ld, the output MIM, the output pad's DC return and snubber, and the body resistor R_body are outside it, in the subcircuit pemrx_board of cells/pemrx.spice. Coils are lumped with a Q of 10 at 2.441 GHz. R_body is stated from the drawn rings around the four switch devices (inner sides summed to 69.92 by 38.14 um, 20 ohm cm, 925 ohm).
 
-The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.4 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-8c24403, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
+The LNA's input device is 80 fingers of 5 um at l = 0.13 um, biased at 6.6 mA (tt) by a constant-gm loop built from the same finger. The cascode array has 19 base units and five steering pairs of 1 to 16 units. The base cascode gates and the high level of the trim buffers sit on vcas, a level from the bias block that does not follow vdd, and the replica that sets the input device's current stands under a cascode on the same level, so that the gain at a code set at test holds over supply and temperature (design notes, gain over supply and temperature). The series switch devices are 240 um wide in 20 fingers, which the gate-width study of the drawn switch places 0.0017 dB above the least loss of its sweep (row switch_width, run ci-8c24403, extracted layout). The switch holds the specified bias: in the off arm the series channel sits at the supply and its gate at ground, in the on arm the series gate sits at the supply and its channel at 0 V, and the drivers swap them. The shunt channels sit at half supply when off.
 
 ## Layout
 
