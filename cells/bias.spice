@@ -41,9 +41,11 @@ xrc ncg vss vss rppd w=1u l=13u b=0
 xrf vcn vcas vss rppd w=1u l=30u b=0
 xcv vcas vss cap_cmim w=75u l=75u
 
-* start-up, off once ngate rises; the long xps pulls kick up with about a microamp
+* start-up, off once both ngate and vcn rise: ngate alone can float high while the cascodes from vcn are
+* off, and the loop then never starts; the long xps pulls kick up with about a microamp
 xps kick vss vdd vdd sg13_lv_pmos w=0.5u l=10u
-xns kick ngate vss vss sg13_lv_nmos w=2u l=0.13u
+xns kick ngate kstack vss sg13_lv_nmos w=2u l=0.13u
+xnv kstack vcn vss vss sg13_lv_nmos w=2u l=0.13u
 xst pgate kick vss vss sg13_lv_nmos w=1u l=0.13u
 
 * replica, one input finger at the loop's density, 1:80 to the lna for 6.6 mA at tt, under one cascode

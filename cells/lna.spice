@@ -83,6 +83,7 @@ xm1_79 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 xm1_80 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 * base cascode, 19 units, so code 15 to 31 spans 3.35 dB and the code-0 step is 0.45 dB
 * every cascode is one unit of l 0.3 um, for 4% current spread or less
+* the base gates sit on vcas from the bias block, which holds the input device's drain near 0.3 V at any supply
 xb1 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xb2 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1
 xb3 lna_d vcas casc vss sg13_lv_nmos w=4u l=0.3u ng=1

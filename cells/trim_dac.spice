@@ -1,5 +1,6 @@
 .subckt trim_dac trim4 trim3 trim2 trim1 trim0 sel4 sel3 sel2 sel1 sel0 selb4 selb3 selb2 selb1 selb0 vcas vdd vss
 * buffers near minimum size, as the code is static and they drive only gates and mims
+* the pmos sources sit on vcas, so that a steering cascode that is on has the base cascodes' gate level
 * gate bypass near 0.45 pF a unit, so every bit's cascodes see the same gate swing
 * bit 4
 xpb4 selb4 trim4 vcas vdd sg13_lv_pmos w=2u l=0.13u

@@ -399,11 +399,18 @@ Gain over supply and temperature at a code set at test
    The bias block now makes a cascode gate level vcas that does not follow vdd. A fourth mirror leg drives
    xcg, one cascode finger at the LNA's cascode density, diode-connected over rc, and vcas is that level
    through an 8 kohm and 8.4 pF filter. The base cascode gates and the high level of the trim buffers take
-   vcas, so every cascode gate sits at one level. The replica stands under a cascode finger on vcas at the same density, so its drain follows the
-   input device's drain. xn1 and xn2 sit under cascodes from the same level, and the pmos mirror is 64 um wide
-   for a low vdsat, so that the fourth leg keeps its headroom at 85 C and 1.08 V. Every new device is powered
-   down in transmit with the rest of the loop, and vcas then sits at vss. The input device now carries 6.6 mA
-   at tt.
+   vcas, so every cascode gate sits at one level. The replica stands under a cascode finger on vcas at the
+   same density, so its drain follows the input device's drain. xn1 and xn2 sit under cascodes from the same
+   level, and the pmos mirror is 64 um wide for a low vdsat, so that the fourth leg keeps its headroom at
+   85 C and 1.08 V. Every new device is powered down in transmit with the rest of the loop, and vcas then
+   sits at vss. The input device now carries 6.6 mA at tt.
+
+   With the cascode on xn1 the start-up device may no longer stop on ngate alone. At ss_cold the zero-current
+   start left the loop at 6.9e-6 of its current 2 us after release (``signoff sim signoff/pemrx.toml startup
+   --corner ss_cold``, extracted core): ngate rose through xp1 while vcn was still low, kick fell, and ngate
+   then floated high with the cascodes off. kick is now pulled down through two devices in series, on ngate
+   and on vcn, and the same run gives a current ratio of 1. With the pull-down on vcn alone the deck stopped
+   at 130.5 us on a time step too small, where the hold comes in.
 
    On the extracted core of the new design at tt and code 14 (2.441 GHz), the supply term at 27 C is 0.30 dB
    (11.88 to 12.18 dB) and the temperature term at 1.2 V is 0.24 dB (12.12 to 11.88 dB). The input device's

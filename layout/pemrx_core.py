@@ -81,7 +81,8 @@ BIAS_NMOS_MAP = "x n2 n2 n2 n2 n2 n2 n2 n2 n1 n2 n2 n2 n2 n2 n2 n2 n2 x"
 BIAS_NMOS_NETS = {"n1": ("ndiode", "ngate", "vss"), "n2": ("ndrain", "ngate", "nres")}
 BIAS_OTHERS = [
     ("mps", "pmos", 0.5, 10, 1, "kick", "vss", "vdd"),
-    ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "vss"),
+    ("mns", "nmos", 2, 0.13, 1, "kick", "ngate", "kstack"),
+    ("mnv", "nmos", 2, 0.13, 1, "kstack", "vcn", "vss"),
     ("mst", "nmos", 1, 0.13, 1, "pgate", "kick", "vss"),
     ("mcn1", "nmos", 2.5, 0.3, 1, "ngate", "vcn", "ndiode"),
     ("mcn2", "nmos", 10, 0.3, 1, "pgate", "vcn", "ndrain"),
