@@ -394,7 +394,9 @@ Gain over supply and temperature at a code set at test
    supply current from 5.66 to 7.20 mA, as xn2's drain followed vdd through pgate while xn1's did not. With
    lna_g held, the gain rose 1.09 dB from -20 to 85 C, so the loop's gm hold cancels most of the temperature
    term. After a pick at the test condition with the typical curve, the gain at tt lay between 11.29 dB (85 C,
-   1.08 V, 2.402 GHz) and 12.70 dB (-20 C, 1.32 V, 2.480 GHz).
+   1.08 V, 2.402 GHz) and 12.70 dB (-20 C, 1.32 V, 2.480 GHz) at code 14, at ss with wcs passives between
+   11.23 and 12.72 dB at code 17, and at ff with bcs passives between 11.05 and 12.42 dB at code 11, each
+   least at 85 C, 1.08 V and 2.402 GHz.
 
    The bias block now makes a cascode gate level vcas that does not follow vdd. A fourth mirror leg drives
    xcg, one cascode finger at the LNA's cascode density, diode-connected over rc, and vcas is that level
@@ -442,9 +444,19 @@ Gain over supply and temperature at a code set at test
         - 12.36 dB (-20 C, 1.32 V, 2.480 GHz)
         - 0.68 dB
 
-   These come from a trial command bench outside the project, run through ``signoff sim`` on the extracted
-   core at the corners tt, ss_hot and ff_hot, which rewrites the header's temperature and supply for each point,
-   reads them back from the run, and picks with ``trim::pick`` and the regenerated trim/gain_curve_tt.csv from
-   the gain at code 15 at 27 C and 1.2 V. The planted fault tests/faults/trim_buffer_rail.patch leaves the trim
-   buffers on vdd. The same bench on a patched copy picks code 22 at tt and gives 13.09 to 13.41 dB over the
-   grid, 13.41 dB at 85 C, 1.08 V and 2.480 GHz.
+   These and the figures before the change come from a trial command bench outside the project, run through
+   ``signoff sim`` on the extracted core at the corners tt, ss_hot and ff_hot, which rewrites the header's
+   temperature and supply for each point, reads them back from the run, and picks with ``trim::pick`` and the
+   typical curve of the design under test from the gain at code 15 at 27 C and 1.2 V. The receive supply power
+   rose from 7.73 to 8.83 mW at tt (``signoff sim signoff/pemrx.toml power --corner tt``, extracted core),
+   within the 9 mW of power_margin.
+
+   The planted fault tests/faults/trim_buffer_rail.patch leaves the trim buffers on vdd, so the steering
+   cascodes that are on take more than their share from the base cascodes and the typical curve no longer
+   predicts the code. The same bench on a patched copy picks code 22 at tt and gives 13.09 to 13.41 dB over the
+   grid, 13.41 dB at 85 C, 1.08 V and 2.480 GHz. The trim bench, which still picks at the corner, gives
+   13.26 dB at tt on the same copy, so the fault is a fault of the gain row.
+
+   The start-up deck now puts 10 aF on every node (``cshunt``). With the loop off and vcas at vss the LNA's
+   cascode node floats, and the no_startup fault's copy of the deck stopped at 106.8 us at tt on a time step
+   too small there; with it the copy runs through and fails the row (current ratio 8.4e-6 at tt).
