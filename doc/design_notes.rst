@@ -459,4 +459,9 @@ Gain over supply and temperature at a code set at test
 
    The start-up deck now puts 10 aF on every node (``cshunt``). With the loop off and vcas at vss the LNA's
    cascode node floats, and the no_startup fault's copy of the deck stopped at 106.8 us at tt on a time step
-   too small there; with it the copy runs through and fails the row (current ratio 8.4e-6 at tt).
+   too small there; with it the copy runs through and fails the row at tt, ss_hot, ss_cold, ff_cold and ss_bcs
+   (current ratio 8.4e-6 at tt), and the design gives 1 at the same five corners. At the crossing ff_hot the
+   design's deck with 10 aF stops at 130.4 us, where the hold comes in, on a time step too small at the
+   supply source; without cshunt it runs and gives 1. 30 aF and 100 aF let ff_hot run but stop the fault's copy
+   at tt again at 106.8 us, so the deck is not yet sound at ff_hot (``signoff sim`` of the start-up bench on
+   copies of the project, extracted core).
