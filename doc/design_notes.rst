@@ -462,6 +462,6 @@ Gain over supply and temperature at a code set at test
    too small there; with it the copy runs through and fails the row at tt, ss_hot, ss_cold, ff_cold and ss_bcs
    (current ratio 8.4e-6 at tt), and the design gives 1 at the same five corners. At the crossing ff_hot the
    design's deck with 10 aF stops at 130.4 us, where the hold comes in, on a time step too small at the
-   supply source; without cshunt it runs and gives 1. 30 aF and 100 aF let ff_hot run but stop the fault's copy
-   at tt again at 106.8 us, so the deck is not yet sound at ff_hot (``signoff sim`` of the start-up bench on
+   supply source; without cshunt it runs and gives 1. 100 aF lets ff_hot run but stops the fault's copy at tt
+   again at 106.8 us, and 30 aF stops both, so the deck is not yet sound at ff_hot (``signoff sim`` of the start-up bench on
    copies of the project, extracted core).
