@@ -23,9 +23,7 @@ vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 131u 0 135u 0 135.1u {vdd})
 * rshunt gives the driver's nand stacks, which float with lo and the enables low, a path to ground: without
 * it the ramp stopped on a time step too small at ss_bcs with the start-up devices taken out
 * the default solver, as klu stopped on a time step too small at ss_bcs when the hold came in
-* cshunt puts 10 aF on every node: the lna's cascode node floats while the loop is off and vcas sits at vss, and
-* without it the no_startup fault's copy stopped at 106.8 us at tt on a time step too small at that node
-.options method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 op
 let normal = v(xdut.x5.nres)

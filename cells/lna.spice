@@ -81,6 +81,9 @@ xm1_77 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 xm1_78 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 xm1_79 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
 xm1_80 casc lna_g lna_s vss sg13_lv_nmos w=5u l=0.13u ng=1 rfmode=1
+* about 8 kohm from the cascode node, so that it never floats while the cascodes and the input are off (loop
+* off, transmit); about 37 uA at tt and 0.01 dB of gain
+xrl casc vss vss rppd w=1u l=30u b=0
 * base cascode, 19 units, so code 15 to 31 spans 3.35 dB and the code-0 step is 0.45 dB
 * every cascode is one unit of l 0.3 um, for 4% current spread or less
 * the base gates sit on vcas from the bias block, which holds the input device's drain near 0.3 V at any supply

@@ -306,3 +306,73 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - Ratings from the kit's limits and a receive-power sweep.
      - the datasheet's absolute maximum ratings, with the recommended operating conditions apart;
        ``make rx-ratings`` (``doc/records/rx_ratings.csv``) and ``tests/unit/ratings.test``
+   * - R36
+     - high
+     - Both codes were picked from a measurement at the corner's own supply and temperature, so the benches
+       trimmed away drift that a tester never sees. Picked at 27 C and 1.2 V, a fast part's gain fell to
+       11.05 dB at 85 C, 1.08 V and 2.402 GHz, and at a fixed code the gain moved 1.03 dB over supply at tt.
+     - The trim and tx benches measure at mid code at the test condition, the corner's process and passives at
+       27 C and 1.2 V, pick there with the typical curve, and simulate the picked code at the corner's own
+       supply and temperature. Each run reads its temperature and supply back from ngspice. The cascode gates
+       and the trim buffers' high level take vcas, a level from the bias block that does not follow vdd, and
+       the replica and the loop's nmos stand under cascodes on the same level (design notes, gain over supply
+       and temperature at a code set at test).
+     - gain, noise_figure and return_loss at every corner, and gain_supply_temperature and
+       gain_supply_temperature_margin over 1.08 and 1.32 V by -20 and 85 C at each process: @R36@; fault
+       ``tests/faults/trim_buffer_rail.patch``; ``tests/unit/spice.test`` for the header copy and the read-back;
+       ``tests/unit/trim_corners.test`` and ``tests/unit/txpower_corners.test`` on cases picked from the
+       test-condition figure. The power code at test misses its rows with the stage on vdd, listed in
+       ``signoff/pending`` until the regulated rail (U1 to U5)
+   * - R37
+     - medium
+     - ff_hot gave the worst transmit loss and the least isolation, and with codes set at test the lowest gain
+       and power of a fast part, but ran only in the crossings.
+     - ff_hot is the fifth corner of ``signoff/pemrx.toml``, and ss_bcs returns to the crossings.
+     - every row at ff_hot in CI: @R37@
+   * - R38
+     - medium
+     - The txcode bench voided its run at ff, 27 C and 1.2 V: after the reset for code 5 the operating point met
+       a singular matrix at the switch's ars node.
+     - Every transmit operating point starts at gmin stepping (``noopiter``). A nodeset on ars cleared ff but
+       met a singular matrix at ss_hot. The log check is as strict as before.
+     - tx and txcode at the test condition of tt, ss and ff with clean logs (``signoff sim`` of both benches,
+       extracted core), and the tx bench's test-condition run at every corner in CI
+   * - R39
+     - medium
+     - The quiet row started from the operating point with lo low, so nothing excited the stage and the row
+       could not fail.
+     - The supply steps up 5% at 0.1 ns with lo held still, and the antenna is read from 10 to 20 ns. The post
+       script fails when the step itself reaches the antenna below -60 dBm, as the row could not fail then.
+     - tx_quiet at every corner: @R39@
+   * - U1
+     - high
+     - An LDO whose output pole is left dominant behind a 0.3 to 1 mm pass device has about 10 to 13 degrees
+       of phase margin.
+     - Dominant pole at the amplifier, crossover at 1 to 2 MHz, a minimum load of 50 to 100 uA.
+     - not built yet: ``regulated_driver_supply`` in ``signoff/pending``
+   * - U2
+     - high
+     - With codes set at test the antenna window is about 1.37 dB, and the code step, prediction error,
+       temperature, switch loss and vreg tolerance take 1.21 to 1.38 dB of it.
+     - vreg with a designed slope with temperature, held to +/- 1% otherwise; drift at a fixed code at most
+       0.45 dB; the pick band set from the drift.
+     - not built yet: ``regulated_driver_supply`` in ``signoff/pending``; today the transmit rows at the code set
+       at test are listed there with their figures
+   * - U3
+     - high
+     - The transmit supply at tt with the rail, the LDO and reference and a higher pick reaches 5.5 to 6 mW
+       against 5 mW.
+     - vreg just under the least supply, one shared chain gated per segment, the chains on vreg, the budget
+       closed on paper before drawing.
+     - not built yet: ``regulated_driver_supply`` in ``signoff/pending``
+   * - U4
+     - medium
+     - After a pick at test the transmit worst cases are the slow part cold at 1.32 V and the typical part hot
+       at 1.08 V, which no corner runs.
+     - The transmit rows over 1.08 and 1.32 V by -20 and 85 C at each process, from a shorter bench.
+     - not built yet: ``regulated_driver_supply`` in ``signoff/pending``
+   * - U5
+     - medium
+     - A 0.6 V reference leaves an nMOS input pair's tail without headroom at ss_cold and 1.08 V.
+     - Reference and divider tap near 0.8 V with an nMOS pair.
+     - not built yet: ``regulated_driver_supply`` in ``signoff/pending``

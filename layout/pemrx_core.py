@@ -100,6 +100,7 @@ BIAS_RESISTORS = [
     ("rg", "rppd", 1, 30, "vmir", "lna_g"),
     ("rc", "rppd", 1, 13, "vss", "ncg"),
     ("rf", "rppd", 1, 30, "vcn", "vcas"),
+    ("rl", "rppd", 1, 30, "vss", "casc"),
 ]
 BIAS_MIMS = [("cd", "cmim", 30, "vmir", "vss"), ("cv", "cmim", 75, "vcas", "vss")]
 
