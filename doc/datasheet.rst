@@ -309,7 +309,8 @@ Transmit power code
 
 The driver's output stage has a base segment and three code segments, enabled by txp0, txp1 and txp2 (binary,
 txp2 the MSB). The code is set at production test by ``trim/txpower.tcl`` from one measurement of the antenna
-power at mid code 4 at 2.441 GHz, using the typical curve ``trim/txpower_curve_tt.csv``. It picks the code whose
+power at mid code 4 at 2.441 GHz at the test condition (27 C and 1.2 V), using the typical curve
+``trim/txpower_curve_tt.csv``, and held over supply and temperature. It picks the code whose
 predicted power lies nearest 0.45 dBm, and rejects a part whose prediction lies outside 0 to 0.9 dBm.
 
 .. list-table::
@@ -417,8 +418,10 @@ across a device, so the code is set by the power trim alone.
 Trim procedure
 --------------
 
-The trim procedure (``trim/trim.tcl``) takes one gain measurement at mid code 15 at 2.441 GHz and picks the
-code whose gain on the typical curve, shifted by the measured offset, lies nearest 12 dB:
+The gain code is set once, at production test, at the test condition: the part at 27 C and 1.2 V. The part
+then runs over 1.08 to 1.32 V and -20 to 85 C at that code. The trim procedure (``trim/trim.tcl``) takes one
+gain measurement at mid code 15 at 2.441 GHz at the test condition and picks the code whose gain on the typical
+curve, shifted by the measured offset, lies nearest 12 dB:
 
 ::
 

@@ -454,14 +454,17 @@ Gain over supply and temperature at a code set at test
    The planted fault tests/faults/trim_buffer_rail.patch leaves the trim buffers on vdd, so the steering
    cascodes that are on take more than their share from the base cascodes and the typical curve no longer
    predicts the code. The same bench on a patched copy picks code 22 at tt and gives 13.09 to 13.41 dB over the
-   grid, 13.41 dB at 85 C, 1.08 V and 2.480 GHz. The trim bench, which still picks at the corner, gives
-   13.26 dB at tt on the same copy, so the fault is a fault of the gain row.
+   grid, 13.41 dB at 85 C, 1.08 V and 2.480 GHz. The trim bench, which picks at the test condition, gives
+   13.24 to 13.38 dB at tt over the grid on the same copy (``signoff sim`` of the trim bench at tt, ss_hot and
+   ff_cold over the grid, extracted core), so the fault fails gain_supply_temperature, which it is planted for.
 
-   The start-up deck now puts 10 aF on every node (``cshunt``). With the loop off and vcas at vss the LNA's
-   cascode node floats, and the no_startup fault's copy of the deck stopped at 106.8 us at tt on a time step
-   too small there; with it the copy runs through and fails the row at tt, ss_hot, ss_cold, ff_cold and ss_bcs
-   (current ratio 8.4e-6 at tt), and the design gives 1 at the same five corners. At the crossing ff_hot the
-   design's deck with 10 aF stops at 130.4 us, where the hold comes in, on a time step too small at the
-   supply source; without cshunt it runs and gives 1. 100 aF lets ff_hot run but stops the fault's copy at tt
-   again at 106.8 us, and 30 aF stops both, so the deck is not yet sound at ff_hot (``signoff sim`` of the start-up bench on
-   copies of the project, extracted core).
+   With the loop off and vcas at vss, the cascodes and the input device are all off and the LNA's cascode node
+   floated. The no_startup fault's copy of the start-up deck stopped there at 106.8 us at tt on a time step too
+   small. Putting 10 aF on every node (``cshunt``) let the copy run but stopped the design's own deck at ff_hot
+   at 130.4 us, where the hold comes in, and 30 and 100 aF each stopped one of the two. The cascode node now
+   returns to vss through 8 kohm of rppd (xrl in ``cells/lna.spice``, about 37 uA and 0.01 dB at tt), so that it
+   never floats, in transmit too, and the deck has no cshunt. The design's deck then gives a current ratio of
+   1 at tt, ss_hot, ss_cold, ff_cold and ff_hot. The fault's copy fails the row by measurement at ss_cold
+   (9.6e-7) and ff_cold (4.3e-6), and stops on a time step too small at tt, ss_hot and ff_hot, at the driver's
+   nand nodes or the cascode node, with the whole core unbiased (``signoff sim`` of the start-up bench at the
+   five corners on copies of the project, extracted core).
