@@ -46,10 +46,11 @@ reset
 tran 10p 20n 0 10p
 wrdata quiet.txt v(ant)
 
-* transmit, lo still, from the operating point without the kick: supply from the last 10 ns
+* transmit, lo still, from the operating point without the kick: supply from the last 10 ns, in steps of up
+* to 0.5 ns, as nothing switches
 alterparam kick = 0
 reset
-tran 10p 20n 0 10p
+tran 10p 20n 0 500p
 wrdata idle.txt i(vvdd)
 
 * receive, lo running: the match settles in 4 ns, then whole periods
