@@ -38,18 +38,18 @@ test node-bound {a port bound to another net takes that net} -body {
 test node-mismatch {binding and ports of unequal length fail} -body {
     ratings::node vg {vg tx_on} {lna_g} 5 {lna_g}
 } -returnCodes error -match glob -result *bound*
-test devices-count {the switch, lna and bias hold 52, 161 and 28 MOS devices} -body {
+test devices-count {the switch, lna and bias hold 52, 161 and 35 MOS devices} -body {
     set counts [dict create trsw 0 lna 0 bias 0]
     foreach device [core_devices] { dict incr counts [lindex $device 0] }
     set counts
-} -result {trsw 52 lna 161 bias 28}
+} -result {trsw 52 lna 161 bias 35}
 test devices-terminals {input finger, series switch finger and replica as deck nodes} -body {
     set found {}
     foreach device [core_devices] {
         if {[lindex $device 1] in {xm1_1 xmts1 xmr}} { lappend found $device }
     }
     set found
-} -result {{trsw xmts1 xcore.x1.ats xcore.x1.gts xcore.x1.ptx sub} {lna xm1_1 xcore.x3.casc lna_g lna_s vss} {bias xmr xcore.x5.vmir xcore.x5.vmir vss vss}}
+} -result {{trsw xmts1 xcore.x1.ats xcore.x1.gts xcore.x1.ptx sub} {lna xm1_1 xcore.x3.casc lna_g lna_s vss} {bias xmr xcore.x5.vrep xcore.x5.vmir vss vss}}
 test devices-missing-cell {a cell that the core does not hold fails} -body {
     ratings::core_devices [cell pemrx_core] [dict create coil [cell coil]]
 } -returnCodes error -match glob -result *does\ not\ hold\ coil*
