@@ -44,8 +44,8 @@ rout out vss 50
 
 .control
 set wr_singlescale
-save v(source) v(ant) v(out) v(tx) v(rxsw) v(lna_g) v(lna_s) v(lna_d) v(sub) v(xcore.x3.casc) v(xcore.sel4) v(xcore.sel3) v(xcore.sel2) v(xcore.sel1) v(xcore.sel0) v(xcore.selb4) v(xcore.selb3) v(xcore.selb2) v(xcore.selb1) v(xcore.selb0) v(xcore.tx_on) v(xcore.rx_on) v(xcore.x5.ngate) v(xcore.x5.pgate) v(xcore.x5.nres) v(xcore.x5.kick) v(xcore.x5.vmir) v(xcore.x1.ats) v(xcore.x1.gts) v(xcore.x1.ptx) v(xcore.x1.dtx) v(xcore.x1.gth) v(xcore.x1.stx) v(xcore.x1.ars) v(xcore.x1.grs) v(xcore.x1.prx) v(xcore.x1.drx) v(xcore.x1.grh) v(xcore.x1.srx)
+save v(source) v(ant) v(out) v(tx) v(rxsw) v(lna_g) v(lna_s) v(lna_d) v(sub) v(xcore.x3.casc) v(xcore.sel4) v(xcore.sel3) v(xcore.sel2) v(xcore.sel1) v(xcore.sel0) v(xcore.selb4) v(xcore.selb3) v(xcore.selb2) v(xcore.selb1) v(xcore.selb0) v(xcore.tx_on) v(xcore.rx_on) v(xcore.x5.ngate) v(xcore.x5.pgate) v(xcore.x5.nres) v(xcore.x5.kick) v(xcore.x5.vmir) v(xcore.vcas) v(xcore.x5.vcn) v(xcore.x5.ncg) v(xcore.x5.ndrain) v(xcore.x5.ndiode) v(xcore.x5.vrep) v(xcore.x5.kstack) v(xcore.x1.ats) v(xcore.x1.gts) v(xcore.x1.ptx) v(xcore.x1.dtx) v(xcore.x1.gth) v(xcore.x1.stx) v(xcore.x1.ars) v(xcore.x1.grs) v(xcore.x1.prx) v(xcore.x1.drx) v(xcore.x1.grh) v(xcore.x1.srx)
 run
-wrdata rx_ratings.txt v(source) v(ant) v(out) v(tx) v(rxsw) v(lna_g) v(lna_s) v(lna_d) v(sub) v(xcore.x3.casc) v(xcore.sel4) v(xcore.sel3) v(xcore.sel2) v(xcore.sel1) v(xcore.sel0) v(xcore.selb4) v(xcore.selb3) v(xcore.selb2) v(xcore.selb1) v(xcore.selb0) v(xcore.tx_on) v(xcore.rx_on) v(xcore.x5.ngate) v(xcore.x5.pgate) v(xcore.x5.nres) v(xcore.x5.kick) v(xcore.x5.vmir) v(xcore.x1.ats) v(xcore.x1.gts) v(xcore.x1.ptx) v(xcore.x1.dtx) v(xcore.x1.gth) v(xcore.x1.stx) v(xcore.x1.ars) v(xcore.x1.grs) v(xcore.x1.prx) v(xcore.x1.drx) v(xcore.x1.grh) v(xcore.x1.srx)
+wrdata rx_ratings.txt v(source) v(ant) v(out) v(tx) v(rxsw) v(lna_g) v(lna_s) v(lna_d) v(sub) v(xcore.x3.casc) v(xcore.sel4) v(xcore.sel3) v(xcore.sel2) v(xcore.sel1) v(xcore.sel0) v(xcore.selb4) v(xcore.selb3) v(xcore.selb2) v(xcore.selb1) v(xcore.selb0) v(xcore.tx_on) v(xcore.rx_on) v(xcore.x5.ngate) v(xcore.x5.pgate) v(xcore.x5.nres) v(xcore.x5.kick) v(xcore.x5.vmir) v(xcore.vcas) v(xcore.x5.vcn) v(xcore.x5.ncg) v(xcore.x5.ndrain) v(xcore.x5.ndiode) v(xcore.x5.vrep) v(xcore.x5.kstack) v(xcore.x1.ats) v(xcore.x1.gts) v(xcore.x1.ptx) v(xcore.x1.dtx) v(xcore.x1.gth) v(xcore.x1.stx) v(xcore.x1.ars) v(xcore.x1.grs) v(xcore.x1.prx) v(xcore.x1.drx) v(xcore.x1.grh) v(xcore.x1.srx)
 .endc
 .end
