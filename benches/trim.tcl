@@ -29,7 +29,8 @@ proc write_deck {name header code analyses} {
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
         "rtx tx vss 50" "rout out vss 50 noisy=0" [spice::readback_source] "" \
-        ".control" "op" {*}[spice::readback_lines] $analyses ".endc" ".end"
+        "* keepopinfo keeps the ac run's operating point as op1, which the read-back takes, so no op runs twice" \
+        ".options keepopinfo" ".control" $analyses {*}[spice::readback_lines op1] ".endc" ".end"
     return [spice::write_deck [file join $run $name.sp] $lines]
 }
 
@@ -62,7 +63,8 @@ if {$clamp ne "none"} {
     puts "note: target gain lies outside the curve, code clamped to $code"
 }
 
-# channels at the picked code, at the corner's own supply and temperature
+# channels at the picked code, at the corner's own supply and temperature; noise leaves its integrated plot
+# current, and the spectrum is the plot before it, whose number keepopinfo moves
 set analyses [join {
     "set wr_singlescale"
     "ac lin 3 2.402g 2.480g"
@@ -70,7 +72,7 @@ set analyses [join {
     "let s11 = db(2 * v(ant) - 1)"
     "wrdata picked_ac.txt gain s11"
     "noise v(out) vant lin 3 2.402g 2.480g"
-    "setplot noise1"
+    "setplot previous"
     "wrdata picked_noise.txt inoise_spectrum"
 } "\n"]
 set run_conditions [simulate [write_deck picked $env(SIGNOFF_HEADER) $code $analyses] $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]

@@ -131,9 +131,12 @@ proc spice::readback_source {} {
     return "breadback readback_temp 0 v=temper"
 }
 
-# control lines after an op or tran that print the run's temperature and supply into the log
-proc spice::readback_lines {} {
-    return [list "let readback_temp = mean(v(readback_temp))" "let readback_vdd = mean(v(vdd))" \
+# control lines after an op or tran that print the run's temperature and supply into the log; plot names the
+# operating point that an ac run keeps with keepopinfo
+proc spice::readback_lines {{plot ""}} {
+    if {$plot ne "" && ![regexp {^[a-z]+[0-9]+$} $plot]} { error "'$plot' is not a plot name" }
+    set prefix [expr {$plot eq "" ? "" : "$plot."}]
+    return [list "let readback_temp = mean(${prefix}v(readback_temp))" "let readback_vdd = mean(${prefix}v(vdd))" \
         {echo readback: temp $&readback_temp vdd $&readback_vdd}]
 }
 

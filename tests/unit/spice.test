@@ -177,4 +177,22 @@ test readback-ngspice {a deck on the copied header reads back 27 C and 1.2 V, on
         [catch {spice::check_readback $corner 27 1.2}]
 } -result {{85 1.08} {27 1.2} 1}
 
+# an ac run keeps its operating point as op1 with keepopinfo, and the read-back takes it from there
+test readback-ngspice-ac {the read-back from an ac run's kept operating point gives the corner's 85 C and 1.08 V} -setup {
+    set channel [open [file join $scratch ac_header.spice] w]
+    puts $channel "* corner\n.temp 85\n.param vdd=1.08"
+    close $channel
+} -body {
+    set lines [list "readback after ac" ".include \"[file join $scratch ac_header.spice]\"" "vvdd vdd 0 {vdd} ac 1" \
+        "rload vdd 0 1k" [spice::readback_source] ".options keepopinfo" ".control" "ac lin 1 1k 1k" \
+        {*}[spice::readback_lines op1] ".endc" ".end"]
+    spice::check_readback [spice::run [spice::write_deck [file join $scratch ac.sp] $lines]] 85 1.08
+} -result {85 1.08}
+test readback-plot-garbled {a plot name that is no plot fails} -body {
+    spice::readback_lines {op1; quit}
+} -returnCodes error -match glob -result {*is not a plot name}
+test readback-plot-prefix {the plot name prefixes both vectors} -body {
+    lrange [spice::readback_lines op1] 0 1
+} -result {{let readback_temp = mean(op1.v(readback_temp))} {let readback_vdd = mean(op1.v(vdd))}}
+
 cleanupTests
