@@ -6,9 +6,9 @@ vvss vss 0 0
 * normal operating point from op with ramped = 0, then a 100 us ramp from 0 V
 .param ramped=0
 bsupply vsource 0 v = ramped > 0.5 ? {vdd} * min(1, time / 100u) : {vdd}
-* 1 ohm of bond and package: with the source alone on vcore the deck stopped on a time step too small when the
-* hold came in, at ff_hot and at the crossing ss_bcs, on the source's branch or the lna's cascode node
-rsupply vsource vcore 1
+* 0.1 ohm of bond and package: with the source alone on vcore the deck stopped on a time step too small when
+* the hold came in, at ff_hot and at the crossing ss_bcs, on the source's branch or the lna's cascode node
+rsupply vsource vcore 0.1
 
 xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vss vss vss vss drv vcore vss sub pemrx_core
 rant ant vss 50

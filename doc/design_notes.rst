@@ -463,8 +463,11 @@ Gain over supply and temperature at a code set at test
    small. Putting 10 aF on every node (``cshunt``) let the copy run but stopped the design's own deck at ff_hot
    at 130.4 us, where the hold comes in, and 30 and 100 aF each stopped one of the two. The cascode node now
    returns to vss through 8 kohm of rppd (xrl in ``cells/lna.spice``, about 37 uA and 0.01 dB at tt), so that it
-   never floats, in transmit too, and the deck has no cshunt. The design's deck then gives a current ratio of
-   1 at tt, ss_hot, ss_cold, ff_cold and ff_hot. The fault's copy fails the row by measurement at ss_cold
-   (9.6e-7) and ff_cold (4.3e-6), and stops on a time step too small at tt, ss_hot and ff_hot, at the driver's
-   nand nodes or the cascode node, with the whole core unbiased (``signoff sim`` of the start-up bench at the
-   five corners on copies of the project, extracted core).
+   never floats, in transmit too, and the deck has no cshunt. The design's deck then still stopped on a time
+   step too small when the hold came in at the crossing ss_bcs (130.5 us, at the cascode node), and 10 aF
+   stopped it at ff_hot instead. The deck's supply now reaches vcore through 0.1 ohm of bond and package, and
+   the design gives a current ratio of 1 at tt, ss_hot, ss_cold, ff_cold, ff_hot, ss_bcs and ff_wcs (1 ohm
+   stopped it at ff_cold). The no_startup fault's copy fails the row by measurement at ss_cold (9.6e-7 of the
+   normal current), starts from leakage at ff_hot, and stops on a time step too small at tt, ss_hot and ff_cold
+   at vcore, with the whole core unbiased (``signoff sim`` of the start-up bench at each corner on copies of
+   the project, extracted core).
