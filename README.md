@@ -200,7 +200,7 @@ Other targets:
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, pemrx_core, coil, pemrx and pemrx_board |
+| cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, txdrv, pemrx_core and coil; pemrx.spice holds pemrx and pemrx_board |
 | model/ | the real-number SystemVerilog model (pemrx.sv), its self-checking testbench and the sweep the model bench runs |
 | layout/ | the drawing script of the core and the plot script of doc/pemrx_core.png |
 | benches/ | ngspice decks, Tcl post-processors and the command benches (width, trim, model, and band for the studies) |
