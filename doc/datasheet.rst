@@ -613,7 +613,7 @@ ESD rating and the die must be handled as unprotected.
      - any level or edge at the pin
    * - ant, receive
      -
-     - -19
+     - -18
      - dBm
      - available from 50 ohm at 2.441 GHz, mid code 15, every corner
    * - tx, transmit
@@ -659,7 +659,7 @@ Receive power at ant
 ~~~~~~~~~~~~~~~~~~~~
 
 ``make rx-ratings`` (``studies/rx_ratings.tcl``, ``doc/records/rx_ratings.csv``, 2026-12-24, extracted core of
-commit a6da28e, whose design is that of 8c24403) sweeps the power available from a 50 ohm source at ant at
+commit 5bf2154, whose design is that of the results table's run) sweeps the power available from a 50 ohm source at ant at
 2.441 GHz in receive, at mid code 15, with tx and out into 50 ohm. It starts at -30 dBm in 2 dB steps, goes on
 at a corner until a device passes 1.6 V, to a top of 15 dBm, and then fills the 2 dB step that passes in
 0.5 dB steps. Each point is one short transient: the tone starts at 0.2 ns, the coils settle for 5 ns, and the
@@ -677,38 +677,39 @@ swept powers around it.
      - Device and pair
      - Largest switch voltage at the top of the sweep (V)
    * - tt
-     - -14.12
+     - -13.67
      - base cascode, drain to body
-     - 1.270 at -10 dBm
+     - 1.269 at -10 dBm
    * - ss_hot
-     - -9.49
+     - -7.66
      - base cascode, drain to body
-     - 1.329 at 2 dBm
+     - 1.321 at 2 dBm
    * - ss_cold
-     - -10.38
+     - -8.02
      - base cascode, drain to body
-     - 1.147 at -10 dBm
+     - 1.319 at 2 dBm
    * - ff_cold
-     - -18.64
+     - -17.99
      - base cascode, drain to body
-     - 1.392 at -10 dBm
+     - 1.391 at -10 dBm
    * - ff_hot
-     - -11.98
+     - -11.62
      - base cascode, drain to body
      - 1.151 at -10 dBm
 
-ff_cold comes first, at -18.64 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of
+ff_cold comes first, at -17.99 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of
 swing before they stand 1.6 V above their body at vss. The device named is the base cascode xb1. Every base and
 steering cascode on lna_d shares that drain and body, so all of them pass together. The rating at ant in receive
-is the highest whole dBm below every corner's crossing, -19 dBm, where ff_cold reaches 1.587 V. There the LNA
-itself delivers about -5.6 dBm into 50 ohm at out (13.37 dB of gain). The switch stays within 1.392 V at every
-swept point.
+is the highest whole dBm below every corner's crossing, -18 dBm, where ff_cold reaches 1.5995 V, so the rating
+has no margin to spare there. There the LNA itself delivers about -5.3 dBm into 50 ohm at out (12.67 dB of gain).
+The switch stays within 1.391 V at every swept point.
 
 The rating holds at mid code. A code above 15 raises the gain and lowers the crossing. A one-off run of the same
 deck with trim4 high (code 31) at ff_cold (``signoff sim`` at -24 to -18 dBm, 2026-12-24, extracted core of
 a6da28e, deck not kept) gave 17.0 dB of gain and the same device and pair past 1.6 V at -21.92 dBm, 3.3 dB below
-mid code. In run ci-8c24403 the trim procedure picked code 10 at ff_cold, below mid code, and codes up to 20 at
-the slow corners, which cross 8.6 dB or more above the rating at mid code. Two things were not covered. A tone
+mid code, on the design before vcas. With the codes set at the test condition the trim procedure picks code 13
+for a fast part, below mid code, and 16 for a slow part, whose crossings lie 10 dB or more above the rating at
+mid code (run CIRUN). Two things were not covered. A tone
 held for longer than the 8.5 ns of each run shifts the gate's DC through the 8 kohm gate feed, whose time
 constant on the 8.4 pF port MIM of the switch is estimated near 70 ns, and the short runs do not show that. Power
 at tx in receive and at ant in transmit was not swept.

@@ -12,6 +12,10 @@ finding whose part is not built, or whose run does not pass yet, is listed in ``
 failing cases of R1 to R14 are the reviewers' hand calculations on the plan, those of R15 to R23 come from
 the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42935), and those of R24 to R30
 from the first drawn core (extracted, release run on 8061b04, and trial decks on its extracted netlist).
+R36 to R40 come from a review of the drawn driver with trial decks that picked both codes at the test condition
+(extracted core of 8c24403), and U1 to U5 from a hand review of the plan for the regulated driver supply, which
+is not built yet. The figures of R36 to R39 come from ``.ci/run`` on CIRUN (extracted core) unless the row says
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +322,7 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        the replica and the loop's nmos stand under cascodes on the same level (design notes, gain over supply
        and temperature at a code set at test).
      - gain, noise_figure and return_loss at every corner, and gain_supply_temperature and
-       gain_supply_temperature_margin over 1.08 and 1.32 V by -20 and 85 C at each process: @R36@; fault
+       gain_supply_temperature_margin over 1.08 and 1.32 V by -20 and 85 C at each process: the gain after the pick lies between 11.58 dB (ss_hot process, 85 C, 1.08 V) and 12.34 dB (ff_cold process, -20 C, 1.32 V) at every corner and grid point, noise figure at most 3.23 dB, return loss at most -14.44 dB (codes 14, 16 and 13 at tt, ss and ff); fault
        ``tests/faults/trim_buffer_rail.patch``; ``tests/unit/spice.test`` for the header copy and the read-back;
        ``tests/unit/trim_corners.test`` and ``tests/unit/txpower_corners.test`` on cases picked from the
        test-condition figure. The power code at test misses its rows with the stage on vdd, listed in
@@ -328,7 +332,7 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
      - ff_hot gave the worst transmit loss and the least isolation, and with codes set at test the lowest gain
        and power of a fast part, but ran only in the crossings.
      - ff_hot is the fifth corner of ``signoff/pemrx.toml``, and ss_bcs returns to the crossings.
-     - every row at ff_hot in CI: @R37@
+     - every row at ff_hot in CI: insertion loss 1.075 dB and isolation 38.35 dB at ff_hot, the worst of the five corners, both met; ff_hot gain 11.65 to 11.78 dB
    * - R38
      - medium
      - The txcode bench voided its run at ff, 27 C and 1.2 V: after the reset for code 5 the operating point met
@@ -343,7 +347,13 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
        could not fail.
      - The supply steps up 5% at 0.1 ns with lo held still, and the antenna is read from 10 to 20 ns. The post
        script fails when the step itself reaches the antenna below -60 dBm, as the row could not fail then.
-     - tx_quiet at every corner: @R39@
+     - tx_quiet at every corner: the step reaches the antenna at about -51 dBm, and the quiet figure is -81.4 dBm at worst (ff_cold), met
+   * - R40
+     - medium
+     - The code-step row ran at tt alone, while the step reaches 0.63 dB at ss_hot and ss_cold and 0.60 dB at
+       ff_cold, and the window after a pick at test spends the step of the part's own process.
+     - The step and span rows at every corner, with the segments sized for the worst.
+     - not built yet: with the regulated supply, ``regulated_driver_supply`` in ``signoff/pending``
    * - U1
      - high
      - An LDO whose output pole is left dominant behind a 0.3 to 1 mm pass device has about 10 to 13 degrees

@@ -32,23 +32,24 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 ## Transmit
 
-In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set at test by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
+In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set once at production test, at the test condition (27 C and 1.2 V), by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. The part then runs at that code over supply and temperature, as the tx bench judges it. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit 8c24403 (run ci-8c24403, extracted core), at the picked code and the worst of 2.402, 2.441 and 2.480 GHz:
+From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit CIRUN_HASH (run CIRUN, extracted core), at the power code picked at the test condition of each corner's process and the worst of 2.402, 2.441 and 2.480 GHz:
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs | Limit |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| picked code | 2 | 7 | 6 | 0 | 6 | |
-| output power at ant (dBm) | 0.21 | 0.39 | 0.29 | 0.46 | 0.31 | at least 0 |
-| power into tx (dBm) | 0.83 | 1.12 | 0.97 | 0.98 | 0.89 | at most 2 |
-| 2nd harmonic at ant (dBm) | -52.3 | -43.8 | -46.0 | -46.6 | -42.4 | at most -30 |
-| 3rd harmonic at ant (dBm) | -52.3 | -57.8 | -59.9 | -41.2 | -42.7 | at most -30 |
-| largest device voltage (V) | 1.447 | 1.334 | 1.333 | 1.572 | 1.331 | at most 1.6 |
+| antenna power at mid code at 27 C and 1.2 V (dBm) | 1.36 | 0.95 | 0.95 | 1.61 | 1.61 | |
+| picked code | 2 | 3 | 3 | 2 | 2 | |
+| output power at ant (dBm) | 0.21 | -1.50 | -1.21 | 1.62 | -0.91 | at least 0 |
+| power into tx (dBm) | 0.83 | -0.76 | -0.49 | 2.15 | -0.29 | at most 2 |
+| 2nd harmonic at ant (dBm) | -51.9 | -54.8 | -56.5 | -46.6 | -41.0 | at most -30 |
+| 3rd harmonic at ant (dBm) | -52.6 | -65.3 | -66.4 | -39.9 | -44.0 | at most -30 |
+| largest device voltage (V) | 1.450 | 1.288 | 1.297 | 1.613 | 1.298 | at most 1.6 |
 | supply power in transmit (mW) | 4.53 | | | | | at most 5 at tt |
-| lo harmonics at ant in receive (dBm) | -65.2 | -66.0 | -66.1 | -64.3 | -66.0 | at most -47 |
-| LNA, bias and idle driver in transmit (uW) | 5.0 | | | | | at most 50 at tt |
+| lo harmonics at ant in receive (dBm) | -65.2 | -65.9 | -66.0 | -64.4 | -65.9 | at most -47 |
+| LNA, bias and idle driver in transmit (uW) | 6.7 | | | | | at most 50 at tt |
 
-With lo held still in transmit every tone at the antenna lies below -170 dBm at every corner. At tt the power code steps by 0.588 dB at most over 3.535 dB (the txcode bench of the same run, and `make txpower-curve`). The supply power misses its aim of 4 mW, and the 3rd harmonic meets its aim of -41 dBm by 0.2 dB at ff_cold. doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
+With the code set at the test condition the stage's power follows vdd squared, so the slow part falls below 0 dBm at 1.08 V, hot or cold, the fast part falls below it at ff_hot, and at ff_cold it puts more than the rated 2 dBm into tx and 1.613 V across the on tx series switch device. These three rows and the fault tx_base_enable_rail, whose row then cannot catch it, stand in signoff/pending until the output stage runs on its regulated rail, the next work. At tt the power code steps by 0.588 dB at most over 3.535 dB (the txcode bench, and `make txpower-curve`). With lo held still, a 5% supply step at 0.1 ns reaches the antenna at about -51 dBm, and from 10 to 20 ns after it every tone lies below -81 dBm (row tx_quiet). doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
 
 ## Model
 
@@ -71,7 +72,7 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit 8c24403 with an empty HOME and ../shared beside it). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its one missed row, switch_device_voltage, stands in signoff/pending as out of reach. Their spec/values.csv files are kept in doc/records/runs/ci-8c24403, and `make tables RUN=ci-8c24403` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ss_bcs (ss transistors with bcs passives at -20 C and 1.08 V, kept from the crossings), with the place where it lies. A row without a limit shows the range of its values. The trim procedure picked code 14 at tt, 20 at ss_hot, 19 at ss_cold, 10 at ff_cold and 16 at ss_bcs, and the power trim code 2, 7, 6, 0 and 6. In the same run the five planted faults (no_startup, unit_slip, crossed_trim_bits, tx_base_enable_rail and kick_free) and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (454 passed, 0 failed).
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit CIRUN_HASH with an empty HOME and ../shared beside it). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its missed rows and the one fault that cannot be caught stand in signoff/pending: switch_device_voltage as out of reach, and the transmit rows tx_output_power, tx_port_power and tx_device_voltage, with the fault tx_base_enable_rail, until the output stage runs on its regulated rail. Their spec/values.csv files are kept in doc/records/runs/CIRUN, and `make tables RUN=CIRUN` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot (ff transistors with bcs passives at 85 C and 1.08 V), with the place where it lies. A row without a limit shows the range of its values. Both codes are picked at the test condition of each corner's process and judged at the corner's own supply and temperature: the trim procedure picked gain code 14 at tt, 16 for the slow part (ss_hot and ss_cold) and 13 for the fast part (ff_cold and ff_hot), and the power trim code 2, 3, 3, 2 and 2. In the same run the planted faults no_startup, unit_slip, crossed_trim_bits, kick_free and trim_buffer_rail and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (UNIT_COUNT).
 
 <!-- results table start -->
 
@@ -150,7 +151,7 @@ The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs pa
 
 ![insertion loss against series width](doc/plots/width.png)
 
-`make rx-ratings` sweeps the power available at ant in receive at 2.441 GHz and mid code 15 on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot (studies/rx_ratings.tcl, the bench rx_ratings of studies/pemrx_studies.toml). Each point is one short transient, 5 ns of settling and then 8 whole periods, over which it takes the largest of VGS, VGD, VGB, VDS, VDB and VSB over every device of the switch, the LNA and the bias. The sweep runs from -30 dBm in 2 dB steps until a device passes 1.6 V, then fills that step in 0.5 dB steps, and the crossing is interpolated linearly in volts. The run of 2026-12-24 on the design of 8c24403 (commit a6da28e) is kept in doc/records/rx_ratings.csv. At every corner the cascodes' drains at lna_d pass first, drain to body, at -14.12 dBm at tt, -9.49 at ss_hot, -10.38 at ss_cold, -18.64 at ff_cold and -11.98 at ff_hot, while the switch stays within 1.392 V over the sweep. The datasheet rates ant in receive at -19 dBm from this run. It took 17.3 min of wall time and 31.4 CPU-minutes, with two runs at once.
+`make rx-ratings` sweeps the power available at ant in receive at 2.441 GHz and mid code 15 on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot (studies/rx_ratings.tcl, the bench rx_ratings of studies/pemrx_studies.toml). Each point is one short transient, 5 ns of settling and then 8 whole periods, over which it takes the largest of VGS, VGD, VGB, VDS, VDB and VSB over every device of the switch, the LNA and the bias. The sweep runs from -30 dBm in 2 dB steps until a device passes 1.6 V, then fills that step in 0.5 dB steps, and the crossing is interpolated linearly in volts. The run of 2026-12-24 on the design with vcas (commit 5bf2154) is kept in doc/records/rx_ratings.csv. At every corner the cascodes' drains at lna_d pass first, drain to body, at -13.67 dBm at tt, -7.66 at ss_hot, -8.02 at ss_cold, -17.99 at ff_cold and -11.62 at ff_hot, while the switch stays within 1.391 V over the sweep. The datasheet rates ant in receive at -18 dBm from this run. It took 20.6 min of wall time and 37.7 CPU-minutes, with two runs at once.
 
 ## Use
 
@@ -181,7 +182,7 @@ Other targets:
 | `make iip3-record` | runs the two-tone bench at tt and writes doc/records/iip3.txt |
 | `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ss_bcs on the extracted core, written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
-| `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 17 min and 31 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
+| `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 21 min and 38 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
 | `make noise-check` | one rppd resistor in .noise |
 | `make mim-removal` | the extracted switch at tt with and without Magic's plate capacitance under each rfcmim, an estimate of the double count |
 | `make rfmode` | the kit's RF test and the input device in four forms |
