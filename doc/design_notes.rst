@@ -471,3 +471,23 @@ Gain over supply and temperature at a code set at test
    normal current), starts from leakage at ff_hot, and stops on a time step too small at tt, ss_hot and ff_cold
    at vcore, with the whole core unbiased (``signoff sim`` of the start-up bench at each corner on copies of
    the project, extracted core).
+
+CI time with the cascoded bias
+   ``.ci/run`` on a clean clone took 5390 s of CPU on 8c24403 (f684cb6 changes documents only) and 7298 s on 56853be, 35% more, on this 8-core
+   machine and run alone. Most of it is the operating point. With the loop's nmos and the replica under
+   cascodes, gmin stepping takes 179 iterations for the trim bench's operating point at tt where it took 65
+   before the change, and with either cascode shorted in a copy of the extracted netlist it takes about half
+   as many again. The benches that solve an operating point at each code grew most: at tt the dac bench took
+   46.5 s of CPU where it took 34.0 s, the model bench 91.9 s where it took 63.3 s and the stability bench 33.6 s
+   where it took 23.8 s, while the compression deck, a transient, took 393 s where it took 373 s (``signoff
+   sim`` of each bench at tt on 8c24403 and on the new design, run side by side). The rows over the supply and
+   temperature grid add 12 trim runs and their planted fault 12 more, the quiet row's supply step adds a
+   transient to the spurious bench, and gmin stepping at every transmit operating point adds about 4 s to
+   each. The trim bench now reads its temperature and supply from the operating point that its ac run keeps
+   (``keepopinfo``), so that no operating point runs twice, which took the twelve grid runs from 150 to 108 s of
+   CPU with the same figures, and the spurious bench's idle run takes steps of up to 0.5 ns, 17 s less at tt
+   with the same idle power. Source stepping (``gminsteps=0``) found the trim bench's operating point in a third
+   of gmin stepping's iterations at tt and ss_cold, but held the dac bench at ss_cold for more than ten minutes,
+   and a nodeset on the bias nodes did not help, as direct Newton fails on the driver's floating nand stacks
+   whatever the bias. ``.ci/run`` on ebf08e3 took 6857 s of CPU and 1281 s of wall time, 27% above 8c24403,
+   where the aim was 10% at most.

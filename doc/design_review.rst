@@ -14,7 +14,7 @@ the first cut's schematic run (``signoff run signoff/pemrx.toml`` on commit 3f42
 from the first drawn core (extracted, release run on 8061b04, and trial decks on its extracted netlist).
 R36 to R40 come from a review of the drawn driver with trial decks that picked both codes at the test condition
 (extracted core of 8c24403), and U1 to U5 from a hand review of the plan for the regulated driver supply, which
-is not built yet. The figures of R36 to R39 come from ``.ci/run`` on CIRUN (extracted core) unless the row says
+is not built yet. The figures of R36 to R39 come from ``.ci/run`` on ebf08e3 (extracted core) unless the row says
 otherwise.
 
 .. list-table::

@@ -34,7 +34,7 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set once at production test, at the test condition (27 C and 1.2 V), by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. The part then runs at that code over supply and temperature, as the tx bench judges it. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit CIRUN_HASH (run CIRUN, extracted core), at the power code picked at the test condition of each corner's process and the worst of 2.402, 2.441 and 2.480 GHz:
+From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit ebf08e3 (run ci-ebf08e3, extracted core), at the power code picked at the test condition of each corner's process and the worst of 2.402, 2.441 and 2.480 GHz:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -72,76 +72,88 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit CIRUN_HASH with an empty HOME and ../shared beside it). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its missed rows and the one fault that cannot be caught stand in signoff/pending: switch_device_voltage as out of reach, and the transmit rows tx_output_power, tx_port_power and tx_device_voltage, with the fault tx_base_enable_rail, until the output stage runs on its regulated rail. Their spec/values.csv files are kept in doc/records/runs/CIRUN, and `make tables RUN=CIRUN` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot (ff transistors with bcs passives at 85 C and 1.08 V), with the place where it lies. A row without a limit shows the range of its values. Both codes are picked at the test condition of each corner's process and judged at the corner's own supply and temperature: the trim procedure picked gain code 14 at tt, 16 for the slow part (ss_hot and ss_cold) and 13 for the fast part (ff_cold and ff_hot), and the power trim code 2, 3, 3, 2 and 2. In the same run the planted faults no_startup, unit_slip, crossed_trim_bits, kick_free and trim_buffer_rail and the layout fault were caught, `make sim` ran first on the clean checkout, and the unit tests passed (UNIT_COUNT).
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit ebf08e3 with an empty HOME and ../shared beside it). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its missed rows and two faults stand in signoff/pending: switch_device_voltage as out of reach, the transmit rows tx_output_power, tx_port_power and tx_device_voltage, with the fault tx_base_enable_rail, until the output stage runs on its regulated rail, and the fault no_startup, whose copy of the start-up deck fails the row at ss_cold but stops on a time step too small at tt, ss_hot and ff_cold (design notes, gain over supply and temperature at a code set at test). Their spec/values.csv files are kept in doc/records/runs/ci-ebf08e3, and `make tables RUN=ci-ebf08e3` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot (ff transistors with bcs passives at 85 C and 1.08 V), with the place where it lies. A row without a limit shows the range of its values. Both codes are picked at the test condition of each corner's process and judged at the corner's own supply and temperature: the trim procedure picked gain code 14 at tt, 16 for the slow part (ss_hot and ss_cold) and 13 for the fast part (ff_cold and ff_hot), and the power trim code 2, 3, 3, 2 and 2. In the same run the planted faults unit_slip, crossed_trim_bits, kick_free and trim_buffer_rail and the layout fault were caught, while no_startup and tx_base_enable_rail stand in signoff/pending (below), `make sim` ran first on the clean checkout, and the unit tests passed (504 passed, 0 failed, with six power cases as listed misses).
 
 <!-- results table start -->
 
-Generated by `make tables RUN=ci-8c24403` (doc/tables.tcl) from the signoff values of run ci-8c24403, kept in doc/records/runs/ci-8c24403.
+Generated by `make tables RUN=ci-ebf08e3` (doc/tables.tcl) from the signoff values of run ci-ebf08e3, kept in doc/records/runs/ci-ebf08e3.
 
 | Row | Limit | Least | tt | Greatest | Worst corner | Source | Result |
 |---|---|---|---|---|---|---|---|
-| gain | 11 to 13 dB | 11.932 dB | 12.152 dB | 12.153 dB | 12.153 dB (ss_bcs) | extracted layout | met |
-| noise_figure | at most 6 dB | 2.373 dB | 2.725 dB | 3.157 dB | 3.157 dB (ss_hot) | extracted layout | met |
-| return_loss | at most -7 dB | -17.781 dB | -15.535 dB | -14.244 dB | -14.244 dB (ff_cold) | extracted layout | met |
-| insertion_loss | at most 1.8 dB | 0.9503 dB | 0.9626 dB | 1.0454 dB | 1.0454 dB (ss_bcs) | extracted layout | met |
-| isolation | at least 20 dB | 40.672 dB | 41.623 dB | 43.899 dB | 40.672 dB (ss_bcs) | extracted layout | met |
-| compression | at least 5 dBm | 19.425 dBm | 20.653 dBm | 21.04 dBm | 19.425 dBm (ss_bcs) | extracted layout | met |
-| power | at most 10 mW | 7.733 mW | 7.733 mW | 7.733 mW | tt only | extracted layout | met |
-| iip3 | at least -10 dBm | 4.07 dBm | 4.07 dBm | 4.07 dBm | tt only | extracted layout | stretch, met |
-| trim_range_up | at least 3 dB | 3.4393 dB | 3.5095 dB | 3.5965 dB | 3.4393 dB (ss_hot) | extracted layout | met |
-| trim_range_down | at least 3 dB | 4.8969 dB | 4.9114 dB | 4.9367 dB | 4.8969 dB (ff_cold) | extracted layout | met |
-| trim_step | at most 0.5 dB | 0.4221 dB | 0.4255 dB | 0.4294 dB | 0.4294 dB (ss_cold) | extracted layout | met |
-| trim_step_mismatch | at most 0.5 dB | 0.4159 dB | 0.4334 dB (tt sample 7) | 0.4334 dB | tt only | extracted layout | met |
-| gain_untrimmed | none | 10.763 dB | 12.386 dB | 13.438 dB | 10.763 to 13.438 dB | extracted layout | reported |
-| gain_untrimmed_mismatch | none | 0.17878 dB | 0.17878 dB | 0.17878 dB | tt only | extracted layout | reported |
+| gain | 11 to 13 dB | 11.582 dB | 12.041 dB | 12.338 dB | 11.582 dB (ss_hot) | extracted layout | met |
+| noise_figure | at most 6 dB | 2.373 dB | 2.761 dB | 3.234 dB | 3.234 dB (ff_hot) | extracted layout | met |
+| return_loss | at most -7 dB | -17.29 dB | -15.215 dB | -14.438 dB | -14.438 dB (ff_hot) | extracted layout | met |
+| insertion_loss | at most 1.8 dB | 0.9559 dB | 0.9686 dB | 1.0751 dB | 1.0751 dB (ff_hot) | extracted layout | met |
+| isolation | at least 20 dB | 38.352 dB | 40.444 dB | 42.802 dB | 38.352 dB (ff_hot) | extracted layout | met |
+| compression | at least 5 dBm | 19.141 dBm | 20.621 dBm | 21.03 dBm | 19.141 dBm (ff_hot) | extracted layout | met |
+| power | at most 10 mW | 8.834 mW | 8.834 mW | 8.834 mW | tt only | extracted layout | met |
+| iip3 | at least -10 dBm | -0.62 dBm | -0.62 dBm | -0.62 dBm | tt only | extracted layout | stretch, met |
+| trim_range_up | at least 3 dB | 3.4541 dB | 3.4914 dB | 3.5306 dB | 3.4541 dB (ss_hot) | extracted layout | met |
+| trim_range_down | at least 3 dB | 4.9621 dB | 4.9832 dB | 4.9911 dB | 4.9621 dB (ff_hot) | extracted layout | met |
+| trim_step | at most 0.5 dB | 0.4312 dB | 0.4341 dB | 0.4355 dB | 0.4355 dB (ss_cold) | extracted layout | met |
+| trim_step_mismatch | at most 0.5 dB | 0.4306 dB | 0.4417 dB (tt sample 3) | 0.4417 dB | tt only | extracted layout | met |
+| gain_untrimmed | none | 11.344 dB | 12.284 dB | 12.815 dB | 11.344 to 12.815 dB | extracted layout | reported |
+| gain_untrimmed_mismatch | none | 0.22104 dB | 0.22104 dB | 0.22104 dB | tt only | extracted layout | reported |
 | switch_width | at most 0.1 dB | 0.0017 dB | 0.0017 dB | 0.0017 dB | tt only | extracted layout | met |
-| function_tt | 9 to 15 dB | 12.164 dB | 12.164 dB | 12.164 dB | tt only | extracted layout | met |
-| function | 9 to 15 dB | 10.477 dB | 12.164 dB | 13.282 dB | 10.477 dB (ss_hot) | extracted layout | met |
+| function_tt | 9 to 15 dB | 12.055 dB | 12.055 dB | 12.055 dB | tt only | extracted layout | met |
+| function | 9 to 15 dB | 11.06 dB | 12.055 dB | 12.654 dB | 11.06 dB (ss_hot) | extracted layout | met |
 | stability | at least 1 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
-| startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 (tt) | extracted layout | met |
-| model_gain | at most 0.5 dB | 0.087 dB | 0.096 dB | 0.1089 dB | 0.1089 dB (ff_cold) | model against extracted layout | met |
-| compression_hot_low | at least 5 dBm | 18.29 dBm | 19.604 dBm (tt temp=85 vdd=1.08) | 19.705 dBm | 18.29 dBm (ss_bcs temp=85 vdd=1.08) | extracted layout | met |
-| switch_device_voltage | at most 1.6 V | 1.4416 V | 1.5645 V | 1.686 V | 1.686 V (ff_cold) | extracted layout | missed, pending |
-| rated_power_device_voltage | at most 1.6 V | 1.3351 V | 1.4572 V | 1.5781 V | 1.5781 V (ff_cold) | extracted layout | met |
-| insertion_loss_floorplan | at most 1.10 dB | 0.9503 dB | 0.9626 dB | 1.0454 dB | 1.0454 dB (ss_bcs) | extracted layout | met |
-| isolation_floorplan | at least 29 dB | 40.672 dB | 41.623 dB | 43.899 dB | 40.672 dB (ss_bcs) | extracted layout | met |
+| startup | 0.95 to 1.05 | 0.99999 | 0.99999 | 1 | 1 (ss_hot) | extracted layout | met |
+| model_gain | at most 0.5 dB | 0.0571 dB | 0.059 dB | 0.0698 dB | 0.0698 dB (ff_hot) | model against extracted layout | met |
+| compression_hot_low | at least 5 dBm | 19.141 dBm | 19.487 dBm (tt temp=85 vdd=1.08) | 19.557 dBm | 19.141 dBm (ff_cold temp=85 vdd=1.08) | extracted layout | met |
+| switch_device_voltage | at most 1.6 V | 1.4462 V | 1.5692 V | 1.6906 V | 1.6906 V (ff_cold) | extracted layout | missed, pending |
+| rated_power_device_voltage | at most 1.6 V | 1.3384 V | 1.4605 V | 1.5814 V | 1.5814 V (ff_cold) | extracted layout | met |
+| insertion_loss_floorplan | at most 1.10 dB | 0.9559 dB | 0.9686 dB | 1.0751 dB | 1.0751 dB (ff_hot) | extracted layout | met |
+| isolation_floorplan | at least 29 dB | 38.352 dB | 40.444 dB | 42.802 dB | 38.352 dB (ff_hot) | extracted layout | met |
 | switch_width_bracket | at least 1.5 | 1.686 | 1.686 | 1.686 | tt only | extracted layout | met |
 | switch_width_step | at most 1.1 | 1.0501 | 1.0501 | 1.0501 | tt only | extracted layout | met |
 | switch_width_model | at most 0.1 dB | 0.0018 dB | 0.0018 dB | 0.0018 dB | tt only | extracted layout | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 | 1 | tt only | schematic | met |
-| function_margin | 9.75 to 14.25 dB | 10.477 dB | 12.164 dB | 13.282 dB | 10.477 dB (ss_hot) | extracted layout | met |
-| power_margin | at most 9.0 mW | 7.733 mW | 7.733 mW | 7.733 mW | tt only | extracted layout | met |
+| function_margin | 9.75 to 14.25 dB | 11.06 dB | 12.055 dB | 12.654 dB | 11.06 dB (ss_hot) | extracted layout | met |
+| power_margin | at most 9.0 mW | 8.834 mW | 8.834 mW | 8.834 mW | tt only | extracted layout | met |
 | stability_margin | at least 1.01 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
-| trim_range_up_margin | at least 3.3 dB | 3.4393 dB | 3.5095 dB | 3.5965 dB | 3.4393 dB (ss_hot) | extracted layout | met |
-| tx_output_power | at least 0 dBm | 0.2081 dBm | 0.2081 dBm | 0.5003 dBm | 0.2081 dBm (tt) | extracted layout | met |
-| tx_port_power | at most 2 dBm | 0.7445 dBm | 0.8271 dBm | 1.1156 dBm | 1.1156 dBm (ss_hot) | extracted layout | met |
-| tx_device_voltage | at most 1.6 V | 1.3295 V | 1.4469 V | 1.5721 V | 1.5721 V (ff_cold) | extracted layout | met |
-| tx_supply_power | at most 5 mW | 4.4919 mW | 4.5288 mW | 4.5288 mW | tt only | extracted layout | met |
-| tx_supply_power_aim | at most 4 mW | 4.4919 mW | 4.5288 mW | 4.5288 mW | tt only | extracted layout | stretch, missed |
-| tx_harmonic_2 | at most -30 dBm | -55.831 dBm | -52.307 dBm | -42.375 dBm | -42.375 dBm (ss_bcs) | extracted layout | met |
-| tx_harmonic_3 | at most -30 dBm | -75.51 dBm | -52.305 dBm | -41.208 dBm | -41.208 dBm (ff_cold) | extracted layout | met |
-| tx_harmonic_2_aim | at most -41 dBm | -55.831 dBm | -52.307 dBm | -42.375 dBm | -42.375 dBm (ss_bcs) | extracted layout | stretch, met |
-| tx_harmonic_3_aim | at most -41 dBm | -75.51 dBm | -52.305 dBm | -41.208 dBm | -41.208 dBm (ff_cold) | extracted layout | stretch, met |
-| tx_code_step | at most 0.6 dB | 0.5884 dB | 0.5884 dB | 0.5884 dB | tt only | extracted layout | met |
-| tx_code_span | at least 3.5 dB | 3.5345 dB | 3.5345 dB | 3.5345 dB | tt only | extracted layout | met |
-| tx_quiet | at most -60 dBm | -170 dBm | -170 dBm | -170 dBm | -170 dBm (tt) | extracted layout | met |
-| rx_spurious | at most -47 dBm | -66.1 dBm | -65.15 dBm | -64.31 dBm | -64.31 dBm (ff_cold) | extracted layout | met |
-| lna_power_tx | at most 50 uW | 4.995 uW | 4.995 uW | 4.995 uW | tt only | extracted layout | met |
-| core_insertion_loss | at most 1.8 dB | 0.95949 dB | 0.95949 dB | 1.0085 dB | 1.0085 dB (ss_hot) | extracted layout | met |
+| gain_supply_temperature | 11 to 13 dB | 11.582 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.338 dB | 11.582 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
+| gain_supply_temperature_margin | 11.5 to 12.5 dB | 11.582 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.338 dB | 11.582 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
+| trim_range_up_margin | at least 3.3 dB | 3.4541 dB | 3.4914 dB | 3.5306 dB | 3.4541 dB (ss_hot) | extracted layout | met |
+| tx_output_power | at least 0 dBm | -1.4984 dBm | 0.2116 dBm | 1.6444 dBm | -1.4984 dBm (ss_hot) | extracted layout | missed, pending |
+| tx_port_power | at most 2 dBm | -0.8802 dBm | 0.8302 dBm | 2.1458 dBm | 2.1458 dBm (ff_cold) | extracted layout | missed, pending |
+| tx_device_voltage | at most 1.6 V | 1.2848 V | 1.4503 V | 1.6129 V | 1.6129 V (ff_cold) | extracted layout | missed, pending |
+| tx_supply_power | at most 5 mW | 4.4971 mW | 4.5348 mW | 4.5348 mW | tt only | extracted layout | met |
+| tx_supply_power_aim | at most 4 mW | 4.4971 mW | 4.5348 mW | 4.5348 mW | tt only | extracted layout | stretch, missed |
+| tx_harmonic_2 | at most -30 dBm | -58.275 dBm | -51.885 dBm | -40.971 dBm | -40.971 dBm (ff_hot) | extracted layout | met |
+| tx_harmonic_3 | at most -30 dBm | -73.454 dBm | -52.594 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | met |
+| tx_harmonic_2_aim | at most -41 dBm | -58.275 dBm | -51.885 dBm | -40.971 dBm | -40.971 dBm (ff_hot) | extracted layout | stretch, missed |
+| tx_harmonic_3_aim | at most -41 dBm | -73.454 dBm | -52.594 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | stretch, missed |
+| tx_code_step | at most 0.6 dB | 0.5881 dB | 0.5881 dB | 0.5881 dB | tt only | extracted layout | met |
+| tx_code_span | at least 3.5 dB | 3.5343 dB | 3.5343 dB | 3.5343 dB | tt only | extracted layout | met |
+| tx_quiet | at most -60 dBm | -85.51 dBm | -82.79 dBm | -81.36 dBm | -81.36 dBm (ff_cold) | extracted layout | met |
+| rx_spurious | at most -47 dBm | -66.01 dBm | -65.19 dBm | -64.43 dBm | -64.43 dBm (ff_cold) | extracted layout | met |
+| lna_power_tx | at most 50 uW | 6.7 uW | 6.7 uW | 6.7 uW | tt only | extracted layout | met |
+| core_insertion_loss | at most 1.8 dB | 0.96545 dB | 0.96545 dB | 1.0141 dB | 1.0141 dB (ss_hot) | extracted layout | met |
 
 <!-- results table end -->
 
-Every row is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.686 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.333 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
+Every row of the receive path and the switch is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.691 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.312 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
+
+Production sets the gain code once, at the test condition: the part's own process and passives at 27 C and 1.2 V. The trim bench measures the gain at mid code there, picks the code with the typical curve, and judges the gain, noise figure and return loss at that code at the corner's own supply and temperature. The rows gain_supply_temperature (11 to 13 dB) and gain_supply_temperature_margin (11.5 to 12.5 dB) run the same bench over -20 and 85 C by 1.08 and 1.32 V at one corner of each process. The gain in dB at the code set at test, least and greatest over the three channels (run ci-ebf08e3, extracted core):
+
+| Process | Code | -20 C, 1.08 V | -20 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
+|---|---|---|---|---|---|
+| tt | 14 | 11.88 to 11.93 | 12.17 to 12.23 | 11.59 to 11.65 | 11.94 to 12.01 |
+| ss, wcs passives | 16 | 11.86 to 11.87 | 12.18 to 12.20 | 11.58 to 11.60 | 11.94 to 11.96 |
+| ff, bcs passives | 13 | 11.94 to 12.06 | 12.20 to 12.34 | 11.65 to 11.78 | 12.00 to 12.14 |
+
+The gain holds because the input device's drain no longer follows vdd: the base cascode gates and the trim buffers' high level sit on vcas, and the replica and the loop's nmos stand under cascodes on the same level (design notes, gain over supply and temperature at a code set at test). Before that change the same pick left a fast part at 11.05 dB at 85 C, 1.08 V and 2.402 GHz.
 
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
-From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.982 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.77 us at tt and 4.97 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 698 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1011 s of wall time and 5390 s of CPU (user and system, as it prints them) on this 8-core machine, against 1147 s and 6238 s for the same run on a clean clone of 19f4717, before the transmit mode, on the same machine (design notes, CI time with the driver).
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1281 s of wall time and 6857 s of CPU (user and system, as it prints them) on this 8-core machine, against 1011 s and 5390 s on a clean clone of 8c24403, before vcas and the rows over supply and temperature, on the same machine: more than the 10% over that run that was the aim (design notes, CI time with the cascoded bias).
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of 3f360d1 (2026-12-24). Every row printed there is met, the project's insertion_loss_floorplan at ff_hot too (1.069 dB), which the 70 um MIMs had missed by 0.006 dB. The transmit rows at ff_hot and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
 ## Sweeps
 
-`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ss_bcs. At each corner it measures the gain at mid code, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-24 on the design of 3f360d1 is kept in doc/records/band.csv and drawn by `make plot-band`. It picked the same codes as the CI run above. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot. At each corner it measures the gain at mid code at the test condition, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-24 on the design of 3f360d1, before vcas and before the pick moved to the test condition, is kept in doc/records/band.csv and drawn by `make plot-band`; the bench now picks at the test condition, and the record has not been run again. It picked the codes of the CI run of 3f360d1, each at its corner. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
 
 ![receive gain and noise figure over the band](doc/plots/rx_band.png)
 
@@ -180,7 +192,7 @@ Other targets:
 | `make crossings` | runs each block's shortest bench at the crossing corners and writes doc/crossings.rst |
 | `make iip3` | two-tone bench at tt |
 | `make iip3-record` | runs the two-tone bench at tt and writes doc/records/iip3.txt |
-| `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ss_bcs on the extracted core, written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
+| `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core (the record keeps ss_bcs, its fifth corner when it was run), written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
 | `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 21 min and 38 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
 | `make noise-check` | one rppd resistor in .noise |
