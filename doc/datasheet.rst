@@ -305,8 +305,11 @@ series device's antenna-side node at 5 dBm, which the p1db bench prints at every
 substrate_follow. Above about 10 dBm the device voltages reach 2 to 5 V, far outside the kit's rated range,
 so the curves there show only the trend.
 
-Receive IIP3 at tt, from two tones of -30 dBm at 2.440 and 2.450 GHz at mid code, is 4.09 dBm
-(``make iip3-record``, ``doc/records/iip3.txt``, run of 2026-12-23, extracted core).
+Receive IIP3 at tt, from two tones of -30 dBm at 2.440 and 2.450 GHz at mid code, was 4.09 dBm
+(``make iip3-record``, ``doc/records/iip3.txt``, run of 2026-12-23, extracted core, design before vcas). On the
+design with vcas the iip3 row of run ci-ebf08e3 gives -0.62 dBm, still above the stretch limit of -10 dBm: the
+input device's drain now sits near 0.3 V, where it sat near 0.6 V at 1.2 V before, and the record has not been
+run again.
 
 Transmit power code
 -------------------

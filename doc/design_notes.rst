@@ -449,7 +449,8 @@ Gain over supply and temperature at a code set at test
    temperature and supply for each point, reads them back from the run, and picks with ``trim::pick`` and the
    typical curve of the design under test from the gain at code 15 at 27 C and 1.2 V. The receive supply power
    rose from 7.73 to 8.83 mW at tt (``signoff sim signoff/pemrx.toml power --corner tt``, extracted core),
-   within the 9 mW of power_margin.
+   within the 9 mW of power_margin. The lower drain costs linearity: the iip3 row at tt fell from 4.07 dBm in run
+   ci-8c24403 to -0.62 dBm in run ci-ebf08e3, still above the stretch limit of -10 dBm.
 
    The planted fault tests/faults/trim_buffer_rail.patch leaves the trim buffers on vdd, so the steering
    cascodes that are on take more than their share from the base cascodes and the typical curve no longer
