@@ -149,7 +149,7 @@ The extracted switch figures count Magic's metal5 plate capacitance under each r
 
 From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1281 s of wall time and 6857 s of CPU (user and system, as it prints them) on this 8-core machine, against 1011 s and 5390 s on a clean clone of 8c24403, before vcas and the rows over supply and temperature, on the same machine: more than the 10% over that run that was the aim (design notes, CI time with the cascoded bias).
 
-The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of 3f360d1 (2026-12-24). Every row printed there is met, the project's insertion_loss_floorplan at ff_hot too (1.069 dB), which the 70 um MIMs had missed by 0.006 dB. The transmit rows at ff_hot and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
+The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of the design of run ci-ebf08e3 (2026-12-24), with the codes picked at the test condition. Every row printed there is met, the start-up at ss_bcs and ff_wcs included. The transmit rows at ss_bcs and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
 ## Sweeps
 
