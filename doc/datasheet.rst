@@ -100,10 +100,10 @@ Ports
        only; it meets the four segments' NAND inputs directly, on 44 fF of extracted wire
    * - vdd
      - supply
-     - 1.08 to 1.32 V
+     - 1.08 to 1.32 V, ideal at the core
    * - vss
      - ground
-     -
+     - ideal at the core
 
 The ports of pemrx are in the order ant, tx, out, pa, txen, trim4 to trim0, txp2 to txp0, lo, vdd and vss. The
 core (``cells/pemrx_core.spice``) has the ports ant, tx, rxsw, lna_g, lna_s, lna_d, txen, trim4 to trim0, lo,
@@ -126,6 +126,11 @@ Recommended operating conditions
      - 1.2
      - 1.32
      - V
+   * - vdd and vss at the core
+     -
+     - ideal, no series inductance
+     -
+     -
    * - temperature
      - -20
      - 27
@@ -157,6 +162,11 @@ The corners judged are tt (1.2 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C)
 are run by ``make crossings`` (``doc/crossings.rst``). The gain code and the power code are picked at the test
 condition of each corner's process and passives (27 C, 1.2 V) and held at the corner's own supply and
 temperature.
+
+Every figure in this datasheet comes from benches that drive vdd and vss at the core with no series
+inductance; the start-up deck alone puts 0.1 ohm in series with vdd. The core has no decoupling between vdd
+and vss. Ls returns to vss and Ld to vdd, so inductance in series with either rail adds to them, and with
+bond-wire inductance in the rails the gain row fails and the LNA can oscillate.
 
 Electrical characteristics
 --------------------------
@@ -238,7 +248,8 @@ Other figures from the extracted core, read from the logs of the same run:
      - tt
      - Range over corners
      - Unit
-   * - LNA gate settled within 5 mV after a txen edge (frontend bench)
+   * - LNA gate within 5 mV of its value 13 us after the txen falling edge, with txen held high for 6 us
+       after a 1 us supply ramp from 0 V (frontend bench)
      - 4.8
      - 3.9 to 5.0
      - us
@@ -267,8 +278,10 @@ Other figures from the extracted core, read from the logs of the same run:
      - 0.1
      - GHz
 
-The settling after a txen edge grew from 2.4 us at tt with the half-supply channels to 4.4 us with the specified
-bias, where the series channels swing by the full supply through 200 kohm.
+The settling figures hold only for the frontend bench's sequence in the first row. After a longer transmit,
+once the switch bias has settled, the gate takes longer to come within 5 mV of its receive operating point,
+and these figures do not hold there: the series channels are fed through 200 kohm onto their MIMs, and 6 us of
+transmit leaves them short of their transmit level.
 
 Receive over the band
 ~~~~~~~~~~~~~~~~~~~~~

@@ -354,6 +354,12 @@ otherwise.
        ff_cold, and the window after a pick at test spends the step of the part's own process.
      - The step and span rows at every corner, with the segments sized for the worst.
      - not built yet: with the regulated supply, ``regulated_driver_supply`` in ``signoff/pending``
+   * - R41
+     - medium
+     - Documents gave txen settling and every figure without conditions; a longer transmit settles slower,
+       rail inductance fails gain and can oscillate.
+     - Conditions stated in README and datasheet.
+     - none; no bench runs either condition
    * - U1
      - high
      - An LDO whose output pole is left dominant behind a 0.3 to 1 mm pass device has about 10 to 13 degrees

@@ -67,8 +67,10 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 | trim4 to trim0 | input | gain code, binary, trim4 is the MSB, mid code 15 |
 | txp2 to txp0 | input | transmit power code, binary, txp2 is the MSB, mid code 4, set at test |
 | lo | input | the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit only; loads the synthesizer with 44 fF of wire and four NAND inputs |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | ground | |
+| vdd | supply | 1.08 to 1.32 V, ideal at the core |
+| vss | ground | ideal at the core |
+
+Every figure in this README and in the datasheet comes from benches that drive vdd and vss at the core with no series inductance; the start-up deck alone puts 0.1 ohm in series with vdd. The core has no decoupling between vdd and vss. Ls returns to vss and Ld to vdd, so inductance in series with either rail adds to them, and with bond-wire inductance in the rails the gain row fails and the LNA can oscillate.
 
 ## Results
 
@@ -147,7 +149,7 @@ The gain holds because the input device's drain no longer follows vdd: the base 
 
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
-From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and after a txen edge, which now restarts the LNA's bias from its power-down, the LNA gate settles within 5 mV in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1281 s of wall time and 6857 s of CPU (user and system, as it prints them) on this 8-core machine, against 1011 s and 5390 s on a clean clone of 8c24403, before vcas and the rows over supply and temperature, on the same machine: more than the 10% over that run that was the aim (design notes, CI time with the cascoded bias).
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and in the frontend bench, where txen is held high for 6 us after a 1 us supply ramp from 0 V and then falls, the LNA gate comes within 5 mV of its value 13 us after the edge in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). After a longer transmit, once the switch bias has settled, the gate takes longer to come within 5 mV of its receive operating point, and these figures do not hold there: the series channels are fed through 200 kohm onto their MIMs, and 6 us of transmit leaves them short of their transmit level. The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1281 s of wall time and 6857 s of CPU (user and system, as it prints them) on this 8-core machine, against 1011 s and 5390 s on a clean clone of 8c24403, before vcas and the rows over supply and temperature, on the same machine: more than the 10% over that run that was the aim (design notes, CI time with the cascoded bias).
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of the design of run ci-ebf08e3 (2026-12-24), with the codes picked at the test condition. Every row printed there is met, the start-up at ss_bcs and ff_wcs included. The transmit rows at ss_bcs and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
