@@ -9,7 +9,7 @@ BAND_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 TABLE_FILES := README.md doc/datasheet.rst
 FROM ?= build/signoff
 
-.PHONY: sim unit check layout layout-png trim-curve trim-cases txpower-curve txpower-cases trim-yield crossings iip3 iip3-record p1db-full \
+.PHONY: sim unit check layout layout-png codes trim-curve trim-cases txpower-curve txpower-cases trim-yield crossings iip3 iip3-record p1db-full \
 	plot-p1db rx-ratings noise-check rfmode clean band plot-band width-record plot-width tables record-run model-record plot-model mim-removal
 
 sim: layout
@@ -32,6 +32,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r layout/plot.py
+
+# the codes set at test, from the trim and tx benches at one corner of each process and passives
+codes: layout
+	$(TCLSH) trim/make_codes.tcl
 
 trim-curve:
 	$(TCLSH) trim/make_curve.tcl

@@ -1,8 +1,8 @@
 set root [pwd]
 source [file join $root lib rf.tcl]
-source [file join $root lib trim.tcl]
 source [file join $root lib band.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib codes.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -15,9 +15,7 @@ set header $env(SIGNOFF_HEADER)
 set netlist $env(SIGNOFF_NETLIST)
 set corner $env(SIGNOFF_CORNER)
 set pemrx [file join $root cells pemrx.spice]
-set curve_file [file join $root trim gain_curve_tt.csv]
 set source_ohms 50.0
-set mid_code 15
 
 # 2.0 to 2.9 GHz in 10 MHz steps
 set sweep "lin 91 2.0g 2.9g"
@@ -29,9 +27,9 @@ proc fail {message} {
 
 # pemrx with txen and the trim pins through 1 kohm, and the given ports and analyses
 proc write_deck {name title header txen code ports analyses} {
-    global run netlist pemrx
+    global run netlist pemrx power_code
     set lines [list $title ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
-        {*}[spice::pemrx_lines $txen $code]]
+        {*}[spice::pemrx_lines $txen $code $power_code]]
     lappend lines "" {*}$ports [spice::readback_source] "" ".options method=gear reltol=1e-4" ".control" "op" \
         {*}[spice::readback_lines] {*}$analyses ".endc" ".end"
     return [spice::write_deck [file join $run $name.sp] $lines]
@@ -46,22 +44,9 @@ proc simulate {deck temp vdd} {
 # noiseless source and load, so nf is the front end's own
 set receive_ports {"vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" "rtx tx vss 50" "rout out vss 50 noisy=0"}
 
-# gain at mid code at the test condition and the trim pick, as the trim bench does it
-if {[catch {spice::write_test_header $header [file join $run test_header.spice]} test_header]} {
-    fail $test_header
-}
-set test_conditions [simulate [write_deck mid "pemrx receive at mid code, test condition" $test_header vss $mid_code $receive_ports {
-    "set wr_singlescale" "ac lin 1 2.441g 2.441g" "let gain = db(2 * v(out))" "wrdata mid.txt gain"
-}] $spice::test_temp $spice::test_vdd]
-if {[catch {
-    set gain_mid [lindex [rf::read_columns [file join $run mid.txt] 2] 0 end]
-    lassign [trim::pick [trim::read_curve $curve_file] $gain_mid] code predicted clamp
-} message]} {
-    fail $message
-}
-if {$clamp ne "none"} {
-    puts "note: target gain lies outside the curve, code clamped to $code"
-}
+# the codes set at test for this process and passives, which the trim and tx benches pick and check
+if {[catch {codes::at_test $root $header} table_codes]} { fail $table_codes }
+lassign $table_codes code power_code
 
 # receive over the sweep at the picked code, at the corner's own supply and temperature
 set run_conditions [simulate [write_deck receive "pemrx receive over the band at code $code" $header vss $code $receive_ports [list \
@@ -69,9 +54,9 @@ set run_conditions [simulate [write_deck receive "pemrx receive over the band at
     "wrdata receive_ac.txt gain s11" "noise v(out) vant $sweep" "setplot noise1" \
     "wrdata receive_noise.txt inoise_spectrum"]] $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]
 
-# transmit over the sweep at mid code, as the switch bench has it, with a 1 V emf at tx
+# transmit over the sweep at the same codes, as the switch bench has it, with a 1 V emf at tx
 set transmit_ports {"vtx source 0 dc 0 ac 1" "rtx source tx 50" "rant ant vss 50" "rout out vss 50"}
-simulate [write_deck transmit "pemrx transmit over the band" $header high $mid_code $transmit_ports [list \
+simulate [write_deck transmit "pemrx transmit over the band" $header high $code $transmit_ports [list \
     "set wr_singlescale" "ac $sweep" "let are = real(v(ant))" "let aim = imag(v(ant))" \
     "let rre = real(v(xdut.rxsw))" "let rim = imag(v(xdut.rxsw))" \
     "let ire = real(i(l.xdut.xboard.xlg.l1))" "let iim = imag(i(l.xdut.xboard.xlg.l1))" \
@@ -100,10 +85,8 @@ foreach point $receive tx_point $transmit {
 }
 close $channel
 
-puts [format "gain_mid_db = %.3f" $gain_mid]
 puts "code = $code"
-puts [format "test_temp_c = %g" [lindex $test_conditions 0]]
-puts [format "test_vdd_v = %g" [lindex $test_conditions 1]]
+puts "power_code = $power_code"
 puts [format "run_temp_c = %g" [lindex $run_conditions 0]]
 puts [format "run_vdd_v = %g" [lindex $run_conditions 1]]
 puts "points = [llength $receive]"

@@ -1,23 +1,18 @@
 pemrx_core switch in transmit, insertion loss at 2.441 GHz
 .include ../cells/coil.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xdut ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 
-* transmit, mid code
+* transmit, at the codes set at test
 vtxen drive 0 dc {vdd}
 rtxen drive txen 1k
-rtrim4 vss trim4 1k
-rtrim3 vdd trim3 1k
-rtrim2 vdd trim2 1k
-rtrim1 vdd trim1 1k
-rtrim0 vdd trim0 1k
+xgain vdd vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower vdd vss txp2 txp1 txp0 power_pins code={power_code}
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
 rdrv drv vss 50
 
 * lna coils and body network as in pemrx
@@ -34,6 +29,6 @@ rant ant vss 50
 .control
 ac lin 1 2.441e9 2.441e9
 let il_db = -db(2*v(ant))
-echo "il_db = $&il_db"
+echo "il_db = $&il_db" > core_switch.txt
 .endc
 .end

@@ -1,13 +1,12 @@
 pemrx gain against trim code in receive
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, the power code set at test, pa into 50 ohm
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
+xpower vdd vss txp2 txp1 txp0 power_pins code={power_code}
 rpa pa vss 50
 vvss vss 0 0
 vvdd vdd 0 {vdd}

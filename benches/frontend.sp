@@ -1,13 +1,11 @@
 pemrx frontend transient, supply ramp, transmit slot, txen edge, receive slot
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, pa into 50 ohm
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
 rpa pa vss 50
 vvss vss 0 0
 
@@ -18,17 +16,14 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 vtxen txen_drive 0 pwl(0 0 1u {vdd} 7u {vdd} 7.0001u 0)
 rtxen txen_drive txen 1k
 
-* mid code 01111 through 1 kohm
+* the codes set at test, from the ramp
 vhigh high 0 pwl(0 0 1u {vdd})
-rtrim4 vss trim4 1k
-rtrim3 high trim3 1k
-rtrim2 high trim2 1k
-rtrim1 high trim1 1k
-rtrim0 high trim0 1k
+xgain high vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower high vss txp2 txp1 txp0 power_pins code={power_code}
 
-* transmit slot, 0 dBm at tx, 6.0 to 6.03 us
+* transmit slot, 0 dBm at tx, 6.0 to 6.02 us
 * emf 0.632456 V peak is rf::emf_peak 0 into 50 ohm; the post checks it
-vtxenv txenv 0 pwl(0 0 6u 0 6.001u 1 6.03u 1 6.031u 0)
+vtxenv txenv 0 pwl(0 0 6u 0 6.001u 1 6.02u 1 6.021u 0)
 btx txemf 0 v = 0.632456 * v(txenv) * sin(15.3372553e9 * time)
 rtx txemf tx 50
 
@@ -49,7 +44,7 @@ set wr_singlescale
 save v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
 * steps up to 10 ns between the rf slots, where the bias settles over microseconds; the slots take their own
 * short steps, and the figures moved by 0.001 dB and 4 ns against 2 ns steps at tt
-tran 2n 20.03u 0 10n
+tran 2n 20.02u 0 10n
 wrdata frontend.txt v(xdut.lna_g) v(ant) v(out) v(txemf) v(antemf)
 .endc
 .end

@@ -4,9 +4,9 @@ source [file join $root lib tone.tcl]
 
 set frequency 2.441e9
 set edge 7.0e-6
-set tx_window {6.01e-6 6.03e-6}
+set tx_window {6.01e-6 6.02e-6}
 set rx_start 20.0e-6
-set rx_window {20.01e-6 20.03e-6}
+set rx_window {20.01e-6 20.02e-6}
 set band 5e-3
 
 # columns: time, lna_g, ant, out, txemf, antemf

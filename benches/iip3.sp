@@ -1,25 +1,19 @@
-pemrx two-tone IIP3 in receive at mid code
+pemrx two-tone IIP3 in receive at the codes set at test
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, pa into 50 ohm
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
 rpa pa vss 50
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 rtxen vss txen 1k
 
-* mid code 01111
 vhigh high 0 {vdd}
-rtrim4 vss trim4 1k
-rtrim3 high trim3 1k
-rtrim2 high trim2 1k
-rtrim1 high trim1 1k
-rtrim0 high trim0 1k
+xgain high vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower high vss txp2 txp1 txp0 power_pins code={power_code}
 
 * -30 dBm each at 2.440 and 2.450 GHz, emf 20 mV peak each (rf::emf_peak -30)
 * the 10 MHz spacing makes the common period 100 ns
@@ -35,7 +29,8 @@ rout out vss 50
 .control
 set wr_singlescale
 save v(out) v(antemf)
-tran 5p 120n 0 5p
+* 10 ns for the match to settle, then one common period; 20 ns moved the figure by 0.01 dB at tt
+tran 5p 110n 0 5p
 wrdata iip3.txt v(out) v(antemf)
 .endc
 .end

@@ -7,7 +7,7 @@ set pin_dbm -30.0
 set low 2.440e9
 set high 2.450e9
 set period 100e-9
-set window {20e-9 120e-9}
+set window {10e-9 110e-9}
 
 # columns: time, out, source emf
 if {[catch {

@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root lib rf.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib codes.tcl]
 source [file join $root lib band.tcl]
 source [file join $root lib mim.tcl]
 
@@ -29,11 +30,12 @@ foreach entry $removed {
     puts [format "removed %.2f fF from %s" [expr {$farad * 1e15}] $node]
 }
 
-# transmit at mid code, as the switch bench has it
+# transmit at the codes set at test, as the switch bench has it
+if {[catch {codes::at_test $root $env(SIGNOFF_HEADER)} table_codes]} { fail $table_codes }
 set results {}
 foreach {name netlist} [list extracted $env(SIGNOFF_NETLIST) stripped $copy] {
     set lines [list "pemrx transmit, $name core" ".include \"$env(SIGNOFF_HEADER)\"" ".include \"$netlist\"" \
-        ".include \"$pemrx\"" {*}[spice::pemrx_lines high 15] \
+        ".include \"$pemrx\"" {*}[spice::pemrx_lines high {*}$table_codes] \
         "vtx source 0 dc 0 ac 1" "rtx source tx 50" "rant ant vss 50" "rout out vss 50" \
         ".options method=gear reltol=1e-4" ".control" "set wr_singlescale" "ac lin 3 2.402e9 2.480e9" \
         "let are = real(v(ant))" "let aim = imag(v(ant))" "let rre = real(v(xdut.rxsw))" "let rim = imag(v(xdut.rxsw))" \

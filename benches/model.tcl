@@ -4,6 +4,7 @@ source [file join $root lib rf_noise.tcl]
 source [file join $root lib dac.tcl]
 source [file join $root lib model.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib codes.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { puts stderr "model: $name is not set"; exit 1 }
@@ -25,9 +26,9 @@ proc fail {message} {
 # noopiter: with lo and the enables low, the driver's nand stacks float and direct newton fails on every
 # operating point before gmin stepping finds it, so gmin stepping starts at once
 proc receive_deck {name codes} {
-    global run header netlist pemrx
+    global run header netlist pemrx power_code
     set lines [list "pemrx receive, codes $codes" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss stepped]]
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss stepped $power_code]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
         "rtx tx vss 50" "rout out vss 50 noisy=0" "" ".control" "set wr_singlescale" \
@@ -64,7 +65,7 @@ proc receive_results {name codes} {
 }
 
 # the switch as blocks: receive arm into 50 ohm at rxsw (lna left on its own bias), and transmit as the switch bench
-proc switch_deck {} {
+proc switch_deck {gain power} {
     global run header netlist pemrx
     set lines [list "pemrx switch in receive and in transmit" \
         ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
@@ -72,15 +73,11 @@ proc switch_deck {} {
         "* receive: rxsw into 50 ohm, the lna's own input left open" \
         "xrcore rant rtx rrxsw rlna_g rlna_s rlna_d rtxen rtrim4 rtrim3 rtrim2 rtrim1 rtrim0 rlo rtxp2 rtxp1 rtxp0 rdrv vdd vss rsub pemrx_core" \
         "xrboard rboard_rx rlna_g rlna_s rlna_d rout rdrv rpa vdd vss rsub pemrx_board" \
-        "rrlo vss rlo 300" "rrtxp2 vss rtxp2 1k" "rrtxp1 vss rtxp1 1k" "rrtxp0 vss rtxp0 1k" "rrpa rpa vss 50" \
-        "rrtxen vss rtxen 1k" "rrtrim4 vss rtrim4 1k" "rrtrim3 high rtrim3 1k" "rrtrim2 high rtrim2 1k" \
-        "rrtrim1 high rtrim1 1k" "rrtrim0 high rtrim0 1k" \
+        "rrlo vss rlo 300" "rrpa rpa vss 50" "rrtxen vss rtxen 1k" {*}[spice::code_lines r $gain $power] \
         "vrant rantemf 0 dc 0 ac 1" "rrant rantemf rant 50" "rrtx rtx vss 50" "rrrx rrxsw vss 50" "rrout rout vss 50" "" \
         "* transmit: tx source, ant and out loaded" \
         "xtdut tant ttx tout tpa ttxen ttrim4 ttrim3 ttrim2 ttrim1 ttrim0 ttxp2 ttxp1 ttxp0 tlo vdd vss pemrx" \
-        "rtlo vss tlo 300" "rttxp2 vss ttxp2 1k" "rttxp1 vss ttxp1 1k" "rttxp0 vss ttxp0 1k" "rtpa tpa vss 50" \
-        "rttxen high ttxen 1k" "rttrim4 vss ttrim4 1k" "rttrim3 high ttrim3 1k" "rttrim2 high ttrim2 1k" \
-        "rttrim1 high ttrim1 1k" "rttrim0 high ttrim0 1k" \
+        "rtlo vss tlo 300" "rtpa tpa vss 50" "rttxen high ttxen 1k" {*}[spice::code_lines t $gain $power] \
         "vttx ttxemf 0 dc 0 ac 1" "rttx ttxemf ttx 50" "rtant tant vss 50" "rtout tout vss 50" "" \
         ".control" "set wr_singlescale" "ac lin 3 2.402g 2.480g" \
         "let rx = mag(2 * v(rrxsw))" "let il = mag(2 * v(tant))" \
@@ -94,23 +91,26 @@ proc simulate {deck} {
     if {[catch {spice::run $deck} message]} { fail $message }
 }
 
-# fit: switch blocks, and the whole front end at codes 0, 15 and 31
+# the transistors at all 32 codes, from which the fit takes codes 0, 15 and 31, and the switch as blocks
+if {[catch {codes::at_test $root $header} table_codes]} { fail $table_codes }
+lassign $table_codes gain_code power_code
 set base [dac::base_units [rf::read_text [file join $root cells lna.spice]]]
-simulate [switch_deck]
-set fit_codes {0 15 31}
-simulate [receive_deck fit $fit_codes]
+set codes {}
+for {set code 0} {$code < 32} {incr code} { lappend codes $code }
+simulate [receive_deck codes $codes]
+simulate [switch_deck $gain_code $power_code]
 if {[catch {
+    set transistors [receive_results codes $codes]
     set rows [rf::read_columns [file join $run switch.txt] 7]
     if {[llength $rows] != 3} { error "switch: expected three channels, got [llength $rows]" }
-    set fit [receive_results fit $fit_codes]
     set parameters {}
     foreach row $rows channel $channels index {0 1 2} {
         lassign $row - rx il rre rim ire iim
-        set g0 [lindex [dict get $fit 0] 0 $index]
-        set g15 [lindex [dict get $fit 15] 0 $index]
-        set g31 [lindex [dict get $fit 31] 0 $index]
+        set g0 [lindex [dict get $transistors 0] 0 $index]
+        set g15 [lindex [dict get $transistors 15] 0 $index]
+        set g31 [lindex [dict get $transistors 31] 0 $index]
         set switch_loss [rf::loss_db $rx]
-        lassign [model::fit_noise [lindex [dict get $fit 0] 1 $index] [lindex [dict get $fit 15] 1 $index] $base] \
+        lassign [model::fit_noise [lindex [dict get $transistors 0] 1 $index] [lindex [dict get $transistors 15] 1 $index] $base] \
             full partition
         lappend parameters $channel [dict create base_units $base switch_loss_db $switch_loss \
             lna_gain_db [expr {$g31 + $switch_loss}] k [dac::fit_k $g0 $g15 $g31 $base] \
@@ -139,12 +139,8 @@ foreach {channel values} $parameters {
 }
 close $fd
 
-# transistors at all 32 codes
-set codes {}
-for {set code 0} {$code < 32} {incr code} { lappend codes $code }
-simulate [receive_deck codes $codes]
+# the model against the transistors at every code and channel
 if {[catch {
-    set transistors [receive_results codes $codes]
     set fd [open [file join $run model_codes.csv] w]
     puts $fd "code,channel_ghz,gain_transistors_db,gain_model_db,nf_transistors_db,nf_model_db"
     set model_gains {}

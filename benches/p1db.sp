@@ -2,6 +2,7 @@ pemrx switch compression in transmit, five powers and the rated one, one after a
 * the core sits at the top level, so that its inner nodes keep their names once extracted
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 vvss vss 0 0
 vvdd vdd 0 {vdd}
@@ -16,18 +17,12 @@ vtxen drive 0 dc {vdd}
 .param amplitude={0.632456 * pow(10, power_dbm / 20)}
 xcore1 ant1 tx1 rxsw1 lna_g1 lna_s1 lna_d1 txen1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 lo1 txp2_1 txp1_1 txp0_1 drv1 vdd vss sub1 pemrx_core
 xboard1 rxsw1 lna_g1 lna_s1 lna_d1 out1 drv1 pa1 vdd vss sub1 pemrx_board
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, pa into 50 ohm, the codes set at test
 rlo1 vss lo1 300
-rtxp2_1 vss txp2_1 1k
-rtxp1_1 vss txp1_1 1k
-rtxp0_1 vss txp0_1 1k
 rpa1 pa1 vss 50
 rtxen1 drive txen1 1k
-rtrim4_1 vss trim4_1 1k
-rtrim3_1 vdd trim3_1 1k
-rtrim2_1 vdd trim2_1 1k
-rtrim1_1 vdd trim1_1 1k
-rtrim0_1 vdd trim0_1 1k
+xgain1 vdd vss trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 gain_pins code={gain_code}
+xpower1 vdd vss txp2_1 txp1_1 txp0_1 power_pins code={power_code}
 vtx1 source1 0 dc 0 sin(0 {amplitude} 2.441e9 0.2n)
 rtx1 source1 tx1 50
 rant1 ant1 vss 50
@@ -36,7 +31,9 @@ rout1 out1 vss 50
 * reltol 1e-3: with the input device in rfmode 1 (nqs charge) the run stalls at its first step with 1e-4
 * klu gives the default solver's figures for about 30% less cpu
 * one power a run: five cores side by side shared one time step and stalled at tt
-.options method=gear reltol=1e-3 klu
+* rshunt gives the nodes that float in transmit, the trim buffers' outputs on vcas at vss among them, a path to
+* ground: without it the operating point met a singular matrix at ss_cold at the slow part's codes
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .control
 set wr_singlescale
 save v(source1) v(ant1) v(xcore1.x1.ats) v(xcore1.x1.gts) v(xcore1.x1.ptx) v(xcore1.x1.dtx) v(xcore1.x1.gth) v(xcore1.x1.stx) v(xcore1.x1.ars) v(xcore1.x1.grs) v(xcore1.x1.prx) v(xcore1.x1.drx) v(xcore1.x1.grh) v(xcore1.x1.srx) v(sub1)

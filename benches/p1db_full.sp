@@ -2,6 +2,7 @@ pemrx switch compression in transmit, one power a run
 * the core sits at the top level, so that its inner nodes keep their names once extracted
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 * power_dbm has no default: each run takes it from signoff sim --at, and the post checks the emf
 .param amplitude={0.632456 * pow(10, power_dbm / 20)}
@@ -13,20 +14,12 @@ vtxen drive 0 dc {vdd}
 
 xcore1 ant1 tx1 rxsw1 lna_g1 lna_s1 lna_d1 txen1 trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 lo1 txp2_1 txp1_1 txp0_1 drv1 vdd vss sub1 pemrx_core
 xboard1 rxsw1 lna_g1 lna_s1 lna_d1 out1 drv1 pa1 vdd vss sub1 pemrx_board
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, pa into 50 ohm, the codes set at test
 rlo1 vss lo1 300
-rtxp2_1 vss txp2_1 1k
-rtxp1_1 vss txp1_1 1k
-rtxp0_1 vss txp0_1 1k
 rpa1 pa1 vss 50
 rtxen1 drive txen1 1k
-
-* mid code 01111
-rtrim4_1 vss trim4_1 1k
-rtrim3_1 vdd trim3_1 1k
-rtrim2_1 vdd trim2_1 1k
-rtrim1_1 vdd trim1_1 1k
-rtrim0_1 vdd trim0_1 1k
+xgain1 vdd vss trim4_1 trim3_1 trim2_1 trim1_1 trim0_1 gain_pins code={gain_code}
+xpower1 vdd vss txp2_1 txp1_1 txp0_1 power_pins code={power_code}
 
 * tone starts 0.2 ns in, as in the p1db deck
 vtx1 source1 0 dc 0 sin(0 {amplitude} 2.441e9 0.2n)
@@ -36,7 +29,8 @@ rout1 out1 vss 50
 
 * reltol 1e-3 and 5 ps steps, as the p1db deck needs with the input fingers in rfmode 1; 2 ps from 24 dBm,
 * where 5 ps stalls at ss_cold and ss_bcs
-.options method=gear reltol=1e-3
+* rshunt gives the nodes that float in transmit a path to ground, as in the compression deck
+.options method=gear reltol=1e-3 rshunt=1e12
 .tran 20p 16n 0 {maxstep}
 
 .control

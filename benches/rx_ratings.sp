@@ -2,6 +2,7 @@ pemrx device voltages in receive against the antenna power, one power a run
 * the core sits at the top level under its own port names, so that the post finds every device terminal
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 * power_dbm has no default: each run takes it from signoff sim --at, and the post checks the emf
 .param available_dbm={power_dbm}
@@ -18,20 +19,12 @@ vhigh high 0 {vdd}
 
 xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
 xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board
-* receive, lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* receive at the codes set at test, lo held still through the synthesizer's 300 ohm, pa into 50 ohm
 rtxen vss txen 1k
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
 rpa pa vss 50
-
-* mid code 01111
-rtrim4 vss trim4 1k
-rtrim3 high trim3 1k
-rtrim2 high trim2 1k
-rtrim1 high trim1 1k
-rtrim0 high trim0 1k
+xgain high vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower high vss txp2 txp1 txp0 power_pins code={power_code}
 
 vant source 0 dc 0 sin(0 {amplitude} {frequency} {start})
 rant source ant 50

@@ -1,6 +1,7 @@
 pemrx transmit with lo held still, and receive with lo running
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core
 xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board
@@ -10,18 +11,12 @@ vvss vss 0 0
 vvdd vdd 0 pwl(0 {vdd*(1-kick)} 100p {vdd*(1-kick)} 150p {vdd})
 vhigh high 0 {vdd}
 
-* mode from .param transmit, mid gain code, every power segment on
+* mode from .param transmit, the codes set at test
 .param transmit=1
 vtxen txdrive 0 {vdd*transmit}
 rtxen txdrive txen 1k
-rtrim4 vss trim4 1k
-rtrim3 high trim3 1k
-rtrim2 high trim2 1k
-rtrim1 high trim1 1k
-rtrim0 high trim0 1k
-rtxp2 high txp2 1k
-rtxp1 high txp1 1k
-rtxp0 high txp0 1k
+xgain high vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower high vss txp2 txp1 txp0 power_pins code={power_code}
 
 * the synthesizer's cmos buffer, 25 ps edges through 300 ohm, running in receive alone
 .param frequency=2.441e9
@@ -33,7 +28,9 @@ rant ant vss 50
 rout out vss 50
 
 * klu solves the transient steps in about a third less cpu than the default solver, with the same time points
-.options method=gear reltol=1e-3 klu
+* rshunt gives the nodes that float in transmit, the trim buffers' outputs on vcas at vss among them, a path to
+* ground: without it the operating point met a singular matrix at ff_hot at the fast part's codes
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .control
 set wr_singlescale
 save v(ant) i(vvdd)

@@ -1,5 +1,6 @@
 pemrx reference start-up, slow supply ramp and zero-current start
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 vvss vss 0 0
 
@@ -10,7 +11,10 @@ bsupply vsource 0 v = ramped > 0.5 ? {vdd} * min(1, time / 100u) : {vdd}
 * the hold came in, at ff_hot and at the crossing ss_bcs, on the source's branch or the lna's cascode node
 rsupply vsource vcore 0.1
 
-xdut ant tx rxsw lna_g vss vcore vss vss vss vss vss vss vss vss vss vss drv vcore vss sub pemrx_core
+xdut ant tx rxsw lna_g vss vcore vss trim4 trim3 trim2 trim1 trim0 vss txp2 txp1 txp0 drv vcore vss sub pemrx_core
+* the code pins from the board's supply ahead of the 0.1 ohm
+xgain vsource vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower vsource vss txp2 txp1 txp0 power_pins code={power_code}
 rant ant vss 50
 rtx tx vss 50
 rrxsw rxsw vss 50
@@ -26,7 +30,9 @@ vholdp holdp 0 pwl(0 {vdd} 130u {vdd} 131u 0 135u 0 135.1u {vdd})
 * rshunt gives the driver's nand stacks, which float with lo and the enables low, a path to ground: without
 * it the ramp stopped on a time step too small at ss_bcs with the start-up devices taken out
 * the default solver, as klu stopped on a time step too small at ss_bcs when the hold came in
-.options method=gear reltol=1e-4 rshunt=1e12
+* trtol 1 in place of 7: with the default the deck stopped on a time step too small at ff_hot or ss_cold where
+* the hold came in or went, and the no_startup fault's copy at tt, ss_hot and ff_cold
+.options method=gear reltol=1e-4 rshunt=1e12 trtol=1
 .control
 op
 let normal = v(xdut.x5.nres)
@@ -41,8 +47,8 @@ meas tran zero find v(xdut.x5.nres) at=137.1u
 let ramp_ratio = ramp / op1.normal
 let held_ratio = held / op1.normal
 let zero_ratio = zero / op1.normal
-echo "held at $&held_ratio of the normal reference current"
-echo "current_ratio = $&ramp_ratio"
-echo "current_ratio = $&zero_ratio"
+echo "ramp_ratio = $&ramp_ratio" > startup.txt
+echo "held_ratio = $&held_ratio" >> startup.txt
+echo "zero_ratio = $&zero_ratio" >> startup.txt
 .endc
 .end

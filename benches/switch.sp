@@ -1,25 +1,20 @@
 pemrx switch in transmit, insertion loss and isolation
 .include ../cells/pemrx.spice
 .include ../cells/pemrx_core.spice
+.include code_pins.spice
 
 xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx
-* lo held still through the synthesizer's 300 ohm, power code 0, pa into 50 ohm
+* lo held still through the synthesizer's 300 ohm, pa into 50 ohm
 rlo vss lo 300
-rtxp2 vss txp2 1k
-rtxp1 vss txp1 1k
-rtxp0 vss txp0 1k
 rpa pa vss 50
 vvss vss 0 0
 vvdd vdd 0 {vdd}
 
-* transmit, mid code
+* transmit, at the codes set at test
 vtxen drive 0 dc {vdd} pulse(0 {vdd} 0 100p 100p 1 2)
 rtxen drive txen 1k
-rtrim4 vss trim4 1k
-rtrim3 vdd trim3 1k
-rtrim2 vdd trim2 1k
-rtrim1 vdd trim1 1k
-rtrim0 vdd trim0 1k
+xgain vdd vss trim4 trim3 trim2 trim1 trim0 gain_pins code={gain_code}
+xpower vdd vss txp2 txp1 txp0 power_pins code={power_code}
 
 * tx source emf 1 V, ant and out loaded
 vtx source 0 dc 0 ac 1

@@ -3,6 +3,7 @@ source [file join $root lib rf.tcl]
 source [file join $root lib trim.tcl]
 source [file join $root lib rf_noise.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib codes.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -21,11 +22,11 @@ proc fail {message} {
     exit 1
 }
 
-# receive deck at one code, txen low and trim pins through 1 kohm
+# receive deck at one code and the power code set at test, txen low and the code pins through 1 kohm
 proc write_deck {name header code analyses} {
-    global run netlist pemrx
+    global run netlist pemrx power_code
     set lines [list "pemrx receive at code $code" \
-        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss $code]]
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" {*}[spice::pemrx_lines vss $code $power_code]]
     lappend lines "" "* noiseless source and load, so nf is the front end's own" \
         "vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" \
         "rtx tx vss 50" "rout out vss 50 noisy=0" [spice::readback_source] "" \
@@ -39,6 +40,11 @@ proc simulate {deck temp vdd} {
     if {[catch {spice::check_readback [spice::run $deck] $temp $vdd} conditions]} { fail $conditions }
     return $conditions
 }
+
+# the codes set at test for this process and passives; the bench picks the gain code itself and prints how far
+# it lies from the table's
+if {[catch {codes::at_test $root $env(SIGNOFF_HEADER)} table_codes]} { fail $table_codes }
+lassign $table_codes table_gain_code power_code
 
 # one gain measurement at mid code at the test condition
 if {[catch {spice::write_test_header $env(SIGNOFF_HEADER) [file join $run test_header.spice]} test_header]} {
@@ -62,6 +68,9 @@ if {[catch {
 if {$clamp ne "none"} {
     puts "note: target gain lies outside the curve, code clamped to $code"
 }
+puts "code = $code"
+puts "power_code = $power_code"
+puts "gain_code_drift = [codes::drift $code $table_gain_code]"
 
 # channels at the picked code, at the corner's own supply and temperature; noise leaves its integrated plot
 # current, and the spectrum is the plot before it, whose number keepopinfo moves
@@ -92,7 +101,6 @@ if {[catch {
 }
 
 puts [format "gain_mid_db = %.3f" $gain_mid]
-puts "code = $code"
 puts [format "predicted_gain_db = %.3f" $predicted]
 puts [format "test_temp_c = %g" [lindex $test_conditions 0]]
 puts [format "test_vdd_v = %g" [lindex $test_conditions 1]]

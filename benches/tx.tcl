@@ -2,6 +2,7 @@ set root [pwd]
 source [file join $root lib tx.tcl]
 source [file join $root lib txpower.tcl]
 source [file join $root lib spice.tcl]
+source [file join $root lib codes.tcl]
 
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "pick"}]
 if {$mode ni {pick curve}} {
@@ -48,13 +49,12 @@ foreach probes [list $driver_probes $switch_probes] {
 # transmit with pa joined to tx; the loop steps one parameter, code or frequency
 # klu solves the transient steps in about a third less cpu than the default solver, with the same time points
 proc write_deck {name title header step values code frequency stop} {
-    global run pemrx vectors env
+    global run pemrx vectors env gain_code
     set lines [list $title ".include \"$header\"" ".include \"$env(SIGNOFF_NETLIST)\"" ".include \"$pemrx\"" "" \
         "xcore ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub pemrx_core" \
         "xboard rxsw lna_g lna_s lna_d out drv pa vdd vss sub pemrx_board" \
         "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen high txen 1k" \
-        "rtrim4 vss trim4 1k" "rtrim3 high trim3 1k" "rtrim2 high trim2 1k" "rtrim1 high trim1 1k" "rtrim0 high trim0 1k" \
-        ".param code=$code frequency=$frequency"]
+        {*}[lsearch -all -inline [spice::code_lines "" $gain_code 0] rtrim*] ".param code=$code frequency=$frequency"]
     foreach bit {2 1 0} {
         set weight [expr {1 << $bit}]
         lappend lines "vtxp$bit txdrive$bit 0 {vdd*(floor(code/$weight)-2*floor(code/[expr {2 * $weight}]))}" \
@@ -64,7 +64,8 @@ proc write_deck {name title header step values code frequency stop} {
         "vlo lodrive 0 pulse(0 {vdd} 50p 25p 25p {0.5/frequency-25p} {1/frequency})" "rlo lodrive lo 300" "" \
         "vpa pa tx 0" "rant ant vss 50" "rout out vss 50" [spice::readback_source] "" \
         "* the operating point starts with gmin stepping: the plain newton start met a singular matrix at the receive\n* arm's antenna-side channel at ff, 27 C and 1.2 V, and a nodeset there moved the failure to other nodes at ss_hot" \
-        ".options method=gear reltol=1e-3 klu noopiter" ".control" "set wr_singlescale" "save [join $vectors]" \
+        "* rshunt gives the nodes that float in transmit, the trim buffers' outputs on vcas at vss among them, a path\n* to ground: without it the operating point met a singular matrix at ss_cold at the slow part's codes" \
+        ".options method=gear reltol=1e-3 klu noopiter rshunt=1e12" ".control" "set wr_singlescale" "save [join $vectors]" \
         "foreach value $values" "  alterparam $step = \$value" "  reset" "  tran 20p $stop 0 5p" \
         {*}[lmap line [spice::readback_lines] {string cat "  " $line}] \
         "  wrdata ${name}_\{\$value\}.txt [join $vectors]" "end" ".endc" ".end"
@@ -150,6 +151,11 @@ proc report {figures suffix} {
     puts "worst_device$suffix: [dict get $figures worst_device]"
 }
 
+# the codes set at test for this process and passives; the pick mode picks the power code itself and prints how
+# far it lies from the table's
+if {[catch {codes::at_test $root $env(SIGNOFF_HEADER)} table_codes]} { fail $table_codes }
+lassign $table_codes gain_code table_power_code
+
 set middle [lindex $tx::channels 1]
 set stop [expr {$tx::settle + $tx::periods / [lindex $tx::channels 0]}]
 
@@ -187,7 +193,9 @@ if {[catch {
 } message]} { fail $message }
 puts [format "ant_dbm_mid = %.4f" [dict get $mid ant_dbm]]
 puts "tx_code = $code"
+puts "gain_code = $gain_code"
 puts [format "predicted_ant_dbm = %.4f (clamp %s)" $predicted $clamp]
+puts "power_code_drift = [codes::drift $code $table_power_code]"
 puts [format "test_temp_c = %g" [lindex $test_conditions 0]]
 puts [format "test_vdd_v = %g" [lindex $test_conditions 1]]
 

@@ -45,23 +45,32 @@ proc spice::ran_extracted {text} {
     return [string match "*Not a sign-off. Configured netlists*" $text]
 }
 
-# pemrx at the top of a deck with its supply, txen (vss or high) and the trim pins through 1 kohm; code is
-# a number, or "stepped" for pins driven from sources vtrim4 to vtrim0, which spice::code_alters sets
-proc spice::pemrx_lines {txen code} {
+# the trim and power code pins of one pemrx whose pins carry the given prefix, each through 1 kohm to high or vss
+proc spice::code_lines {prefix gain power} {
+    if {![string is integer -strict $gain] || $gain < 0 || $gain > 31} { error "code '$gain' is not 0 to 31" }
+    if {![string is integer -strict $power] || $power < 0 || $power > 7} { error "power code '$power' is not 0 to 7" }
+    set lines {}
+    foreach {name code bits} [list trim $gain {4 3 2 1 0} txp $power {2 1 0}] {
+        foreach bit $bits {
+            lappend lines "r$prefix$name$bit [expr {($code >> $bit) & 1 ? "high" : "vss"}] $prefix$name$bit 1k"
+        }
+    }
+    return $lines
+}
+
+# pemrx at the top of a deck with its supply, txen (vss or high) and the code pins through 1 kohm; code is a
+# number, or "stepped" for trim pins driven from sources vtrim4 to vtrim0, which spice::code_alters sets
+proc spice::pemrx_lines {txen code power} {
     if {$txen ni {vss high}} { error "txen must be vss or high, not '$txen'" }
     if {$code ne "stepped" && (![string is integer -strict $code] || $code < 0 || $code > 31)} {
         error "code '$code' is neither 0 to 31 nor stepped"
     }
     set lines [list "xdut ant tx out pa txen trim4 trim3 trim2 trim1 trim0 txp2 txp1 txp0 lo vdd vss pemrx" \
-        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k" \
-        "rlo vss lo 300" "rtxp2 vss txp2 1k" "rtxp1 vss txp1 1k" "rtxp0 vss txp0 1k" "rpa pa vss 50"]
-    if {$code eq "stepped"} { lappend lines ".csparam trim_high={vdd}" }
+        "vvss vss 0 0" "vvdd vdd 0 {vdd}" "vhigh high 0 {vdd}" "rtxen $txen txen 1k" "rlo vss lo 300" "rpa pa vss 50"]
+    if {$code ne "stepped"} { return [concat $lines [spice::code_lines "" $code $power]] }
+    lappend lines {*}[lsearch -all -inline [spice::code_lines "" 0 $power] rtxp*] ".csparam trim_high={vdd}"
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        if {$code eq "stepped"} {
-            lappend lines "vtrim$bit drive$bit 0 0" "rtrim$bit drive$bit trim$bit 1k"
-        } else {
-            lappend lines "rtrim$bit [expr {($code >> $bit) & 1 ? "high" : "vss"}] trim$bit 1k"
-        }
+        lappend lines "vtrim$bit drive$bit 0 0" "rtrim$bit drive$bit trim$bit 1k"
     }
     return $lines
 }

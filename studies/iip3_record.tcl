@@ -26,8 +26,8 @@ if {[catch {
     if {![regexp {(?n)^\* pemrx_core, extracted by Magic$} $cells]} {
         error "the run did not simulate the extracted core"
     }
-    set iip3 [rf::figure [file join $folder post.log] iip3_dbm]
-    set fd [open [file join $folder post.log]]
+    set iip3 [rf::figure [file join $folder command.log] iip3_dbm]
+    set fd [open [file join $folder command.log]]
     set post [string trim [read $fd]]
     close $fd
 } message]} {

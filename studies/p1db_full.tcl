@@ -86,7 +86,7 @@ foreach corner $corners {
             if {![regexp {(?n)^\* pemrx_core, extracted by Magic$} $cells]} {
                 error "the run did not simulate the extracted core"
             }
-            set post [file join $folder post.log]
+            set post [file join $folder command.log]
             set values [list $corner $power [rf::figure $post gain_db]]
             foreach device $devices {
                 foreach kind $kinds { lappend values [rf::figure $post ${kind}_$device] }

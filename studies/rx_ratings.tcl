@@ -73,7 +73,7 @@ proc sweep {name run_corners powers} {
                 if {![regexp {(?n)^\* pemrx_core, extracted by Magic$} $cells]} {
                     error "the run did not simulate the extracted core"
                 }
-                set post [file join $point post.log]
+                set post [file join $point command.log]
                 set gain [rf::figure $post gain_db]
                 set volts [rf::figure $post device_voltage]
                 if {![regexp {(?n)^worst_device: (\w+) (\w+) (\w+)$} [rf::read_text $post] -> cell device pair]} {

@@ -29,10 +29,10 @@ proc dac_run {config corner out at} {
     catch {exec {*}$command 2>@1} text
     set shown [join [lrange $command 0 end-2]]
     puts $shown
-    set logs [glob -nocomplain [file join $root $out spec dac * post.log]]
+    set logs [glob -nocomplain [file join $root $out spec dac * command.log]]
     if {[llength $logs] != 1} {
         puts stderr $text
-        fail "$shown left [llength $logs] post logs, not one"
+        fail "$shown left [llength $logs] command logs, not one"
     }
     if {![regexp {Not a sign-off\. Configured netlists;} $text]} {
         fail "$shown did not run on the extracted core"

@@ -6,12 +6,12 @@ set output [file join $root trim gain_curve_tt.csv]
 
 # signoff sim exits 1 when a row is missed, so only the printed gains decide
 catch {exec signoff sim signoff/pemrx.toml dac --corner tt --samples 0 2>@1}
-set postLog [file join $root build signoff pemrx.sim.dac spec dac tt post.log]
-if {![file readable $postLog]} {
-    puts stderr "make_curve: the dac bench left no $postLog"
+set printed_log [file join $root build signoff pemrx.sim.dac spec dac tt command.log]
+if {![file readable $printed_log]} {
+    puts stderr "make_curve: the dac bench left no $printed_log"
     exit 1
 }
-set fd [open $postLog]
+set fd [open $printed_log]
 set log [read $fd]
 close $fd
 

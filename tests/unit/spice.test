@@ -61,19 +61,31 @@ test ran-extracted-schematic {a schematic run is not the extracted core} -body {
 test ran-extracted-empty {no verdict line at all} -body { spice::ran_extracted "" } -result 0
 
 test pemrx-lines-code {code 5 ties trim2 and trim0 high and the rest to vss} -body {
-    lsearch -all -inline [spice::pemrx_lines vss 5] rtrim*
+    lsearch -all -inline [spice::pemrx_lines vss 5 0] rtrim*
 } -result {{rtrim4 vss trim4 1k} {rtrim3 vss trim3 1k} {rtrim2 high trim2 1k} {rtrim1 vss trim1 1k} {rtrim0 high trim0 1k}}
+test pemrx-lines-power {power code 6 ties txp2 and txp1 high and txp0 to vss} -body {
+    lsearch -all -inline [spice::pemrx_lines vss 5 6] rtxp*
+} -result {{rtxp2 high txp2 1k} {rtxp1 high txp1 1k} {rtxp0 vss txp0 1k}}
+test pemrx-lines-power-low {power code 1 ties txp0 alone high} -body {
+    lsearch -all -inline [spice::pemrx_lines vss 5 1] rtxp*
+} -result {{rtxp2 vss txp2 1k} {rtxp1 vss txp1 1k} {rtxp0 high txp0 1k}}
 test pemrx-lines-transmit {txen high in transmit} -body {
-    lsearch -inline [spice::pemrx_lines high 15] rtxen*
+    lsearch -inline [spice::pemrx_lines high 15 2] rtxen*
 } -result {rtxen high txen 1k}
-test pemrx-lines-stepped {stepped drives each pin from a source at 0 V and exports the high level} -body {
-    set lines [spice::pemrx_lines vss stepped]
-    list [lsearch -inline $lines .csparam*] [lsearch -inline $lines vtrim4*] [lsearch -inline $lines rtrim0*]
-} -result {{.csparam trim_high={vdd}} {vtrim4 drive4 0 0} {rtrim0 drive0 trim0 1k}}
-test pemrx-lines-code-range {code 32 fails} -body { spice::pemrx_lines vss 32 } \
+test pemrx-lines-stepped {stepped drives each trim pin from a source at 0 V, exports the high level and keeps the power code} -body {
+    set lines [spice::pemrx_lines vss stepped 3]
+    list [lsearch -inline $lines .csparam*] [lsearch -inline $lines vtrim4*] [lsearch -inline $lines rtrim0*] \
+        [lsearch -all -inline $lines rtxp*]
+} -result {{.csparam trim_high={vdd}} {vtrim4 drive4 0 0} {rtrim0 drive0 trim0 1k} {{rtxp2 vss txp2 1k} {rtxp1 high txp1 1k} {rtxp0 high txp0 1k}}}
+test pemrx-lines-code-range {code 32 fails} -body { spice::pemrx_lines vss 32 0 } \
     -returnCodes error -match glob -result *neither*
-test pemrx-lines-txen {a txen other than vss or high fails} -body { spice::pemrx_lines vdd 3 } \
+test pemrx-lines-power-range {power code 8 fails} -body { spice::pemrx_lines vss 3 8 } \
+    -returnCodes error -match glob -result {*power code '8'*}
+test pemrx-lines-txen {a txen other than vss or high fails} -body { spice::pemrx_lines vdd 3 0 } \
     -returnCodes error -match glob -result *txen*
+test code-lines-prefix {a prefixed copy names its resistors and pins with the prefix} -body {
+    lrange [spice::code_lines t 16 4] 0 0
+} -result {{rttrim4 high ttrim4 1k}}
 
 test code-alters {each source at the bit's level, msb first} -body {
     spice::code_alters 18
