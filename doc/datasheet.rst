@@ -90,7 +90,7 @@ Ports
      - 1 selects transmit, 0 selects receive
    * - trim4 to trim0
      - input
-     - gain code, binary, trim4 is the MSB, mid code 15
+     - gain code, binary, trim4 is the MSB, mid code 15, set at test
    * - txp2 to txp0
      - input
      - transmit power code, binary, txp2 is the MSB, mid code 4, set at test
@@ -161,7 +161,8 @@ The corners judged are tt (1.2 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C)
 -20 C), ff_cold (ff, bcs, 1.32 V, -20 C) and ff_hot (ff, bcs, 1.08 V, 85 C). The crossings ss_bcs and ff_wcs
 are run by ``make crossings`` (``doc/crossings.rst``). The gain code and the power code are picked at the test
 condition of each corner's process and passives (27 C, 1.2 V) and held at the corner's own supply and
-temperature.
+temperature. Every bench takes them from ``trim/codes.csv`` (``make codes``), and the rows gain_code_table and
+power_code_table hold that table to the picks of the trim and tx benches at every corner.
 
 Every figure in this datasheet comes from benches that drive vdd and vss at the core with no series
 inductance; the start-up deck alone puts 0.1 ohm in series with vdd. The core has no decoupling between vdd
@@ -273,7 +274,7 @@ Other figures from the extracted core, read from the logs of the same run:
      - 0.0010
      - 0.0005 to 0.0015
      -
-   * - frequency of least mu (stability bench, codes 0, 15 and 31)
+   * - frequency of least mu (stability bench, at the codes set at test)
      - 0.1
      - 0.1
      - GHz
@@ -563,11 +564,11 @@ the simulation. The equations, with c the code and B the base units:
     nf_db   = 10 log10(noise_factor_full + partition (31 - c) / (B + c))
 
 B is the drawn count of base units (19, from ``cells/lna.spice``, which LVS holds the layout to). The model
-bench (``benches/model.tcl``, CI) fits the other parameters at each corner and channel from the extracted
-core: the receive switch loss from the core with rxsw into 50 ohm, lna_gain_db and k from the whole front end
-at codes 0, 15 and 31, the noise terms from codes 0 and 15, and the transmit figures from the switch in
-transmit. It then runs the model in Icarus at all 32 codes, simulates the core at all 32 codes, and prints
-gain_error_db, the largest difference over the codes and the three channels. The self-checking testbench
+bench (``benches/model.tcl``, CI) simulates the extracted core at all 32 codes, at the power code set at test,
+and fits the other parameters at each corner and channel: the receive switch loss from the core with rxsw
+into 50 ohm, lna_gain_db and k from the whole front end at codes 0, 15 and 31, the noise terms from codes 0
+and 15, and the transmit figures from the switch in transmit. It then runs the model in Icarus at all 32
+codes and prints gain_error_db, the largest difference over the codes and the three channels. The self-checking testbench
 ``model/pemrx_tb.sv`` runs in CI through ``make check`` (``tests/unit/model.test``).
 
 .. list-table::
@@ -674,7 +675,7 @@ ESD rating and the die must be handled as unprotected.
      -
      - -18
      - dBm
-     - available from 50 ohm at 2.441 GHz, mid code 15, every corner
+     - available from 50 ohm at 2.441 GHz, at the codes set at test, every corner
    * - tx, transmit
      -
      - 2
@@ -718,8 +719,9 @@ Receive power at ant
 ~~~~~~~~~~~~~~~~~~~~
 
 ``make rx-ratings`` (``studies/rx_ratings.tcl``, ``doc/records/rx_ratings.csv``, 2026-12-24, extracted core of
-commit 5bf2154, whose design is that of the results table's run) sweeps the power available from a 50 ohm source at ant at
-2.441 GHz in receive, at mid code 15, with tx and out into 50 ohm. It starts at -30 dBm in 2 dB steps, goes on
+commit f5718ad) sweeps the power available from a 50 ohm source at ant at 2.441 GHz in receive, at the codes set
+at test for each corner's process and passives (gain code 14 at tt, 16 at ss_hot and ss_cold, 13 at ff_cold and
+ff_hot), with tx and out into 50 ohm. It starts at -30 dBm in 2 dB steps, goes on
 at a corner until a device passes 1.6 V, to a top of 15 dBm, and then fills the 2 dB step that passes in
 0.5 dB steps. Each point is one short transient: the tone starts at 0.2 ns, the coils settle for 5 ns, and the
 largest of VGS, VGD, VGB, VDS, VDB and VSB is read over the next 8 whole periods, over every device of the
@@ -736,39 +738,38 @@ swept powers around it.
      - Device and pair
      - Largest switch voltage at the top of the sweep (V)
    * - tt
-     - -13.67
+     - -13.40
      - base cascode, drain to body
      - 1.269 at -10 dBm
    * - ss_hot
-     - -7.66
+     - -8.17
      - base cascode, drain to body
      - 1.321 at 2 dBm
    * - ss_cold
-     - -8.02
+     - -8.52
      - base cascode, drain to body
      - 1.319 at 2 dBm
    * - ff_cold
-     - -17.99
+     - -17.49
      - base cascode, drain to body
      - 1.391 at -10 dBm
    * - ff_hot
-     - -11.62
+     - -11.01
      - base cascode, drain to body
      - 1.151 at -10 dBm
 
-ff_cold comes first, at -17.99 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of
+ff_cold comes first, at -17.49 dBm, where the supply of 1.32 V leaves the cascodes' drains at lna_d 0.28 V of
 swing before they stand 1.6 V above their body at vss. The device named is the base cascode xb1. Every base and
 steering cascode on lna_d shares that drain and body, so all of them pass together. The rating at ant in receive
-is the highest whole dBm below every corner's crossing, -18 dBm, where ff_cold reaches 1.5995 V, so the rating
-has no margin to spare there. There the LNA itself delivers about -5.3 dBm into 50 ohm at out (12.67 dB of gain).
+is the highest whole dBm below every corner's crossing, -18 dBm, where ff_cold reaches 1.583 V. There the LNA
+itself delivers about -5.9 dBm into 50 ohm at out (12.15 dB of gain).
 The switch stays within 1.391 V at every swept point.
 
-The rating holds at mid code. A code above 15 raises the gain and lowers the crossing. A one-off run of the same
-deck with trim4 high (code 31) at ff_cold (``signoff sim`` at -24 to -18 dBm, 2026-12-24, extracted core of
-a6da28e, deck not kept) gave 17.0 dB of gain and the same device and pair past 1.6 V at -21.92 dBm, 3.3 dB below
-mid code, on the design before vcas. With the codes set at the test condition the trim procedure picks code 13
-for a fast part, below mid code, and 16 for a slow part, whose crossings lie 10 dB or more above the rating at
-mid code (run ci-ebf08e3). Two things were not covered. A tone
+The rating holds at the codes set at test. A higher code raises the gain and lowers the crossing: a one-off run
+of the same deck with trim4 high (code 31) at ff_cold (``signoff sim`` at -24 to -18 dBm, 2026-12-24, extracted
+core of a6da28e, deck not kept) gave 17.0 dB of gain and the same device and pair past 1.6 V at -21.92 dBm, 3.3 dB
+below mid code, on the design before vcas. A part whose mismatch moves its pick well above its process's code
+can therefore pass 1.6 V below -18 dBm, and that case was not swept. Two things were not covered either. A tone
 held for longer than the 8.5 ns of each run shifts the gate's DC through the 8 kohm gate feed, whose time
 constant on the 8.4 pF port MIM of the switch is estimated near 70 ns, and the short runs do not show that. Power
 at tx in receive and at ant in transmit was not swept.

@@ -471,7 +471,7 @@ Gain over supply and temperature at a code set at test
    stopped it at ff_cold). The no_startup fault's copy fails the row by measurement at ss_cold (9.6e-7 of the
    normal current), starts from leakage at ff_hot, and stops on a time step too small at tt, ss_hot and ff_cold
    at vcore, with the whole core unbiased (``signoff sim`` of the start-up bench at each corner on copies of
-   the project, extracted core).
+   the project, extracted core). The deck now runs through there (start-up deck at the codes set at test).
 
 CI time with the cascoded bias
    ``.ci/run`` on a clean clone took 5390 s of CPU on 8c24403 (f684cb6 changes documents only) and 7298 s on 56853be, 35% more, on this 8-core
@@ -492,3 +492,40 @@ CI time with the cascoded bias
    and a nodeset on the bias nodes did not help, as direct Newton fails on the driver's floating nand stacks
    whatever the bias. ``.ci/run`` on ebf08e3 took 6857 s of CPU and 1281 s of wall time, 27% above 8c24403,
    where the aim was 10% at most.
+
+Benches at mid code
+   Only the trim and tx benches picked their codes at the test condition. The plain decks held the gain code
+   at mid code 15 and the power code at 0, the spurious deck held every power segment on, the stability deck
+   ran codes 0, 15 and 31, and the tx benches held gain code 15, so those rows described no part that
+   production ships. Every bench now runs at the codes set at test for its corner's process and passives,
+   from ``trim/codes.csv``, which ``make codes`` writes from the picks. Plain ngspice decks cannot choose by
+   corner, so ``benches/coded.tcl`` runs each one as a command bench on signoff's header and core, with
+   gain_code and power_code set and the code pins driven from ``benches/code_pins.spice``; the Tcl benches
+   take the codes through ``codes::at_test``. A first version stopped the trim bench when its pick left the
+   table, and crashed under the trim_buffer_rail fault, whose whole point is that the pick moves; the
+   difference is now printed and judged by the rows gain_code_table and power_code_table, and the fault
+   stale_codes must fail the first. At tt the function row's gain moved from 12.055 dB at mid code to
+   11.799 dB at code 14, and mu, the switch figures and the quiet and spurious figures did not move
+   (``signoff sim`` of each bench at tt, extracted core, before and after).
+
+Start-up deck at the codes set at test
+   With the code pins at the codes set at test the start-up deck stopped on a time step too small at ff_hot
+   when the hold went (135.0 us, at the cascode node) with the pins driven through voltage-controlled sources,
+   at ss_cold when the hold came in (130.5 us, at vcore) with the pins on vcore through resistors, and at
+   ff_hot again with the pins on the supply ahead of the 0.1 ohm. trtol 1 in place of the default 7 (15% more
+   cpu at tt than the default deck run beside it) runs the deck at tt, ss_hot, ss_cold, ff_cold, ff_hot, ss_bcs and ff_wcs, with a
+   current ratio between 0.99994 and 1.00003, and the no_startup fault's copy at every signoff corner, where
+   it fails the row by measurement at tt, ss_hot, ss_cold and ff_cold (8.3e-6, 1.9e-5, 9.7e-7 and 4.2e-6 of
+   the normal current) and starts from leakage at ff_hot. chgtol 1e-16 did the same for 40% more cpu, measured the same way, and
+   gear of order 2 or a 20 ns step limit did not (``signoff sim`` of the start-up bench and ngspice on its
+   deck at each corner, on the project and on a copy with the fault, extracted core). The fault is counted
+   as caught and has left signoff/pending.
+
+Operating point in transmit at the codes set at test
+   At the slow part's codes the compression and transmit decks met a singular matrix in their operating
+   point at ss_cold, at an inner node of a driver device and at the trim buffer's output selb1, and the
+   spurious deck at the fast part's codes at ff_hot, at tx_on. In transmit the trim buffers run from vcas,
+   which then sits at vss, so their outputs float, as do the loop's gates. The three decks now carry rshunt
+   of 1 Tohm, as the frontend deck does, and run through without the warning (ngspice on the decks of the
+   failing runs).
+

@@ -15,7 +15,7 @@ from the first drawn core (extracted, release run on 8061b04, and trial decks on
 R36 to R40 come from a review of the drawn driver with trial decks that picked both codes at the test condition
 (extracted core of 8c24403), and U1 to U5 from a hand review of the plan for the regulated driver supply, which
 is not built yet. The figures of R36 to R39 come from ``.ci/run`` on ebf08e3 (extracted core) unless the row says
-otherwise.
+otherwise. R41 and R42 come from a review of the documents and of the codes at which each bench runs.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,9 @@ otherwise.
    * - R12
      - medium
      - Compression is worst at low threshold, hot and low supply, a pairing no corner runs.
-     - A project row on p1db.ip1db_dbm at 85 C and 1.08 V at every corner's process.
-     - row compression_hot_low in ``signoff/pemrx.toml``
+     - The corner ff_hot (ff, bcs passives, 85 C, 1.08 V) with ss_hot, where the compression row holds the fast
+       and slow parts, and a project row on p1db.ip1db_dbm at 85 C and 1.08 V at the typical process.
+     - rows compression at ff_hot and ss_hot and compression_hot_low at tt in ``signoff/pemrx.toml``
    * - R13
      - high
      - Only one row is held on the extracted core, so a noise figure of 5.8 dB on the schematic and 6.3 dB after
@@ -136,8 +137,8 @@ otherwise.
      - mu is 1.0003 at 0.1 GHz at every corner, because the output MIM leaves the output port lossless below the
        band; after extraction mu fell to 0.9916 at 10 GHz.
      - A 2 kohm rppd DC return at the output pad, and a 0.1 pF and 100 ohm snubber there.
-     - project row stability_margin (at least 1.01) over 0.1 to 10 GHz at codes 0, 15 and 31: 1.045 at ss_hot
-       on the extracted core
+     - project row stability_margin (at least 1.01) over 0.1 to 10 GHz at the codes set at test, every corner,
+       extracted core
    * - R18
      - medium
      - Code 15 to 31 gives 3.24 dB at ss_hot against 3 dB.
@@ -360,6 +361,12 @@ otherwise.
        rail inductance fails gain and can oscillate.
      - Conditions stated in README and datasheet.
      - none; no bench runs either condition
+   * - R42
+     - medium
+     - Benches outside trim and tx ran at mid code 15 and power code 0 (spurious: every segment; stability: codes
+       0, 15, 31), which no shipped part runs.
+     - Every bench at the codes set at test for its process and passives, from ``trim/codes.csv``.
+     - rows gain_code_table and power_code_table; fault stale_codes; ``tests/unit/codes.test``
    * - U1
      - high
      - An LDO whose output pole is left dominant behind a 0.3 to 1 mm pass device has about 10 to 13 degrees

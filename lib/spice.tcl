@@ -58,6 +58,26 @@ proc spice::code_lines {prefix gain power} {
     return $lines
 }
 
+# the printed log of each bench of one signoff sim at a corner, two runs at once, into the folder out below
+# root; signoff sim exits 1 when a row is missed, so only the printed figures decide, and a run on anything
+# but the configured netlists, or a bench that left no log, fails with what signoff printed
+proc spice::bench_logs {root config corner benches out} {
+    set command [list signoff sim $config {*}$benches --corner $corner -j 2 --out $out]
+    file delete -force [file join $root $out]
+    catch {exec {*}$command 2>@1} text
+    puts [join [lrange $command 0 end-2]]
+    if {![regexp {Not a sign-off\. Configured netlists;} $text]} {
+        error "the run at $corner did not run on the extracted core:\n$text"
+    }
+    set logs {}
+    foreach bench $benches {
+        set log [file join $root $out spec $bench $corner command.log]
+        if {![file readable $log]} { error "the $bench bench left no $log:\n$text" }
+        lappend logs [rf::read_text $log]
+    }
+    return $logs
+}
+
 # pemrx at the top of a deck with its supply, txen (vss or high) and the code pins through 1 kohm; code is a
 # number, or "stepped" for trim pins driven from sources vtrim4 to vtrim0, which spice::code_alters sets
 proc spice::pemrx_lines {txen code power} {

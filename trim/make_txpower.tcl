@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib txpower.tcl]
+source [file join $root lib spice.tcl]
 cd $root
 
 # curve: the typical curve that the power trim uses; cases: every corner and crossing, for the tests and
@@ -25,28 +26,9 @@ proc fail {message} {
     exit 1
 }
 
-# the printed log of each bench of one signoff sim, two at once, into its own folder
 proc bench_logs {config corner benches out} {
     global root
-    set command [list signoff sim $config {*}$benches --corner $corner -j 2 --out $out]
-    file delete -force [file join $root $out]
-
-    # signoff sim exits 1 when a row is missed, so only the printed figures decide
-    catch {exec {*}$command 2>@1} text
-    puts [join [lrange $command 0 end-2]]
-    if {![regexp {Not a sign-off\. Configured netlists;} $text]} {
-        puts stderr $text
-        fail "the run at $corner did not run on the extracted core"
-    }
-    set logs {}
-    foreach bench $benches {
-        set log [file join $root $out spec $bench $corner command.log]
-        if {![file readable $log]} {
-            puts stderr $text
-            fail "the $bench bench left no $log"
-        }
-        lappend logs [rf::read_text $log]
-    }
+    if {[catch {spice::bench_logs $root $config $corner $benches $out} logs]} { fail $logs }
     return $logs
 }
 

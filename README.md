@@ -64,7 +64,7 @@ model/pemrx.sv is a real-number SystemVerilog model of the front end, with txen 
 | out | output | LNA output into 50 ohm, DC blocked |
 | pa | output | transmit driver's output after its match, 50 ohm, joined to tx in transmit |
 | txen | input | 1 selects transmit, 0 selects receive |
-| trim4 to trim0 | input | gain code, binary, trim4 is the MSB, mid code 15 |
+| trim4 to trim0 | input | gain code, binary, trim4 is the MSB, mid code 15, set at test |
 | txp2 to txp0 | input | transmit power code, binary, txp2 is the MSB, mid code 4, set at test |
 | lo | input | the synthesizer's square wave at the channel frequency, CMOS levels; the driver passes it in transmit only; loads the synthesizer with 44 fF of wire and four NAND inputs |
 | vdd | supply | 1.08 to 1.32 V, ideal at the core |
@@ -147,15 +147,17 @@ Production sets the gain code once, at the test condition: the part's own proces
 
 The gain holds because the input device's drain no longer follows vdd: the base cascode gates and the trim buffers' high level sit on vcas, and the replica and the loop's nmos stand under cascodes on the same level (design notes, gain over supply and temperature at a code set at test). Before that change the same pick left a fast part at 11.05 dB at 85 C, 1.08 V and 2.402 GHz.
 
+Every other bench runs at the codes that production sets at test for its corner's process and passives, which trim/codes.csv holds. `make codes` writes the table from the picks of the trim and tx benches at tt, ss_hot and ff_cold and at the crossings ss_bcs and ff_wcs. benches/coded.tcl runs each bench deck on the corner's header and core with gain_code and power_code taken from the table, and the decks drive the code pins through 1 kohm from benches/code_pins.spice. The trim and tx benches pick for themselves at every corner, and the rows gain_code_table and power_code_table fail when a pick leaves the table (planted fault tests/faults/stale_codes.patch). The benches that sweep one code (dac, power and model over the gain code, txcode over the power code) hold the other at its table value, and the stability bench judges mu at the codes set at test.
+
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
 From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and in the frontend bench, where txen is held high for 6 us after a 1 us supply ramp from 0 V and then falls, the LNA gate comes within 5 mV of its value 13 us after the edge in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). After a longer transmit, once the switch bias has settled, the gate takes longer to come within 5 mV of its receive operating point, and these figures do not hold there: the series channels are fed through 200 kohm onto their MIMs, and 6 us of transmit leaves them short of their transmit level. The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 1281 s of wall time and 6857 s of CPU (user and system, as it prints them) on this 8-core machine, against 1011 s and 5390 s on a clean clone of 8c24403, before vcas and the rows over supply and temperature, on the same machine: more than the 10% over that run that was the aim (design notes, CI time with the cascoded bias).
 
-The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of the design of run ci-ebf08e3 (2026-12-24), with the codes picked at the test condition. Every row printed there is met, the start-up at ss_bcs and ff_wcs included. The transmit rows at ss_bcs and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
+The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of commit f5718ad (2026-12-24), with every bench at the codes set at test for the crossing's process and passives. Every row printed there is met, the start-up at ss_bcs and ff_wcs included. The transmit rows at ss_bcs and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
 ## Sweeps
 
-`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot. At each corner it measures the gain at mid code at the test condition, lets the trim procedure pick the code, and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps at that code. It sweeps the transmit insertion loss and isolation over the same range at mid code, as the switch bench does. The run of 2026-12-24 on the design of 3f360d1, before vcas and before the pick moved to the test condition, is kept in doc/records/band.csv and drawn by `make plot-band`; the bench now picks at the test condition, and the record has not been run again. It picked the codes of the CI run of 3f360d1, each at its corner. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot. At each corner it takes the codes set at test from trim/codes.csv and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps, and the transmit insertion loss and isolation over the same range, at those codes. The run of 2026-12-24 on the design of 3f360d1, before vcas and before the pick moved to the test condition, is kept in doc/records/band.csv and drawn by `make plot-band`; that run picked its own code at each corner's supply and temperature and swept transmit at mid code, the codes of the CI run of 3f360d1, and the record has not been run again at the codes set at test. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
 
 ![receive gain and noise figure over the band](doc/plots/rx_band.png)
 
@@ -165,11 +167,11 @@ The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs pa
 
 ![insertion loss against series width](doc/plots/width.png)
 
-`make rx-ratings` sweeps the power available at ant in receive at 2.441 GHz and mid code 15 on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot (studies/rx_ratings.tcl, the bench rx_ratings of studies/pemrx_studies.toml). Each point is one short transient, 5 ns of settling and then 8 whole periods, over which it takes the largest of VGS, VGD, VGB, VDS, VDB and VSB over every device of the switch, the LNA and the bias. The sweep runs from -30 dBm in 2 dB steps until a device passes 1.6 V, then fills that step in 0.5 dB steps, and the crossing is interpolated linearly in volts. The run of 2026-12-24 on the design with vcas (commit 5bf2154) is kept in doc/records/rx_ratings.csv. At every corner the cascodes' drains at lna_d pass first, drain to body, at -13.67 dBm at tt, -7.66 at ss_hot, -8.02 at ss_cold, -17.99 at ff_cold and -11.62 at ff_hot, while the switch stays within 1.391 V over the sweep. The datasheet rates ant in receive at -18 dBm from this run. It took 20.6 min of wall time and 37.7 CPU-minutes, with two runs at once.
+`make rx-ratings` sweeps the power available at ant in receive at 2.441 GHz, at the codes set at test, on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot (studies/rx_ratings.tcl, the bench rx_ratings of studies/pemrx_studies.toml). Each point is one short transient, 5 ns of settling and then 8 whole periods, over which it takes the largest of VGS, VGD, VGB, VDS, VDB and VSB over every device of the switch, the LNA and the bias. The sweep runs from -30 dBm in 2 dB steps until a device passes 1.6 V, then fills that step in 0.5 dB steps, and the crossing is interpolated linearly in volts. The run of 2026-12-24 on commit f5718ad is kept in doc/records/rx_ratings.csv. At every corner the cascodes' drains at lna_d pass first, drain to body, at -13.40 dBm at tt, -8.17 at ss_hot, -8.52 at ss_cold, -17.49 at ff_cold and -11.01 at ff_hot, while the switch stays within 1.391 V over the sweep. The datasheet rates ant in receive at -18 dBm from this run. It took 22.5 min of wall time and 41.3 CPU-minutes, with two runs at once.
 
 ## Use
 
-The main job draws the core and runs the whole front end (supply ramp, transmit slot, txen edge and a receive tone at mid code) and the trim procedure at the typical corner:
+The main job draws the core and runs the whole front end (supply ramp, transmit slot, txen edge and a receive tone at the codes set at test) and the trim procedure at the typical corner:
 
     make sim
 
@@ -187,6 +189,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the core into build/layout/pemrx_core.gds (never committed) |
 | `make layout-png` | plots the drawn core into doc/pemrx_core.png |
+| `make codes` | writes trim/codes.csv, the codes set at test for each process and passives, from the trim and tx benches' picks on the extracted core |
 | `make trim-curve` | regenerates trim/gain_curve_tt.csv from the dac bench at tt on the extracted core |
 | `make txpower-curve` | regenerates trim/txpower_curve_tt.csv from the txcode bench at tt on the extracted core |
 | `make txpower-cases` | writes each corner's and crossing's power curve into tests/cases/txpower_*.csv and doc/records/tx_codes.csv |
@@ -196,7 +199,7 @@ Other targets:
 | `make iip3-record` | runs the two-tone bench at tt and writes doc/records/iip3.txt |
 | `make p1db-full` | a transmit sweep from -10 to 25 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core (the record keeps ss_bcs, its fifth corner when it was run), written to doc/records/p1db_full.csv with the substrate follow at each point and the rated transmit power (about 70 min, three runs at once; `P1DB_FULL_ARGS="-corners tt,ff_cold -powers 0,4,8 -record build/p1db.csv"` narrows it) |
 | `make plot-p1db` | draws doc/plots/compression.png and doc/plots/device_voltage.png from doc/records/p1db_full.csv |
-| `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 21 min and 38 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
+| `make rx-ratings` | a receive sweep of the antenna power from -30 dBm at tt, ss_hot, ss_cold, ff_cold and ff_hot on the extracted core, written to doc/records/rx_ratings.csv with the largest device voltage at each point and the power at which a device first passes 1.6 V at each corner (about 23 min and 41 CPU-minutes, two runs at once; `RX_RATINGS_ARGS="-corners tt -record build/rx_ratings.csv"` narrows it) |
 | `make noise-check` | one rppd resistor in .noise |
 | `make mim-removal` | the extracted switch at tt with and without Magic's plate capacitance under each rfcmim, an estimate of the double count |
 | `make rfmode` | the kit's RF test and the input device in four forms |
@@ -218,9 +221,9 @@ Other targets:
 | cells/ | one subcircuit a file: trsw, trsw_drive, lna, trim_dac, bias, txdrv, pemrx_core and coil; pemrx.spice holds pemrx and pemrx_board |
 | model/ | the real-number SystemVerilog model (pemrx.sv), its self-checking testbench and the sweep the model bench runs |
 | layout/ | the drawing script of the core and the plot script of doc/pemrx_core.png |
-| benches/ | ngspice decks, Tcl post-processors and the command benches (width, trim, model, and band for the studies) |
+| benches/ | ngspice decks, coded.tcl, which runs each deck at its corner's codes set at test, their code pins (code_pins.spice), Tcl post-processors and the command benches (width, trim, model, tx, and band and mim_removal for the studies) |
 | lib/ | Tcl procedures for every figure the project computes |
-| trim/ | the trim procedure, the typical gain curve it uses, and the scripts behind the curve, the corner cases and the yield |
+| trim/ | the trim procedures, the typical curves they use, the codes set at test (codes.csv), and the scripts behind the curves, the codes, the corner cases and the yield |
 | signoff/ | the configurations (pemrx.toml, and pemrx_core.toml for DRC, LVS and the core alone), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners and the script behind `make crossings` |
 | studies/ | the configuration of design studies run outside CI (`make rfmode`, `make band`, `make p1db-full`, `make rx-ratings`, `make mim-removal`), the configuration that extracts the switch alone at one width for the width bench, and the record scripts of p1db-full, rx-ratings and iip3-record |
