@@ -25,7 +25,7 @@ proc fail {message} {
     exit 1
 }
 
-# pemrx with txen and the trim pins through 1 kohm, and the given ports and analyses
+# pemrx with txen and the code pins through 1 kohm, and the given ports and analyses
 proc write_deck {name title header txen code ports analyses} {
     global run netlist pemrx power_code
     set lines [list $title ".include \"$header\"" ".include \"$netlist\"" ".include \"$pemrx\"" "" \
@@ -48,7 +48,7 @@ set receive_ports {"vant antemf 0 dc 0 ac 1" "rant antemf ant 50 noisy=0" "rtx t
 if {[catch {codes::at_test $root $header} table_codes]} { fail $table_codes }
 lassign $table_codes code power_code
 
-# receive over the sweep at the picked code, at the corner's own supply and temperature
+# receive over the sweep at the codes set at test, at the corner's own supply and temperature
 set run_conditions [simulate [write_deck receive "pemrx receive over the band at code $code" $header vss $code $receive_ports [list \
     "set wr_singlescale" "ac $sweep" "let gain = db(2 * v(out))" "let s11 = db(2 * v(ant) - 1)" \
     "wrdata receive_ac.txt gain s11" "noise v(out) vant $sweep" "setplot noise1" \
