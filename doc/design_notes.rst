@@ -529,3 +529,15 @@ Operating point in transmit at the codes set at test
    of 1 Tohm, as the frontend deck does, and run through without the warning (ngspice on the decks of the
    failing runs).
 
+
+CI time on two cores
+   ``.ci/run`` on a clean clone of e5706b1 pinned to two cores (``taskset -c 0,1``, with which signoff runs two
+   simulations at once) took 3511 s of wall time and 6704 s of CPU (run ci-e5706b1), inside the 120 minutes
+   that a two-core machine allows. On all eight cores ``signoff run signoff/pemrx.toml`` alone took 7353 s of
+   CPU before the benches ran at the codes set at test and 7298 s after (a884cdb, and the working tree of
+   f5718ad before its two-tone change, on this machine). The cuts, compression_hot_low at tt alone (four compression runs fewer), the
+   frontend's shorter rf slots, the model bench's fit from its own 32-code run, one front end in the
+   stability deck and 10 ns less of two-tone settling, paid for trtol 1 in the start-up deck, the no_startup
+   fault's copy, which now runs through at every corner, and the stale_codes fault. The last clean runs on all
+   eight cores took 6857 s (ebf08e3) and 7742 s (95a9574, the same benches) of CPU. No run was made on a
+   machine that has two cores of its own.
