@@ -159,7 +159,7 @@ The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs pa
 
 ## Sweeps
 
-`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot. At each corner it takes the codes set at test from trim/codes.csv and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps, and the transmit insertion loss and isolation over the same range, at those codes. The run of 2026-12-24 on the design of 3f360d1, before vcas and before the pick moved to the test condition, is kept in doc/records/band.csv and drawn by `make plot-band`; that run picked its own code at each corner's supply and temperature and swept transmit at mid code, the codes of the CI run of 3f360d1, and the record has not been run again at the codes set at test. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
+`make band` runs the band study (benches/band.tcl, a bench of studies/pemrx_studies.toml, outside CI) on the extracted core at tt, ss_hot, ss_cold, ff_cold and ff_hot. At each corner it takes the codes set at test from trim/codes.csv and sweeps the receive gain, noise figure and return loss from 2.0 to 2.9 GHz in 10 MHz steps, and the transmit insertion loss and isolation over the same range, at those codes. The run of 2026-12-24 on the design of 3f360d1, before vcas and before the pick moved to the test condition, is kept in doc/records/band.csv and drawn by `make plot-band`. That run picked its receive code from each corner's own supply and temperature, as the CI run of 3f360d1 did, and swept transmit at mid code, and the record has not been run again at the codes set at test. From 2.41 to 2.48 GHz the gain lies between 11.94 and 12.15 dB at every corner, with its peak between 2.45 and 2.54 GHz, and the return loss stays at or below -7 dB from 2.02 GHz to the end of the sweep at 2.9 GHz at every corner. In transmit, with the LNA powered down, the isolation lies between 40.7 and 43.9 dB over the band.
 
 ![receive gain and noise figure over the band](doc/plots/rx_band.png)
 
