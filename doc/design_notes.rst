@@ -226,6 +226,17 @@ Layout builds at once
    two KLayout runs at once remove each other's file. ``make layout`` now gives KLayout a temporary folder in
    build/layout/tmp of its own project copy.
 
+Metal2 plates of a fingered row device
+   A multi-finger device in a row, such as the LNA input device and the driver's gates, takes its sources
+   and drains on two Metal2 plates that face each other across the middle of the fingers. Both plates are
+   wider than 0.39 um and run side by side for more than 1 um, so the kit's rule M2.e asks 0.24 um between
+   them, more than the 0.21 um of M2.b, and they lie 0.24 um apart (``PLATE_HALF_GAP`` in
+   ``layout/pemrx_core.py``). The kit's deck, at its defaults and as ``signoff run signoff/pemrx_core.toml``
+   runs it, reports no M2.e error between two such plates even at 0.21 um, so neither guards this space.
+   KLayout's space check in projection, run by hand on build/layout/pemrx_core.gds and not part of CI, finds
+   no pair on Metal1 to Metal5 closer than the .e rule beside a wide line over more than 1 um, nor closer
+   than the .f rule beside a line wider than 10 um over more than 10 um.
+
 Model against the extracted core
    The model bench fits, at each corner and channel, the receive switch loss (rxsw into 50 ohm with the LNA's
    input left open), the LNA's full-code gain and k from the whole front end at codes 0, 15 and 31, and the

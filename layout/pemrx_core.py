@@ -133,6 +133,9 @@ DRIVER_RETURN = (0.5, 28.8)
 DRAIN_GAP = 0.4
 BAR_HEIGHT = 3.0
 DRIVER_RIGHT = -6.0
+# half the space between a multi-finger row device's source and drain plates on Metal2: the plates
+# are wider than 0.39 um and run side by side for more than 1 um, where Mn.e asks 0.24 um, not Mn.b's 0.21
+PLATE_HALF_GAP = 0.12
 
 PORTS = {
     "pemrx_core": "ant tx rxsw lna_g lna_s lna_d txen trim4 trim3 trim2 trim1 trim0 lo txp2 txp1 txp0 drv vdd vss sub",
@@ -285,14 +288,14 @@ class Row:
             source_x = x - 0.4 - wide / 2
             drain_x = x + right + 0.4 + wide / 2
             box("metal2", source_x - wide / 2, y, x + strips[-1].right if fingers % 2 == 0
-                else x + strips[-2].right, y + split - 0.105)
-            box("metal2", x + strips[1].left, y + split + 0.105, drain_x + wide / 2, y + finger)
+                else x + strips[-2].right, y + split - PLATE_HALF_GAP)
+            box("metal2", x + strips[1].left, y + split + PLATE_HALF_GAP, drain_x + wide / 2, y + finger)
             for k, strip in enumerate(strips):
                 centre = x + strip.center().x
                 if k % 2 == 0:
-                    low, high = y, y + split - 0.105
+                    low, high = y, y + split - PLATE_HALF_GAP
                 else:
-                    low, high = y + split + 0.105, y + finger
+                    low, high = y + split + PLATE_HALF_GAP, y + finger
                 box("metal1", centre - 0.145, low, centre + 0.145, high)
                 cuts("via1", "metal1", "metal2", centre - 0.145, low, centre + 0.145, high,
                      0.19, 0.41, 0.05, 0.05)
