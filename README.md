@@ -34,7 +34,7 @@ The core is drawn by layout/pemrx_core.py (`make layout`) and plotted by `make l
 
 In transmit the driver (cells/txdrv.spice, drawn in the core left of the tx port) takes lo, the synthesizer's square wave, straight into the NAND gate of each of its four segments. The base segment's NAND takes tx_on as its other input, and each code segment's NAND takes a static enable, txp0, txp1 or txp2 gated with tx_on, so in receive every NAND holds high and the chain rests while lo runs. lo carries 44 fF of wire and the four NAND inputs. Four segments of 48, 6, 12 and 24 output units (base, txp0, txp1, txp2), drawn four units to a finger (three in the txp0 segment), each reach drv through their own MIM, a switched-capacitor stage, and a segment that is off holds its plate low. The match on the board (a series coil, a shunt arm of two traps at 3 f0 and 2 f0, and a series coil) takes drv to pa, which the transmit benches join to tx. The power code txp2 to txp0 is set once at production test, at the test condition (27 C and 1.2 V), by `trim/txpower.tcl` from one antenna-power measurement at mid code 4 and the typical curve trim/txpower_curve_tt.csv (`make txpower-curve`), and a part that no code brings within 0 to 0.9 dBm at the antenna is rejected with status 3. The part then runs at that code over supply and temperature, as the tx bench judges it. In transmit the bias loop is off, kick is held low and lna_g is held at vss.
 
-From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit e5706b1 (run ci-e5706b1, extracted core), at the codes set at test for each corner's process and passives and the worst of 2.402, 2.441 and 2.480 GHz:
+From the runs of the tx and spurious benches in `.ci/run` on a clean clone of commit 5ad63ff (run ci-5ad63ff, extracted core), at the codes set at test for each corner's process and passives and the worst of 2.402, 2.441 and 2.480 GHz:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -43,13 +43,13 @@ From the runs of the tx and spurious benches in `.ci/run` on a clean clone of co
 | output power at ant (dBm) | 0.21 | -1.50 | -1.19 | 1.62 | -0.91 | at least 0 |
 | power into tx (dBm) | 0.83 | -0.76 | -0.49 | 2.15 | -0.29 | at most 2 |
 | 2nd harmonic at ant (dBm) | -51.9 | -54.8 | -56.0 | -46.6 | -41.0 | at most -30 |
-| 3rd harmonic at ant (dBm) | -52.6 | -65.3 | -65.9 | -39.9 | -44.0 | at most -30 |
+| 3rd harmonic at ant (dBm) | -52.6 | -65.2 | -65.8 | -39.9 | -44.0 | at most -30 |
 | largest device voltage (V) | 1.450 | 1.288 | 1.297 | 1.613 | 1.298 | at most 1.6 |
 | supply power in transmit (mW) | 4.53 | | | | | at most 5 at tt |
 | lo harmonics at ant in receive (dBm) | -65.2 | -65.9 | -66.0 | -64.4 | -65.9 | at most -47 |
 | LNA, bias and idle driver in transmit (uW) | 6.6 | | | | | at most 50 at tt |
 
-With the code set at the test condition the stage's power follows vdd squared, so the slow part falls below 0 dBm at 1.08 V, hot or cold, the fast part falls below it at ff_hot, and at ff_cold it puts more than the rated 2 dBm into tx and 1.613 V across the on tx series switch device. These three rows and the fault tx_base_enable_rail, whose row then cannot catch it, stand in signoff/pending until the output stage runs on its regulated rail, the next work. At tt the power code steps by 0.588 dB at most over 3.534 dB (the txcode bench, and `make txpower-curve`). With lo held still, a 5% supply step at 0.1 ns reaches the antenna at about -51 dBm, and from 10 to 20 ns after it every tone lies below -81 dBm (row tx_quiet). doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
+With the code set at the test condition the stage's power follows vdd squared, so the slow part falls below 0 dBm at 1.08 V, hot or cold, the fast part falls below it at ff_hot, and at ff_cold it puts more than the rated 2 dBm into tx and 1.613 V across the on tx series switch device. These three rows and the fault tx_base_enable_rail, whose row then cannot catch it, stand in signoff/pending until the output stage runs on its regulated rail, the next work. At tt the power code steps by 0.588 dB at most over 3.5345 dB (the txcode bench, and `make txpower-curve`). With lo held still, a 5% supply step at 0.1 ns reaches the antenna at about -51 dBm, and from 10 to 20 ns after it every tone lies below -81 dBm (row tx_quiet). doc/records/attempts/tx_driver.rst keeps the five sizings tried on the extracted core.
 
 ## Model
 
@@ -74,64 +74,64 @@ Every figure in this README and in the datasheet comes from benches that drive v
 
 ## Results
 
-The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-24, run by `.ci/run` on a clean clone of commit e5706b1 with an empty HOME and ../shared beside it, on two cores). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its missed rows and one fault stand in signoff/pending: switch_device_voltage as out of reach, and the transmit rows tx_output_power, tx_port_power and tx_device_voltage, with the fault tx_base_enable_rail, whose row fails without it, until the output stage runs on its regulated rail. Their spec/values.csv files are kept in doc/records/runs/ci-e5706b1, and `make tables RUN=ci-e5706b1` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot (ff transistors with bcs passives at 85 C and 1.08 V), with the place where it lies. A row without a limit shows the range of its values. Every bench runs at the codes set at test for its corner's process and passives, judged at the corner's own supply and temperature: gain code 14 at tt, 16 for the slow part (ss_hot and ss_cold) and 13 for the fast part (ff_cold and ff_hot), and power code 2, 3, 3, 2 and 2, which the trim and tx benches picked again in the same run (rows gain_code_table and power_code_table). In the same run the planted faults unit_slip, crossed_trim_bits, kick_free, trim_buffer_rail, no_startup and stale_codes and the layout fault were caught, while tx_base_enable_rail stands in signoff/pending (below), `make sim` ran first on the clean checkout, and the unit tests passed (542 passed, 0 failed, with six power cases as listed misses).
+The table below comes from `signoff run signoff/pemrx.toml` and `signoff run signoff/pemrx_core.toml` (signoff 1.6c, 2026-12-25, run by `.ci/run` on a clean clone of commit 5ad63ff with an empty HOME and ../shared beside it, on all eight cores). pemrx_core gave SIGNOFF PASS, and pemrx gave SIGNOFF OPEN, as its missed rows and one fault stand in signoff/pending: switch_device_voltage as out of reach, and the transmit rows tx_output_power, tx_port_power and tx_device_voltage, with the fault tx_base_enable_rail, whose row fails without it, until the output stage runs on its regulated rail. Their spec/values.csv files are kept in doc/records/runs/ci-5ad63ff, and `make tables RUN=ci-5ad63ff` regenerates the table from them, with the limits of the configurations in signoff/ and the rows listed in signoff/pending. Every row simulates the extracted core (layout/pemrx_core.py, extracted by Magic through signoff) with the schematic pemrx_board around it, except where the source column says otherwise. The width rows sweep the switch drawn and extracted alone at each width, rppd_noise simulates one resistor, and model_gain compares the model with the extracted core. Least and greatest run over all entries of the row. The tt column is the worst of the row's entries at the typical corner by its limit (the three channels 2.402, 2.441 and 2.480 GHz, or the 20 mismatch samples), and the worst-corner column is the worst over tt, ss_hot, ss_cold, ff_cold and ff_hot (ff transistors with bcs passives at 85 C and 1.08 V), with the place where it lies. A row without a limit shows the range of its values. Every bench runs at the codes set at test for its corner's process and passives, judged at the corner's own supply and temperature: gain code 14 at tt, 16 for the slow part (ss_hot and ss_cold) and 13 for the fast part (ff_cold and ff_hot), and power code 2, 3, 3, 2 and 2, which the trim and tx benches picked again in the same run (rows gain_code_table and power_code_table). In the same run the planted faults unit_slip, crossed_trim_bits, kick_free, trim_buffer_rail, no_startup and stale_codes and the layout fault were caught, while tx_base_enable_rail stands in signoff/pending (below), `make sim` ran first on the clean checkout, and the unit tests passed (542 passed, 0 failed, with six power cases as listed misses).
 
 <!-- results table start -->
 
-Generated by `make tables RUN=ci-e5706b1` (doc/tables.tcl) from the signoff values of run ci-e5706b1, kept in doc/records/runs/ci-e5706b1.
+Generated by `make tables RUN=ci-5ad63ff` (doc/tables.tcl) from the signoff values of run ci-5ad63ff, kept in doc/records/runs/ci-5ad63ff.
 
 | Row | Limit | Least | tt | Greatest | Worst corner | Source | Result |
 |---|---|---|---|---|---|---|---|
-| gain | 11 to 13 dB | 11.582 dB | 12.041 dB | 12.338 dB | 11.582 dB (ss_hot) | extracted layout | met |
+| gain | 11 to 13 dB | 11.583 dB | 12.041 dB | 12.339 dB | 11.583 dB (ss_hot) | extracted layout | met |
 | noise_figure | at most 6 dB | 2.373 dB | 2.761 dB | 3.234 dB | 3.234 dB (ff_hot) | extracted layout | met |
-| return_loss | at most -7 dB | -17.29 dB | -15.215 dB | -14.438 dB | -14.438 dB (ff_hot) | extracted layout | met |
+| return_loss | at most -7 dB | -17.294 dB | -15.216 dB | -14.438 dB | -14.438 dB (ff_hot) | extracted layout | met |
 | insertion_loss | at most 1.8 dB | 0.9559 dB | 0.9686 dB | 1.0751 dB | 1.0751 dB (ff_hot) | extracted layout | met |
-| isolation | at least 20 dB | 38.352 dB | 40.445 dB | 42.805 dB | 38.352 dB (ff_hot) | extracted layout | met |
-| compression | at least 5 dBm | 19.144 dBm | 20.625 dBm | 21.025 dBm | 19.144 dBm (ff_hot) | extracted layout | met |
-| power | at most 10 mW | 8.834 mW | 8.834 mW | 8.834 mW | tt only | extracted layout | met |
+| isolation | at least 20 dB | 38.358 dB | 40.453 dB | 42.815 dB | 38.358 dB (ff_hot) | extracted layout | met |
+| compression | at least 5 dBm | 19.138 dBm | 20.627 dBm | 21.025 dBm | 19.138 dBm (ff_hot) | extracted layout | met |
+| power | at most 10 mW | 8.833 mW | 8.833 mW | 8.833 mW | tt only | extracted layout | met |
 | iip3 | at least -10 dBm | -0.57 dBm | -0.57 dBm | -0.57 dBm | tt only | extracted layout | stretch, met |
-| trim_range_up | at least 3 dB | 3.4541 dB | 3.4914 dB | 3.5306 dB | 3.4541 dB (ss_hot) | extracted layout | met |
-| trim_range_down | at least 3 dB | 4.9621 dB | 4.9832 dB | 4.9911 dB | 4.9621 dB (ff_hot) | extracted layout | met |
+| trim_range_up | at least 3 dB | 3.4542 dB | 3.4914 dB | 3.5307 dB | 3.4542 dB (ss_hot) | extracted layout | met |
+| trim_range_down | at least 3 dB | 4.9622 dB | 4.9833 dB | 4.9911 dB | 4.9622 dB (ff_hot) | extracted layout | met |
 | trim_step | at most 0.5 dB | 0.4312 dB | 0.4341 dB | 0.4355 dB | 0.4355 dB (ss_cold) | extracted layout | met |
 | trim_step_mismatch | at most 0.5 dB | 0.4306 dB | 0.4417 dB (tt sample 3) | 0.4417 dB | tt only | extracted layout | met |
-| gain_untrimmed | none | 11.344 dB | 12.284 dB | 12.815 dB | 11.344 to 12.815 dB | extracted layout | reported |
-| gain_untrimmed_mismatch | none | 0.22104 dB | 0.22104 dB | 0.22104 dB | tt only | extracted layout | reported |
+| gain_untrimmed | none | 11.345 dB | 12.284 dB | 12.816 dB | 11.345 to 12.816 dB | extracted layout | reported |
+| gain_untrimmed_mismatch | none | 0.22098 dB | 0.22098 dB | 0.22098 dB | tt only | extracted layout | reported |
 | switch_width | at most 0.1 dB | 0.0017 dB | 0.0017 dB | 0.0017 dB | tt only | extracted layout | met |
-| function_tt | 9 to 15 dB | 11.797 dB | 11.797 dB | 11.797 dB | tt only | extracted layout | met |
-| function | 9 to 15 dB | 11.313 dB | 11.797 dB | 12.129 dB | 11.313 dB (ss_hot) | extracted layout | met |
+| function_tt | 9 to 15 dB | 11.8 dB | 11.8 dB | 11.8 dB | tt only | extracted layout | met |
+| function | 9 to 15 dB | 11.312 dB | 11.8 dB | 12.131 dB | 11.312 dB (ss_hot) | extracted layout | met |
 | stability | at least 1 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
 | startup | 0.95 to 1.05 | 0.99999 | 0.99999 | 1 | 1 (ss_hot) | extracted layout | met |
-| model_gain | at most 0.5 dB | 0.0571 dB | 0.059 dB | 0.0698 dB | 0.0698 dB (ff_hot) | model against extracted layout | met |
-| compression_hot_low | at least 5 dBm | 19.483 dBm | 19.483 dBm (tt temp=85 vdd=1.08) | 19.483 dBm | tt only | extracted layout | met |
+| model_gain | at most 0.5 dB | 0.0572 dB | 0.059 dB | 0.0699 dB | 0.0699 dB (ff_hot) | model against extracted layout | met |
+| compression_hot_low | at least 5 dBm | 19.484 dBm | 19.484 dBm (tt temp=85 vdd=1.08) | 19.484 dBm | tt only | extracted layout | met |
 | switch_device_voltage | at most 1.6 V | 1.4462 V | 1.5692 V | 1.6906 V | 1.6906 V (ff_cold) | extracted layout | missed, pending |
 | rated_power_device_voltage | at most 1.6 V | 1.3384 V | 1.4605 V | 1.5814 V | 1.5814 V (ff_cold) | extracted layout | met |
 | insertion_loss_floorplan | at most 1.10 dB | 0.9559 dB | 0.9686 dB | 1.0751 dB | 1.0751 dB (ff_hot) | extracted layout | met |
-| isolation_floorplan | at least 29 dB | 38.352 dB | 40.445 dB | 42.805 dB | 38.352 dB (ff_hot) | extracted layout | met |
+| isolation_floorplan | at least 29 dB | 38.358 dB | 40.453 dB | 42.815 dB | 38.358 dB (ff_hot) | extracted layout | met |
 | switch_width_bracket | at least 1.5 | 1.686 | 1.686 | 1.686 | tt only | extracted layout | met |
 | switch_width_step | at most 1.1 | 1.0501 | 1.0501 | 1.0501 | tt only | extracted layout | met |
 | switch_width_model | at most 0.1 dB | 0.0018 dB | 0.0018 dB | 0.0018 dB | tt only | extracted layout | met |
 | rppd_noise | 0.9 to 1.1 | 1 | 1 | 1 | tt only | schematic | met |
-| function_margin | 9.75 to 14.25 dB | 11.313 dB | 11.797 dB | 12.129 dB | 11.313 dB (ss_hot) | extracted layout | met |
-| power_margin | at most 9.0 mW | 8.834 mW | 8.834 mW | 8.834 mW | tt only | extracted layout | met |
+| function_margin | 9.75 to 14.25 dB | 11.312 dB | 11.8 dB | 12.131 dB | 11.312 dB (ss_hot) | extracted layout | met |
+| power_margin | at most 9.0 mW | 8.833 mW | 8.833 mW | 8.833 mW | tt only | extracted layout | met |
 | stability_margin | at least 1.01 | 1.0454 | 1.0503 | 1.056 | 1.0454 (ss_hot) | extracted layout | met |
-| gain_supply_temperature | 11 to 13 dB | 11.582 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.338 dB | 11.582 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
-| gain_supply_temperature_margin | 11.5 to 12.5 dB | 11.582 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.338 dB | 11.582 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
+| gain_supply_temperature | 11 to 13 dB | 11.583 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.339 dB | 11.583 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
+| gain_supply_temperature_margin | 11.5 to 12.5 dB | 11.583 dB | 11.586 dB (tt temp=85 vdd=1.08) | 12.339 dB | 11.583 dB (ss_hot temp=85 vdd=1.08) | extracted layout | met |
 | gain_code_table | 0 to 0 | 0 | 0 | 0 | 0 (tt) | extracted layout | met |
 | power_code_table | 0 to 0 | 0 | 0 | 0 | 0 (tt) | extracted layout | met |
-| trim_range_up_margin | at least 3.3 dB | 3.4541 dB | 3.4914 dB | 3.5306 dB | 3.4541 dB (ss_hot) | extracted layout | met |
-| tx_output_power | at least 0 dBm | -1.4983 dBm | 0.2116 dBm | 1.6444 dBm | -1.4983 dBm (ss_hot) | extracted layout | missed, pending |
-| tx_port_power | at most 2 dBm | -0.8802 dBm | 0.8302 dBm | 2.1458 dBm | 2.1458 dBm (ff_cold) | extracted layout | missed, pending |
-| tx_device_voltage | at most 1.6 V | 1.2848 V | 1.4503 V | 1.6129 V | 1.6129 V (ff_cold) | extracted layout | missed, pending |
-| tx_supply_power | at most 5 mW | 4.497 mW | 4.5346 mW | 4.5346 mW | tt only | extracted layout | met |
-| tx_supply_power_aim | at most 4 mW | 4.497 mW | 4.5346 mW | 4.5346 mW | tt only | extracted layout | stretch, missed |
-| tx_harmonic_2 | at most -30 dBm | -57.678 dBm | -51.885 dBm | -40.971 dBm | -40.971 dBm (ff_hot) | extracted layout | met |
-| tx_harmonic_3 | at most -30 dBm | -73.453 dBm | -52.594 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | met |
-| tx_harmonic_2_aim | at most -41 dBm | -57.678 dBm | -51.885 dBm | -40.971 dBm | -40.971 dBm (ff_hot) | extracted layout | stretch, missed |
-| tx_harmonic_3_aim | at most -41 dBm | -73.453 dBm | -52.594 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | stretch, missed |
-| tx_code_step | at most 0.6 dB | 0.5881 dB | 0.5881 dB | 0.5881 dB | tt only | extracted layout | met |
-| tx_code_span | at least 3.5 dB | 3.5343 dB | 3.5343 dB | 3.5343 dB | tt only | extracted layout | met |
+| trim_range_up_margin | at least 3.3 dB | 3.4542 dB | 3.4914 dB | 3.5307 dB | 3.4542 dB (ss_hot) | extracted layout | met |
+| tx_output_power | at least 0 dBm | -1.497 dBm | 0.2118 dBm | 1.6445 dBm | -1.497 dBm (ss_hot) | extracted layout | missed, pending |
+| tx_port_power | at most 2 dBm | -0.8788 dBm | 0.8304 dBm | 2.1458 dBm | 2.1458 dBm (ff_cold) | extracted layout | missed, pending |
+| tx_device_voltage | at most 1.6 V | 1.2848 V | 1.4504 V | 1.6129 V | 1.6129 V (ff_cold) | extracted layout | missed, pending |
+| tx_supply_power | at most 5 mW | 4.4951 mW | 4.5328 mW | 4.5328 mW | tt only | extracted layout | met |
+| tx_supply_power_aim | at most 4 mW | 4.4951 mW | 4.5328 mW | 4.5328 mW | tt only | extracted layout | stretch, missed |
+| tx_harmonic_2 | at most -30 dBm | -57.73 dBm | -51.886 dBm | -40.974 dBm | -40.974 dBm (ff_hot) | extracted layout | met |
+| tx_harmonic_3 | at most -30 dBm | -73.371 dBm | -52.574 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | met |
+| tx_harmonic_2_aim | at most -41 dBm | -57.73 dBm | -51.886 dBm | -40.974 dBm | -40.974 dBm (ff_hot) | extracted layout | stretch, missed |
+| tx_harmonic_3_aim | at most -41 dBm | -73.371 dBm | -52.574 dBm | -39.874 dBm | -39.874 dBm (ff_cold) | extracted layout | stretch, missed |
+| tx_code_step | at most 0.6 dB | 0.588 dB | 0.588 dB | 0.588 dB | tt only | extracted layout | met |
+| tx_code_span | at least 3.5 dB | 3.5345 dB | 3.5345 dB | 3.5345 dB | tt only | extracted layout | met |
 | tx_quiet | at most -60 dBm | -85.52 dBm | -82.79 dBm | -81.36 dBm | -81.36 dBm (ff_cold) | extracted layout | met |
-| rx_spurious | at most -47 dBm | -66.01 dBm | -65.19 dBm | -64.43 dBm | -64.43 dBm (ff_cold) | extracted layout | met |
+| rx_spurious | at most -47 dBm | -66 dBm | -65.19 dBm | -64.42 dBm | -64.42 dBm (ff_cold) | extracted layout | met |
 | lna_power_tx | at most 50 uW | 6.562 uW | 6.562 uW | 6.562 uW | tt only | extracted layout | met |
 | core_insertion_loss | at most 1.8 dB | 0.9654 dB | 0.9654 dB | 1.0141 dB | 1.0141 dB (ss_hot) | extracted layout | met |
 
@@ -139,13 +139,13 @@ Generated by `make tables RUN=ci-e5706b1` (doc/tables.tcl) from the signoff valu
 
 Every row of the receive path and the switch is met but switch_device_voltage. At 5 dBm the largest device voltage is 1.691 V at ff_cold, from gate to body of the on tx series device, whose gate sits at the supply as specified and follows the swing while the substrate follows 0.312 of it. Three attempts inside the specified bias (doc/records/attempts) showed that a substrate follow high enough for 1.6 V at 5 dBm costs more loss and isolation than the floorplan's rows allow, so the row stands as out of reach and the switch is rated instead: the rated transmit power is 2 dBm available at tx, the highest whole dBm at which every switch device holds 1.6 V at every corner (`make p1db-full` at five corners), and the row rated_power_device_voltage holds it in CI.
 
-Production sets the gain code once, at the test condition: the part's own process and passives at 27 C and 1.2 V. The trim bench measures the gain at mid code there, picks the code with the typical curve, and judges the gain, noise figure and return loss at that code at the corner's own supply and temperature. The rows gain_supply_temperature (11 to 13 dB) and gain_supply_temperature_margin (11.5 to 12.5 dB) run the same bench over -20 and 85 C by 1.08 and 1.32 V at one corner of each process. The gain in dB at the code set at test, least and greatest over the three channels (run ci-e5706b1, extracted core, the same figures as run ci-ebf08e3):
+Production sets the gain code once, at the test condition: the part's own process and passives at 27 C and 1.2 V. The trim bench measures the gain at mid code there, picks the code with the typical curve, and judges the gain, noise figure and return loss at that code at the corner's own supply and temperature. The rows gain_supply_temperature (11 to 13 dB) and gain_supply_temperature_margin (11.5 to 12.5 dB) run the same bench over -20 and 85 C by 1.08 and 1.32 V at one corner of each process. The gain in dB at the code set at test, least and greatest over the three channels (run ci-5ad63ff, extracted core):
 
 | Process | Code | -20 C, 1.08 V | -20 C, 1.32 V | 85 C, 1.08 V | 85 C, 1.32 V |
 |---|---|---|---|---|---|
 | tt | 14 | 11.88 to 11.93 | 12.17 to 12.23 | 11.59 to 11.65 | 11.94 to 12.01 |
 | ss, wcs passives | 16 | 11.86 to 11.87 | 12.18 to 12.20 | 11.58 to 11.60 | 11.94 to 11.96 |
-| ff, bcs passives | 13 | 11.94 to 12.06 | 12.20 to 12.34 | 11.65 to 11.78 | 12.00 to 12.14 |
+| ff, bcs passives | 13 | 11.94 to 12.06 | 12.20 to 12.34 | 11.65 to 11.78 | 11.99 to 12.14 |
 
 The gain holds because the input device's drain no longer follows vdd: the base cascode gates and the trim buffers' high level sit on vcas, and the replica and the loop's nmos stand under cascodes on the same level (design notes, gain over supply and temperature at a code set at test). Before that change the same pick left a fast part at 11.05 dB at 85 C, 1.08 V and 2.402 GHz.
 
@@ -153,7 +153,7 @@ Every other bench runs at the codes that production sets at test for its corner'
 
 The extracted switch figures count Magic's metal5 plate capacitance under each rfcmim twice, as the kit's rfcmim model holds that path already. The figures of record are signoff's, with the double count. `make mim-removal` estimates it at 0.124 dB of transmit loss and 2.10 dB of isolation at tt (design notes).
 
-From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and in the frontend bench, where txen is held high for 6 us after a 1 us supply ramp from 0 V and then falls, the LNA gate comes within 5 mV of its value 13 us after the edge in 4.78 us at tt and 4.95 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). After a longer transmit, once the switch bias has settled, the gate takes longer to come within 5 mV of its receive operating point, and these figures do not hold there: the series channels are fed through 200 kohm onto their MIMs, and 6 us of transmit leaves them short of their transmit level. The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match. The whole `.ci/run` took 3511 s of wall time and 6704 s of CPU (user and system, as it prints them) pinned to two cores of this machine (`taskset -c 0,1`, so that signoff ran two simulations at once), inside the 120 minutes that a two-core machine allows. The last clean runs, on all eight cores, took 1281 s and 6857 s (ebf08e3) and 1470 s and 7742 s (95a9574, which changed documents only) (design notes, CI time on two cores).
+From the same run: the drawn series width is 240 um, read from the extracted netlist, against 261.8 um from the equivalent circuit and 264.0 um as the least loss of the swept switch, which is the switch drawn and extracted alone at each width. At the drawn width the swept switch loses 0.9251 dB and the equivalent circuit 0.9234 dB, and the drawn width lies 0.0017 dB above the swept minimum. The transmit loss in the whole-front-end transient is 0.988 dB at tt, and in the frontend bench, where txen is held high for 6 us after a 1 us supply ramp from 0 V and then falls, the LNA gate comes within 5 mV of its value 13 us after the edge in 4.774 us at tt and 4.945 us at ss_hot, the longest, with the specified bias (figures read from the logs of the same run). After a longer transmit, once the switch bias has settled, the gate takes longer to come within 5 mV of its receive operating point, and these figures do not hold there: the series channels are fed through 200 kohm onto their MIMs, and 6 us of transmit leaves them short of their transmit level. The dac bench fits the output-conductance term k to 0.0010 at tt. The least mu lies at 0.1 GHz at every corner, where the output pad's DC return sets it. The core is 533 by 771 um, with zero DRC errors in the kit's deck and an LVS match; that deck does not report rule M2.e between two wide Metal2 plates, and the source and drain plates of its fingered row devices lie 0.24 um apart for that rule (design notes, Metal2 plates of a fingered row device). The whole `.ci/run` took 955 s of wall time and 5135 s of CPU (user and system, as it prints them) on all eight cores of this machine. The clean run of e5706b1, with the same benches, took 3511 s of wall time and 6704 s of CPU pinned to two cores (`taskset -c 0,1`, so that signoff ran two simulations at once), inside the 120 minutes that a two-core machine allows; earlier clean runs on all eight cores took 6857 s (ebf08e3) and 7742 s (95a9574) of CPU (design notes, CI time on two cores).
 
 The crossings (slow and cold, fast and hot at 1.08 V, ss transistors with bcs passives, ff transistors with wcs passives) are in doc/crossings.rst, from `make crossings` on the extracted core of commit f5718ad (2026-12-24), with every bench at the codes set at test for the crossing's process and passives. Every row printed there is met, the start-up at ss_bcs and ff_wcs included. The transmit rows at ss_bcs and ff_wcs are in the datasheet's table of every code (`make txpower-cases`).
 
